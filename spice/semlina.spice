@@ -13,7 +13,7 @@
 * block), trim0..trim4 (LSB first, code 16 mid), vdd, vss (substrate).
 .subckt semlina inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd vss
 * bias: vbn is the ibias node itself (the diode MN0 in bias_sf)
-xbias ibias vcm vbp viref vdd vss bias_sf
+xbias ibias vcm vbp viref vshp vshn vtrk vdd vss bias_sf
 xdac  trim0 trim1 trim2 trim3 trim4 viref vshp vshn vdd vss trim_dac
 * integrator X: G1 from the input, G2 from Y with its sign swapped, G4 damping (X onto itself, swapped)
 xg1 inp inn xp xn vshp vshn vcmx ibias vbp vdd vss gm_obccp
@@ -22,20 +22,20 @@ xg4 xn  xp  xp xn vshp vshn vcmx ibias vbp vdd vss gm_obccp
 * integrator Y: G3 from X
 xg3 xp  xn  yp yn vshp vshn vcmy ibias vbp vdd vss gm_obccp
 * one common-mode loop per integrating node pair; each drives the loads of the cells on it
-xcmx xp xn vcm vcmxa ibias vbp vdd vss cmfb_amp
-xcmy yp yn vcm vcmya ibias vbp vdd vss cmfb_amp
+xcmx xp xn vcm vcmxa ibias vtrk vdd vss cmfb_amp
+xcmy yp yn vcm vcmya ibias vtrk vdd vss cmfb_amp
 * loop-break probes (0 V): the cmloop bench injects here (benches/cmloop.sp)
 vbrkx vcmx vcmxa 0
 vbrky vcmy vcmya 0
 * output buffer
 xbuf yp yn outp outn ibias vdd vss out_buf
 * C1 = 1.414 pF across X, C2 = 2.828 pF across Y in all. Each cmfb_amp grounds its two
-* nodes with 0.7 pF (its loop's dominant pole), which the differential sees as 0.35 pF in
-* parallel, so the floating parts are C1f = 1.064 pF and C2f = 2.478 pF, each as two
+* nodes with 1.0 pF (its loop's dominant pole), which the differential sees as 0.5 pF in
+* parallel, so the floating parts are C1f = 0.914 pF and C2f = 2.328 pF, each as two
 * anti-parallel halves of cap_mim_m3_1 (2.0 fF/um2, W = L) so that bottom-plate parasitics
 * load both sides alike.  First cut: the other node parasitics are left to the trim.
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=16.3 L=16.3 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=16.3 L=16.3 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.9 L=24.9 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.9 L=24.9 MF=1 m=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
 .ends semlina

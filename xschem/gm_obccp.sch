@@ -46,13 +46,13 @@ C {lab_pin.sym} 1780 0 0 1 {name=l_MB2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1820 30 0 0 {name=l_MB2_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1820 0 0 0 {name=l_MB2_B sig_type=std_logic lab=vss}
 T {second half} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPA W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPA W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l_MPA_D sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 300 0 1 {name=l_MPA_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 270 0 0 {name=l_MPA_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l_MPA_B sig_type=std_logic lab=vdd}
 T {It = 8 uA for the sa pair (1 uA per um at vbp)} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPB W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPB W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l_MPB_D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 580 300 0 1 {name=l_MPB_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 270 0 0 {name=l_MPB_S sig_type=std_logic lab=vdd}
@@ -70,83 +70,83 @@ C {lab_pin.sym} 1780 300 0 1 {name=l_MFB_G sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1820 330 0 0 {name=l_MFB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l_MFB_B sig_type=std_logic lab=vss}
 T {FVF feedback for sb} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MS1P W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MS1P W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l_MS1P_D sig_type=std_logic lab=g1}
 C {lab_pin.sym} -20 600 0 1 {name=l_MS1P_G sig_type=std_logic lab=vshp}
 C {lab_pin.sym} 20 570 0 0 {name=l_MS1P_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l_MS1P_B sig_type=std_logic lab=vdd}
 T {I_DAC source into R1, 1:1 copy of the DAC's vshp diode} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 600 0 0 {name=R1 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 600 0 0 {name=R1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 570 0 0 {name=l_R1_P sig_type=std_logic lab=g1}
 C {lab_pin.sym} 600 630 0 0 {name=l_R1_M sig_type=std_logic lab=h1}
 C {lab_pin.sym} 580 600 0 1 {name=l_R1_B sig_type=std_logic lab=vss}
-T {54 kOhm: R * I_DAC = 0.22 V at code 16} 640 640 0 0 0.2 0.2 {}
+T {33 kOhm: R * I_DAC = 0.13 V at code 16, where gm of ME is most nearly linear in Vb over the codes} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS1N W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l_MS1N_D sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1180 600 0 1 {name=l_MS1N_G sig_type=std_logic lab=vshn}
 C {lab_pin.sym} 1220 630 0 0 {name=l_MS1N_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l_MS1N_B sig_type=std_logic lab=vss}
 T {sinks I_DAC below R1, 1:1 copy of the DAC's vshn diode} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MF1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MF1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 0 {name=l_MF1_D sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1780 600 0 1 {name=l_MF1_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 570 0 0 {name=l_MF1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 600 0 0 {name=l_MF1_B sig_type=std_logic lab=vdd}
 T {I_f = 1 uA, fixed current of MD1} 1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MD1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MD1 W=13 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l_MD1_D sig_type=std_logic lab=h1}
 C {lab_pin.sym} -20 900 0 1 {name=l_MD1_G sig_type=std_logic lab=h1}
 C {lab_pin.sym} 20 930 0 0 {name=l_MD1_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 900 0 0 {name=l_MD1_B sig_type=std_logic lab=vss}
-T {8x ME at 1 uA: Vgs at ME's extrapolated threshold} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MS2P W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {at 1 uA its Vgs sits a little above ME's extrapolated threshold: the pedestal that keeps the code steps under 2 %} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MS2P W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l_MS2P_D sig_type=std_logic lab=g2}
 C {lab_pin.sym} 580 900 0 1 {name=l_MS2P_G sig_type=std_logic lab=vshp}
 C {lab_pin.sym} 620 870 0 0 {name=l_MS2P_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 900 0 0 {name=l_MS2P_B sig_type=std_logic lab=vdd}
 T {I_DAC source into R2} 640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=R2 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=R2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 870 0 0 {name=l_R2_P sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1200 930 0 0 {name=l_R2_M sig_type=std_logic lab=h2}
 C {lab_pin.sym} 1180 900 0 1 {name=l_R2_B sig_type=std_logic lab=vss}
-T {54 kOhm, as R1} 1240 940 0 0 0.2 0.2 {}
+T {as R1} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MS2N W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l_MS2N_D sig_type=std_logic lab=h2}
 C {lab_pin.sym} 1780 900 0 1 {name=l_MS2N_G sig_type=std_logic lab=vshn}
 C {lab_pin.sym} 1820 930 0 0 {name=l_MS2N_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 900 0 0 {name=l_MS2N_B sig_type=std_logic lab=vss}
 T {sinks I_DAC below R2} 1840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MF2 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MF2 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l_MF2_D sig_type=std_logic lab=h2}
 C {lab_pin.sym} -20 1200 0 1 {name=l_MF2_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1170 0 0 {name=l_MF2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l_MF2_B sig_type=std_logic lab=vdd}
 T {I_f = 1 uA for MD2} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MD2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MD2 W=13 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l_MD2_D sig_type=std_logic lab=h2}
 C {lab_pin.sym} 580 1200 0 1 {name=l_MD2_G sig_type=std_logic lab=h2}
 C {lab_pin.sym} 620 1230 0 0 {name=l_MD2_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 620 1200 0 0 {name=l_MD2_B sig_type=std_logic lab=vss}
 T {as MD1, on sb} 640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=ME1 W=1.45 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=ME1 W=1.8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l_ME1_D sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 1200 0 1 {name=l_ME1_G sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l_ME1_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1220 1200 0 0 {name=l_ME1_B sig_type=std_logic lab=vss}
-T {controlled pair: gm 25 uS at about 3 uA (G = gm/2 into a floating cap)} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=ME2 W=1.45 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {controlled pair: gm 14.5 uS at 1 uA, so G = gm x follower gain 0.87 = 12.6 uS into a floating cap; L=4 for output resistance and 1/f} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=ME2 W=1.8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l_ME2_D sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 1200 0 1 {name=l_ME2_G sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1820 1230 0 0 {name=l_ME2_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1820 1200 0 0 {name=l_ME2_B sig_type=std_logic lab=vss}
 T {controlled pair, mirror image of ME1} 1840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=ML1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=ML1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l_ML1_D sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 1500 0 1 {name=l_ML1_G sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 20 1470 0 0 {name=l_ML1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1500 0 0 {name=l_ML1_B sig_type=std_logic lab=vdd}
 T {load, 1.2 uA at the CMFB's vcmc (0.3 of its diode); L=2 keeps the gate load on vcmc small} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=ML2 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=ML2 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 0 {name=l_ML2_D sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 1500 0 1 {name=l_ML2_G sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 620 1470 0 0 {name=l_ML2_S sig_type=std_logic lab=vdd}
