@@ -63,13 +63,13 @@ C {lab_pin.sym} 1180 300 0 1 {name=l_MV2_G sig_type=std_logic lab=vm}
 C {lab_pin.sym} 1220 330 0 0 {name=l_MV2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l_MV2_B sig_type=std_logic lab=vss}
 T {lower diode of the vcm stack} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=MRF1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=MRF1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l_MRF1_D sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1780 300 0 1 {name=l_MRF1_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1820 330 0 0 {name=l_MRF1_S sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1820 300 0 0 {name=l_MRF1_B sig_type=std_logic lab=vss}
 T {replica follower half (as MA1 of gm_obccp), input at vcm} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MRF2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MRF2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l_MRF2_D sig_type=std_logic lab=rf}
 C {lab_pin.sym} -20 600 0 1 {name=l_MRF2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 630 0 0 {name=l_MRF2_S sig_type=std_logic lab=rs}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1180 600 0 1 {name=l_MRB_G sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1220 630 0 0 {name=l_MRB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l_MRB_B sig_type=std_logic lab=vss}
 T {replica FVF feedback (as MFA)} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MRS W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MRS W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 0 {name=l_MRS_D sig_type=std_logic lab=rg}
 C {lab_pin.sym} 1780 600 0 1 {name=l_MRS_G sig_type=std_logic lab=vshp}
 C {lab_pin.sym} 1820 570 0 0 {name=l_MRS_S sig_type=std_logic lab=vdd}
@@ -98,13 +98,13 @@ C {lab_pin.sym} 0 870 0 0 {name=l_RR_P sig_type=std_logic lab=rg}
 C {lab_pin.sym} 0 930 0 0 {name=l_RR_M sig_type=std_logic lab=rh}
 C {lab_pin.sym} -20 900 0 1 {name=l_RR_B sig_type=std_logic lab=vss}
 T {replica shifter resistor (as R1)} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MRN W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MRN W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l_MRN_D sig_type=std_logic lab=rh}
 C {lab_pin.sym} 580 900 0 1 {name=l_MRN_G sig_type=std_logic lab=vshn}
 C {lab_pin.sym} 620 930 0 0 {name=l_MRN_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 900 0 0 {name=l_MRN_B sig_type=std_logic lab=vss}
 T {replica I_DAC sink (as MS1N)} 640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MRI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MRI W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l_MRI_D sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1180 900 0 1 {name=l_MRI_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 870 0 0 {name=l_MRI_S sig_type=std_logic lab=vdd}

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Characterise one gm_obccp cell; prints the tables of docs/cells/gm_obccp.md.
+
+Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
+
+The cell is driven as in the macro: bias diodes like those of bias_sf and trim_dac (vbp
+from 4 uA in a pfet_01v8_lvt W=4 L=2, vshp from I_DAC in a pfet_01v8_lvt W=8 L=8, vshn
+from I_DAC in an nfet_01v8 W=1 L=2, I_DAC = (38 + code) x 75 nA), inputs at 0.9 V common
+mode, both outputs held at 0.9 V by sources that read the output currents, the
+PMOS loads off (their gates at vdd) so that the sources read the controlled pair alone.
+G is the transconductance into a floating capacitor: (I(outp) - I(outn)) / 2 per volt of
+inp - inn (second review of the plan, case 2).
+"""
+import sys
+import numpy as np
+from concurrent.futures import ThreadPoolExecutor
+from kit import models, run, values, scratch, CORNERS, NETLIST
+
+IU = 75e-9
+
+
+def bench(corner, vdd=None, body=""):
+    process, cvdd, temp, res, cap = CORNERS[corner]
+    vdd = cvdd if vdd is None else vdd
+    return f"""* gm_obccp characterisation at {corner}
+{models(process, res, cap)}
+.temp {temp}
+.include {NETLIST}/gm_obccp.spice
+vdd vdd 0 {vdd}
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+ibp vbp 0 4u
+XDS vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+ish vshp 0 {54 * IU}
+XDN vshn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+isn vdd vshn {54 * IU}
+vcmc vcmc 0 {vdd}
+vip inp 0 dc 0.9 ac 0.5
+bin inn 0 v=1.8-v(inp)
+vop outp 0 0.9
+von outn 0 0.9
+x1 inp inn outp outn vshp vshn vcmc 0 vbp vdd 0 gm_obccp
+.control
+{body}
+.endc
+.end
+"""
+
+
+def stack(corner):
+    body = """op
+let vsa = v(x1.sa)
+let vfa = v(x1.fa)
+let vh1 = v(x1.h1)
+let vg1 = v(x1.g1)
+let vsh = v(x1.g1) - v(x1.sa)
+let i0 = -i(vop)
+let idd = -i(vdd)
+print vsa vfa vh1 vg1 vsh i0 idd"""
+    return values(run(bench(corner, body=body), scratch("stack")))
+
+
+def sweep(corner, code=16):
+    cur = (38 + code) * IU
+    body = f"""alter ish dc = {cur}
+alter isn dc = {cur}
+dc vip 0.75 1.05 0.002
+let id = (i(vop) - i(von))/2
+let vid = v(inp) - v(inn)
+wrdata out.txt vid id"""
+    folder = scratch("dc")
+    run(bench(corner, body=body), folder)
+    d = np.loadtxt(folder / "out.txt")
+    v, i = d[:, 1], d[:, 3]
+    keep = abs(v) < 0.15
+    p = np.polyfit(v[keep], i[keep], 5)
+    return p[4], p[2]  # G1, G3
+
+
+def codes(corner, vdd=None):
+    body = "\n".join(f"""alter ish dc = {(38 + c) * IU}
+alter isn dc = {(38 + c) * IU}
+dc vip 0.899 0.901 0.002
+let g_{c} = ((i(vop)[1]-i(von)[1]) - (i(vop)[0]-i(von)[0]))/2/0.004
+print g_{c}""" for c in range(32))
+    got = values(run(bench(corner, vdd=vdd, body=body), scratch("codes")))
+    return np.array([got[f"g_{c}"] for c in range(32)])
+
+
+def phase(corner):
+    body = """ac dec 1 1k 1meg
+let g = (i(vop) - i(von))/2
+let ph = 180/pi*cph(g)
+let ph_1k = ph[0]
+let ph_1m = ph[3]
+let excess_deg = ph_1m - ph_1k
+print ph_1k ph_1m excess_deg"""
+    return values(run(bench(corner, body=body), scratch("ac")))["excess_deg"]
+
+
+def report(corner):
+    s = stack(corner)
+    g1, g3 = sweep(corner)
+    g1_0, g3_0 = sweep(corner, 0)
+    g = codes(corner)
+    lo, hi = (codes(corner, vdd) for vdd in (1.62, 1.98))
+    ph = phase(corner)
+    steps = 100 * np.diff(g) / g[16]
+    out = [f"### {corner} ({' '.join(map(str, CORNERS[corner][:3]))} C, res {CORNERS[corner][3]}, cap {CORNERS[corner][4]})", ""]
+    out += ["Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.", "",
+            "| node | V |", "|---|---|",
+            f"| sa (follower source, ME2 source) | {s['vsa']:.3f} |",
+            f"| fa (FVF drain, MFA gate) | {s['vfa']:.3f} |",
+            f"| h1 (MD1 gate and drain) | {s['vh1']:.3f} |",
+            f"| g1 (ME1 gate) | {s['vg1']:.3f} |",
+            f"| Vsh = g1 - sa | {s['vsh']:.3f} |", "",
+            f"ME quiescent current I0 = {s['i0'] * 1e6:.2f} uA; cell supply current {s['idd'] * 1e6 - 8.1 + 2 * s['i0'] * 1e6:.1f} uA "
+            f"(the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).", "",
+            f"DC sweep at code 16: G1 = {g1 * 1e6:.2f} uS, G3/G1 = {g3 / g1:.3f} V^-2, "
+            f"HD3 at 0.118 V peak = {20 * np.log10(abs(g3 / g1) * 0.118 ** 2 / 4):.1f} dBc, at 17 mV = "
+            f"{20 * np.log10(abs(g3 / g1) * 0.017 ** 2 / 4):.1f} dBc.",
+            f"At code 0 (lowest Vb): G1 = {g1_0 * 1e6:.2f} uS, G3/G1 = {g3_0 / g1_0:.3f} V^-2, HD3 at 0.118 V = "
+            f"{20 * np.log10(abs(g3_0 / g1_0) * 0.118 ** 2 / 4):.1f} dBc.", "",
+            f"Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = {g[0] * 1e6:.2f} / {g[16] * 1e6:.2f} / {g[31] * 1e6:.2f} uS; "
+            f"span -{100 * (1 - g[0] / g[16]):.1f} / +{100 * (g[31] / g[16] - 1):.1f} %, steps {steps.min():.2f} to {steps.max():.2f} % of G(16).", "",
+            f"Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: "
+            f"{100 * (lo[16] / g[16] - 1):+.2f} / {100 * (hi[16] / g[16] - 1):+.2f} %.", "",
+            f"Excess phase of G at 1 MHz (DR-5, DR-11): {ph:.2f} deg.", ""]
+    if corner == "tt":
+        out += ["32-code table at tt (G in uS):", "", "| code | G | code | G | code | G | code | G |", "|---|---|---|---|---|---|---|---|"]
+        for r in range(8):
+            out.append("| " + " | ".join(f"{c} | {g[c] * 1e6:.3f}" for c in (r, r + 8, r + 16, r + 24)) + " |")
+        out.append("")
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    names = sys.argv[1:] or list(CORNERS)
+    with ThreadPoolExecutor(2) as pool:
+        for text in pool.map(report, names):
+            print(text)
