@@ -25,7 +25,8 @@ def models(process="tt", res="nom", cap="nom"):
         if line.startswith(".include"):
             path = line.split()[1].strip("\"'")
             path = path.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-            path = path.replace("res_typical__cap_typical", f"res_{res.replace('nom', 'typical')}__cap_{cap.replace('nom', 'typical')}")
+            if "nom" not in (res, cap):  # the legacy discrete files (vpp caps) exist only as such pairs
+                path = path.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
             lines.append(f".include {COMBINED / path}")
         elif line.startswith("."):
             lines.append(line)
