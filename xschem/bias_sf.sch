@@ -29,19 +29,19 @@ C {lab_pin.sym} -20 0 0 1 {name=l_MN0_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l_MN0_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_MN0_B sig_type=std_logic lab=vss}
 T {reference diode: 10 uA from the bench, 2 uA per um} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l_MN1_D sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 0 0 1 {name=l_MN1_G sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 30 0 0 {name=l_MN1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l_MN1_B sig_type=std_logic lab=vss}
-T {4 uA into the PMOS reference} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP0 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4 uA into the PMOS reference; L=8 holds it over the supply (DR-8)} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP0 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l_MP0_D sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1180 0 0 1 {name=l_MP0_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 -30 0 0 {name=l_MP0_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l_MP0_B sig_type=std_logic lab=vdd}
-T {vbp diode: 1 uA per um at L=2 for the cells' sources} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MVI W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {vbp diode: W/L = 2 per 4 uA; every vbp source is L=8 so currents hold over the supply (DR-8)} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MVI W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l_MVI_D sig_type=std_logic lab=vir}
 C {lab_pin.sym} 1780 0 0 1 {name=l_MVI_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1820 30 0 0 {name=l_MVI_S sig_type=std_logic lab=vr}
@@ -52,31 +52,31 @@ C {lab_pin.sym} 0 270 0 0 {name=l_RREF_P sig_type=std_logic lab=vr}
 C {lab_pin.sym} 0 330 0 0 {name=l_RREF_M sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 1 {name=l_RREF_B sig_type=std_logic lab=vss}
 T {225 kOhm: I_ref = Vgs(MV2) / RREF = 2 uA, the same poly as the cells' R, so G goes as Vgs R / RREF} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPR W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPR W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l_MPR_D sig_type=std_logic lab=vir}
 C {lab_pin.sym} 580 300 0 1 {name=l_MPR_G sig_type=std_logic lab=vir}
 C {lab_pin.sym} 620 270 0 0 {name=l_MPR_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=l_MPR_B sig_type=std_logic lab=vdd}
 T {diode for I_ref} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MP1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MP1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l_MP1_D sig_type=std_logic lab=viref}
 C {lab_pin.sym} 1180 300 0 1 {name=l_MP1_G sig_type=std_logic lab=vir}
 C {lab_pin.sym} 1220 270 0 0 {name=l_MP1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l_MP1_B sig_type=std_logic lab=vdd}
-T {I_ref (2 uA) into the DAC: I_DAC, hence Vb = R I_DAC, no longer rests on the poly's sheet resistance} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MP2 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {I_ref (2 uA) into the DAC; L=8 holds it over the supply. I_DAC, hence Vb = R I_DAC, no longer rests on the poly sheet resistance} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MP2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l_MP2_D sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1780 300 0 1 {name=l_MP2_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 270 0 0 {name=l_MP2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 300 0 0 {name=l_MP2_B sig_type=std_logic lab=vdd}
 T {2 uA into the vcm stack} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MV1 W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MV1 W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l_MV1_D sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -20 600 0 1 {name=l_MV1_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 630 0 0 {name=l_MV1_S sig_type=std_logic lab=vm}
 C {lab_pin.sym} 20 600 0 0 {name=l_MV1_B sig_type=std_logic lab=vss}
-T {upper diode of the vcm stack: 0.9 V in all at tt} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MV2 W=30 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {upper diode of the vcm stack: 0.9 V in all at tt; L=4 so MVI copies its Vgs without DIBL} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MV2 W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l_MV2_D sig_type=std_logic lab=vm}
 C {lab_pin.sym} 580 600 0 1 {name=l_MV2_G sig_type=std_logic lab=vm}
 C {lab_pin.sym} 620 630 0 0 {name=l_MV2_S sig_type=std_logic lab=vss}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1780 600 0 1 {name=l_MRF2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1820 630 0 0 {name=l_MRF2_S sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1820 600 0 0 {name=l_MRF2_B sig_type=std_logic lab=vss}
 T {replica follower half (as MA2)} 1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MRP W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MRP W=32 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l_MRP_D sig_type=std_logic lab=rf}
 C {lab_pin.sym} -20 900 0 1 {name=l_MRP_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 870 0 0 {name=l_MRP_S sig_type=std_logic lab=vdd}

@@ -46,18 +46,18 @@ C {lab_pin.sym} 1780 0 0 1 {name=l_MB2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1820 30 0 0 {name=l_MB2_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1820 0 0 0 {name=l_MB2_B sig_type=std_logic lab=vss}
 T {second half} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPA W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MPA W=32 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l_MPA_D sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 300 0 1 {name=l_MPA_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 270 0 0 {name=l_MPA_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l_MPA_B sig_type=std_logic lab=vdd}
-T {It = 8 uA for the sa pair (1 uA per um at vbp)} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPB W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {It = 8 uA for the inp follower (vbp: W/L 2 per 4 uA, L=8 for the supply, DR-8)} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPB W=32 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l_MPB_D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 580 300 0 1 {name=l_MPB_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 270 0 0 {name=l_MPB_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=l_MPB_B sig_type=std_logic lab=vdd}
-T {It = 8 uA for the sb pair} 640 340 0 0 0.2 0.2 {}
+T {It = 8 uA for the inn follower} 640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MFA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l_MFA_D sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1180 300 0 1 {name=l_MFA_G sig_type=std_logic lab=fa}
