@@ -4,8 +4,8 @@
 Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
 
 The cell is driven as in the macro: bias diodes like those of bias_sf and trim_dac (vbp
-from 4 uA in a pfet_01v8_lvt W=4 L=2, vshp from I_DAC in a pfet_01v8_lvt W=8 L=8, vshn
-from I_DAC in an nfet_01v8 W=1 L=2, I_DAC = (38 + code) x 75 nA), inputs at 0.9 V common
+from 4 uA in a pfet_01v8_lvt W=16 L=8, vshp from I_DAC in a pfet_01v8_lvt W=8 L=8, vshn
+from I_DAC in an nfet_01v8 W=1 L=8, I_DAC = (38 + code) x 75 nA), inputs at 0.9 V common
 mode, both outputs held at 0.9 V by sources that read the output currents, the
 PMOS loads off (their gates at vdd) so that the sources read the controlled pair alone.
 G is the transconductance into a floating capacitor: (I(outp) - I(outn)) / 2 per volt of
@@ -27,11 +27,11 @@ def bench(corner, vdd=None, body=""):
 .temp {temp}
 .include {NETLIST}/gm_obccp.spice
 vdd vdd 0 {vdd}
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 ibp vbp 0 4u
 XDS vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 ish vshp 0 {54 * IU}
-XDN vshn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XDN vshn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 isn vdd vshn {54 * IU}
 vcmc vcmc 0 {vdd}
 vip inp 0 dc 0.9 ac 0.5

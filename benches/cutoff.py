@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Command bench `cutoff`: trimmed -3 dB frequency of Semlina at the run's corner.
+
+1. Trim (tester/trim.py) at the corner's process, 1.8 V and 27 C: one AC deck a
+   code, differential gain at 1 kHz and 1 MHz, binary search for -3.01 dB; the
+   steps are logged in $SIGNOFF_DIR/trim.log.
+2. At the run's own supply and temperature ($SIGNOFF_HEADER as given), an AC
+   sweep at the trimmed code, 1 kHz to 10 MHz at 200 points a decade; the -3 dB
+   frequency against the gain at 1 kHz, interpolated on log f.
+
+Prints code, fc_khz and fc_err_pct = 100 (fc / 1 MHz - 1).  Exits 1 with no
+figure when the trim gives no code (out of range, failed step, refused filter)
+or any simulation fails.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tester.bench import ac_response, run_main, trim_code  # noqa: E402
+from tester.measure import F_REF, F_TARGET, check_filter, f3db, gain_at  # noqa: E402
+
+
+def body(bench, run):
+    result = trim_code(bench, run)
+    freq, h = ac_response(bench, run, bench.header, result.code, "corner",
+                          ".ac dec 200 1k 10meg")
+    check_filter(gain_at(freq, h, F_REF))   # a sign-swapped filter gives no figure
+    fc = f3db(freq, h)
+    notes = [f"trim at process {bench.process}, 1.8 V, 27 C: code {result.code} "
+             f"({result.ratio_db:.3f} dB at 1 MHz), {len(result.steps)} AC runs, log trim.log",
+             f"cutoff at corner {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, "
+             f"AC sweep 1 kHz to 10 MHz, code {result.code}"]
+    figures = [("code", result.code), ("fc_khz", fc / 1e3),
+               ("fc_err_pct", 100.0 * (fc / F_TARGET - 1.0))]
+    return figures, notes
+
+
+def main(env=None, run=None, macro=None):
+    return run_main("cutoff", body, env, run, macro)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Command bench `hd3`: third harmonic of a 100 kHz tone at 200 mVppd output.
+
+1. Trim at the corner's process, 1.8 V and 27 C (tester/trim.py; log trim.log).
+2. At the run's own supply and temperature, an AC sweep at the trimmed code
+   gives the gain at 100 kHz (which sets the input amplitude for 200 mVpp
+   differential at the pins), the gain at 1 kHz and the cutoff (for the linear
+   reference below).
+3. A fixed-step transient: step 5 ns with TMAX = TSTEP, so that every step the
+   simulator takes is 5 ns (the measurement checks it and refuses a record with
+   any other step), 20 us of settling and then exactly 10 periods.  ngspice's
+   own `interp` option is not used: in ngspice-45 it writes a broken binary raw
+   file (a second variable list inside the data), which tester/raw.py refuses.  Harmonics are the DFT bins of f0, 2 f0 and 3 f0 of that record of
+   v(outp) - v(outn) (tester.measure.harmonics checks the uniform step and the
+   whole periods).  When the fundamental is off 200 mVpp by more than 1 %, the
+   amplitude is scaled once and the transient run again; the figures come from
+   that run.
+4. Floor: the same deck holds a linear reference, an ideal gm-C Butterworth
+   biquad (VCCS, C1 = 1.414 pF, C2 = 2.828 pF) of the macro's measured cutoff,
+   driven by the same sources and scaled to the macro's low-frequency gain; the
+   same measurement on its output is floor_dbc, the simulator's own error at
+   these settings.  It must sit at least 20 dB below hd3_dbc; it is printed, and
+   a note says when it does not.
+
+Options: Gear order 2, reltol 1e-5, abstol 1e-14, vntol 1e-9 (a tenth to a
+hundredth of the defaults, so that each step's solution is far tighter than a
+-60 dBc harmonic, 200 uV on 200 mV).  Gear-2 is damped for the macro's fast
+internal poles: with the trapezoidal rule the step control cut the step to 0.1 to
+0.3 ns on the transistor macro (the record was no longer uniform and the run took
+half an hour), with Gear-2 every step stays 5 ns.  Check of the step (tt, first
+transistor cut of the macro, code 13): HD3 -54.8235 dBc at 5 ns and at 2.5 ns,
+within 2e-5 dB.
+
+Prints hd3_dbc, hd2_dbc, vout_mvpp (twice the fundamental's peak, in mV) and
+floor_dbc.  Exits 1 with no figure when the trim or any simulation fails.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tester.bench import ac_response, deck, fixture, run_main, trim_code  # noqa: E402
+from tester.measure import F_REF, check_filter, f3db, gain_at, harmonics  # noqa: E402
+from tester.raw import find_plot, read_raw  # noqa: E402
+
+F0 = 100e3          # tone, Hz
+VPP = 0.2           # differential output, Vpp
+STEP = 5e-9         # fixed transient step, s
+SETTLE = 20e-6      # settling before the record, s
+PERIODS = 10        # whole periods in the record
+C1, C2 = 1.414e-12, 2.828e-12
+OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear maxord=2"
+
+
+def reference(fc, gain):
+    """Linear gm-C Butterworth of cutoff fc, gain `gain`, on the same sources."""
+    g = 2 * math.pi * fc * math.sqrt(C1 * C2)
+    return [
+        "* linear reference: ideal gm-C Butterworth biquad of the measured cutoff",
+        f"gref1 0 rx inp_s inn_s {g:.9g}",
+        f"gref2 rx 0 ry 0 {g:.9g}",
+        f"gref4 rx 0 rx 0 {g:.9g}",
+        f"gref3 0 ry rx 0 {g:.9g}",
+        f"cref1 rx 0 {C1:.9g}",
+        f"cref2 ry 0 {C2:.9g}",
+        f"eref ro 0 ry 0 {gain:.9g}",
+    ]
+
+
+def transient(bench, run, code, ap, fc, gain, n):
+    tstop = SETTLE + PERIODS / F0 + 10 * STEP
+    lines = fixture(code, {"f": F0, "ap": ap}) + reference(fc, gain) + [
+        OPTIONS,
+        ".save v(outp) v(outn) v(ro)",
+        f".tran {STEP:g} {tstop:.9g} {SETTLE:g} {STEP:g}",
+    ]
+    text = deck(f"semlina hd3: transient {n} at code {code}", bench.header, bench.netlist, lines,
+                bench.macro)
+    raw = run(text, bench.dir, f"tran{n}_code{code}")
+    plot = find_plot(read_raw(raw), "Transient Analysis")
+    t = plot.scale
+    dut = harmonics(t, plot["v(outp)"] - plot["v(outn)"], F0, SETTLE, PERIODS)
+    ref = harmonics(t, plot["v(ro)"], F0, SETTLE, PERIODS)
+    return dut, ref
+
+
+def body(bench, run):
+    result = trim_code(bench, run)
+    code = result.code
+    freq, h = ac_response(bench, run, bench.header, code, "corner", ".ac dec 50 1k 10meg")
+    g_ref = gain_at(freq, h, F_REF)
+    check_filter(g_ref)
+    g_f0 = abs(gain_at(freq, h, F0))
+    fc = f3db(freq, h)
+    ap = VPP / g_f0 / 4.0          # per side: differential peak 2 ap = VPP / 2 / |H|
+    dut, ref = transient(bench, run, code, ap, fc, abs(g_ref), 1)
+    runs = 1
+    if abs(dut["vpp"] / VPP - 1.0) > 0.01:
+        ap *= VPP / dut["vpp"]
+        dut, ref = transient(bench, run, code, ap, fc, abs(g_ref), 2)
+        runs = 2
+    notes = [f"trim at process {bench.process}, 1.8 V, 27 C: code {code}, log trim.log",
+             f"hd3 at corner {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C; "
+             f"|H(100 kHz)| = {g_f0:.4f}, fc = {fc / 1e3:.1f} kHz; input {4 * ap * 1e3:.2f} mVppd; "
+             f"{runs} transient(s), step {STEP * 1e9:g} ns, {SETTLE * 1e6:g} us settling, "
+             f"{PERIODS} periods"]
+    if ref["hd3_dbc"] > dut["hd3_dbc"] - 20:
+        notes.append(f"floor {ref['hd3_dbc']:.1f} dBc is less than 20 dB under the figure")
+    figures = [("hd3_dbc", dut["hd3_dbc"]), ("hd2_dbc", dut["hd2_dbc"]),
+               ("vout_mvpp", dut["vpp"] * 1e3), ("floor_dbc", ref["hd3_dbc"])]
+    return figures, notes
+
+
+def main(env=None, run=None, macro=None):
+    return run_main("hd3", body, env, run, macro)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
