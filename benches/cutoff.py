@@ -8,9 +8,12 @@
    sweep at the trimmed code, 1 kHz to 10 MHz at 200 points a decade; the -3 dB
    frequency against the gain at 1 kHz, interpolated on log f.
 
-Prints code, fc_khz and fc_err_pct = 100 (fc / 1 MHz - 1).  Exits 1 with no
-figure when the trim gives no code (out of range, failed step, refused filter)
-or any simulation fails.
+Prints code, fc_khz and fc_err_pct = 100 (fc / 1 MHz - 1), and trim_ok = 1.
+A die that the trim rejects (refused: sign-swapped, dead or far off; or out of
+range at code 0 or 31) has no trimmed cutoff: like a tester that bins it as a
+fail, the bench prints trim_ok = 0, code = -1 and fc_err_pct = -100 (fc taken
+as 0), with the reason as a '#' line, so the row fails on its figure.  A failed
+step or any failed simulation is no measurement at all: exit 1, no figure.
 """
 
 import sys
@@ -20,10 +23,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester.bench import ac_response, run_main, trim_code  # noqa: E402
 from tester.measure import F_REF, F_TARGET, check_filter, f3db, gain_at  # noqa: E402
+from tester.trim import TrimOutOfRange, TrimRefused  # noqa: E402
 
 
 def body(bench, run):
-    result = trim_code(bench, run)
+    try:
+        result = trim_code(bench, run)
+    except (TrimRefused, TrimOutOfRange) as rejected:
+        notes = [f"trim at process {bench.process}, 1.8 V, 27 C rejected the die: "
+                 f"{type(rejected).__name__}: {rejected}; log trim.log"]
+        return [("trim_ok", 0), ("code", -1), ("fc_err_pct", -100.0)], notes
     freq, h = ac_response(bench, run, bench.header, result.code, "corner",
                           ".ac dec 200 1k 10meg")
     check_filter(gain_at(freq, h, F_REF))   # a sign-swapped filter gives no figure
@@ -32,7 +41,7 @@ def body(bench, run):
              f"({result.ratio_db:.3f} dB at 1 MHz), {len(result.steps)} AC runs, log trim.log",
              f"cutoff at corner {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, "
              f"AC sweep 1 kHz to 10 MHz, code {result.code}"]
-    figures = [("code", result.code), ("fc_khz", fc / 1e3),
+    figures = [("trim_ok", 1), ("code", result.code), ("fc_khz", fc / 1e3),
                ("fc_err_pct", 100.0 * (fc / F_TARGET - 1.0))]
     return figures, notes
 

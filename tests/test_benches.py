@@ -220,13 +220,23 @@ def test_a_bad_run_writes_no_result(env, capsys, bench, how, at):
         assert kind in err
 
 
-@pytest.mark.parametrize("bench", ["cutoff", "hd3", "noise"])
+@pytest.mark.parametrize("bench", ["hd3", "noise"])
 def test_benches_refuse_swapped_sign_and_far_cutoff(env, capsys, bench):
     for sim in (FakeSim(sign=-1.0), FakeSim(fc16=2.0e6), FakeSim(fc16=0.5e6),
                 FakeSim(fc16=0.76e6)):
         code, out, err, fig = run_bench(bench, env, sim, capsys)
         assert code == 1 and out == ""
         assert ("TrimRefused" in err) or ("TrimOutOfRange" in err)
+
+
+def test_cutoff_bench_fails_a_rejected_die_on_its_figure(env, capsys):
+    # a die the trim rejects has no trimmed cutoff: the row must fail on its figure
+    for sim, why in ((FakeSim(sign=-1.0), "TrimRefused"), (FakeSim(fc16=2.0e6), "TrimRefused"),
+                     (FakeSim(fc16=0.5e6), "TrimRefused"), (FakeSim(fc16=0.76e6), "TrimOutOfRange")):
+        code, out, err, fig = run_bench("cutoff", env, sim, capsys)
+        assert code == 0, err
+        assert fig["trim_ok"] == 0 and fig["code"] == -1 and fig["fc_err_pct"] == -100
+        assert why in out
 
 
 def test_missing_environment(capsys):
