@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem wants a HOME with .xschem, or some runs exit 1 with no netlist (tool notes).
 XHOME := $(abspath build/xhome)
 
-.PHONY: netlist test signoff clean
+.PHONY: netlist test signoff clean deps
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
@@ -15,10 +15,14 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(abspath build/netlist) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-test: netlist
+# The Python packages the tester and its tests import (numpy, pytest), from PyPI if missing.
+deps:
+	@python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: deps netlist
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: deps netlist
 	signoff run signoff/semlina.toml
 
 clean:

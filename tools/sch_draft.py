@@ -44,7 +44,9 @@ def main(listing, out):
             notes.append(raw.strip()[6:])
         else:
             devices.append((words, comment.strip()))
-    out_lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    out_lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+                 "T {Drafted with tools/sch_draft.py (every pin carries a net label); this schematic is the "
+                 "cell's source and is edited in place.} 0 -1000 0 0 0.3 0.3 {}"]
     y0 = -200 - 30 * len(notes)
     out_lines.append(f"T {{{cell}}} 0 {y0} 0 0 0.6 0.6 {{}}")
     for n, text in enumerate(notes):

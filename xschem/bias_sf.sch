@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drafted with tools/sch_draft.py (every pin carries a net label); this schematic is the cell's source and is edited in place.} 0 -1000 0 0 0.3 0.3 {}
 T {bias_sf} 0 -470 0 0 0.6 0.6 {}
 T {Bias generator (architecture Section 4): sinks the bench's 10 uA in the diode MN0 at ibias, whose gate is the macro's vbn,} 0 -430 0 0 0.3 0.3 {}
 T {and makes vbp, the DAC reference current into viref, vcm, and vtrk, the gate of the load-tracking tails of cmfb_amp.} 0 -400 0 0 0.3 0.3 {}
@@ -129,7 +130,7 @@ C {lab_pin.sym} 580 1200 0 1 {name=l_MRI_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 1170 0 0 {name=l_MRI_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l_MRI_B sig_type=std_logic lab=vdd}
 T {replica I_f (as MF1)} 640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MRD W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MRD W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l_MRD_D sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1180 1200 0 1 {name=l_MRD_G sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1220 1230 0 0 {name=l_MRD_S sig_type=std_logic lab=rs}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drafted with tools/sch_draft.py (every pin carries a net label); this schematic is the cell's source and is edited in place.} 0 -1000 0 0 0.3 0.3 {}
 T {cmfb_amp} 0 -410 0 0 0.6 0.6 {}
 T {Continuous-time common-mode feedback of one integrating node pair (architecture Section 4).} 0 -370 0 0 0.3 0.3 {}
 T {Each tail is 0.5 uA fixed (vbn) plus 1.5 I0 from vtrk (bias_sf replica), so the balanced diode current tracks the cells' I0 and} 0 -340 0 0 0.3 0.3 {}

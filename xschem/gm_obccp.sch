@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drafted with tools/sch_draft.py (every pin carries a net label); this schematic is the cell's source and is edited in place.} 0 -1000 0 0 0.3 0.3 {}
 T {gm_obccp} 0 -380 0 0 0.6 0.6 {}
 T {Offset-biased cross-coupled pair transconductor (architecture Section 3).} 0 -340 0 0 0.3 0.3 {}
 T {Weighted sums sa = 3/4 inp + 1/4 inn and sb = 1/4 inp + 3/4 inn from lvt follower pairs, each a flipped voltage follower.} 0 -310 0 0 0.3 0.3 {}
@@ -93,7 +94,7 @@ C {lab_pin.sym} 1780 600 0 1 {name=l_MF1_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 570 0 0 {name=l_MF1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 600 0 0 {name=l_MF1_B sig_type=std_logic lab=vdd}
 T {I_f about 1 uA, fixed current of MD1; L=8 so that it holds over the supply (DR-8)} 1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MD1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MD1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l_MD1_D sig_type=std_logic lab=h1}
 C {lab_pin.sym} -20 900 0 1 {name=l_MD1_G sig_type=std_logic lab=h1}
 C {lab_pin.sym} 20 930 0 0 {name=l_MD1_S sig_type=std_logic lab=sa}
@@ -122,7 +123,7 @@ C {lab_pin.sym} -20 1200 0 1 {name=l_MF2_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1170 0 0 {name=l_MF2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l_MF2_B sig_type=std_logic lab=vdd}
 T {I_f for MD2, as MF1} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MD2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MD2 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l_MD2_D sig_type=std_logic lab=h2}
 C {lab_pin.sym} 580 1200 0 1 {name=l_MD2_G sig_type=std_logic lab=h2}
 C {lab_pin.sym} 620 1230 0 0 {name=l_MD2_S sig_type=std_logic lab=sb}

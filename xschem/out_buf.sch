@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drafted with tools/sch_draft.py (every pin carries a net label); this schematic is the cell's source and is edited in place.} 0 -1000 0 0 0.3 0.3 {}
 T {out_buf} 0 -350 0 0 0.6 0.6 {}
 T {out_buf: source-follower output buffer (architecture Section 4). inp/inn each drive an nfet_01v8_lvt follower (drain on vdd) into outp/outn; each output sinks 13 uA (15 uA nominal) into vss. Outputs sit 0.50 V (ss, -40 C) to 0.34 V (ff, 125 C) below the inputs.} 0 -310 0 0 0.3 0.3 {}
 T {Ports: inp inn (the Y node pair, 0.9 V core CM), outp outn (to the pins; the 1 pF loads are outside the cell), vbn (gate of the bias block's nfet_01v8 W=5 L=2 reference diode at 10 uA), vdd, vss.} 0 -280 0 0 0.3 0.3 {}

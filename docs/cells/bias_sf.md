@@ -1,0 +1,59 @@
+# bias_sf: bias, vcm, DAC reference and source-follower replica
+
+Leaf cell, `xschem/bias_sf.sch`. Ports `ibias vcm vbp viref vshp vshn vtrk vdd vss`.
+
+## What it must hold (architecture Section 4, the second review)
+
+Sink the bench's 10 uA in a diode (its gate is every block's vbn); make vbp for the PMOS
+sources; make vcm near 0.9 V, justified at ss_cold against the cells' bottom stack and the
+output common-mode row; make the DAC's reference current so that the trim range covers every
+die with poly R and MIM C at independent extremes (second review, case 3); hold its currents
+over the supply (DR-8); make the load-tracking current for the CMFB (vtrk); supply current
+with the DAC <= 60 uA.
+
+## How it works and why each size
+
+- MN0 (nfet_01v8 W = 5, L = 2): the ibias diode, 10 uA, about 0.73 V; it is vbn.
+- MN1 (W = 8, L = 8) and MP0 (pfet_01v8_lvt W = 16, L = 8): vbp at 4 uA; every vbp source in
+  the macro is L = 8, so the currents hold over the supply (docs/notes/supply-sensitivity.md).
+- vcm: two stacked nfet_01v8_lvt diodes MV1, MV2 (W = 60, L = 4) fed 2 uA by MP2: about 0.9 V at
+  tt. It follows the threshold, so the buffer's output (vcm minus one body-tied Vgs) keeps its
+  common mode at ss and cold, and the followers of the cells (vcm minus one Vgs) keep sa near
+  0.3 V at every corner.
+- DAC reference: MVI (as MV1, gate on vcm) leaves MV2's Vgs on RREF (res_high_po_0p35, L =
+  206 um, 225 kOhm): I_ref = Vgs/RREF, about 2 uA, copied into viref by MPR/MP1 (L = 8).
+  RREF is the same poly as the cells' shifter resistors, so R cancels from Vb = R I_DAC and
+  the cutoff goes as K Vgs / C (docs/notes/rc-spread.md).
+- Replica: MRF1/MRF2, MRP, MRB copy one side of the cells' flipped voltage follower with its
+  input at vcm; MRS, RR, MRN, MRI, MRD copy its level shifter at the same DAC current; MRE
+  (1.5 times ME) carries 1.5 I0; MRL/MRM/MRT turn it into vtrk for the CMFB tails.
+
+Differences from the plan: vsh comes from trim_dac (vshp, vshn), there is no vbn port (the
+ibias node is vbn), and vtrk is new.
+
+## What it measured
+
+Operating point of the macro from a ramped supply, code 16 (run C2:
+`python3 benches/cells/macro_op.py`):
+
+Run C2 at commit 3f6b6d8:
+
+| quantity | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vcm (V) | 0.903 | 1.057 | 0.794 | 0.710 |
+| X common mode (V) | 0.903 | 1.037 | 0.809 | 0.741 |
+| Y common mode (V) | 0.903 | 1.038 | 0.809 | 0.740 |
+| output common mode (V) | 0.473 | 0.536 | 0.424 | 0.400 |
+| vcmc of loop X (V) | 1.200 | 0.787 | 1.149 | 1.679 |
+| I_ref into the DAC (uA) | 2.046 | 2.221 | 1.576 | 1.760 |
+| I_DAC a shifter (uA) | 4.151 | 4.471 | 3.177 | 3.597 |
+| I_f of MD (uA) | 1.346 | 1.413 | 1.246 | 1.268 |
+| follower It (uA) | 10.439 | 11.178 | 9.818 | 9.723 |
+| I0 of ME1 in G1 (uA) | 1.038 | 1.710 | 0.607 | 0.583 |
+| load ML1 of G1 (uA) | 1.038 | 1.693 | 0.612 | 0.592 |
+| replica 1.5 I0 (uA) | 1.653 | 2.604 | 1.002 | 0.991 |
+| CMFB X diode (uA) | 1.971 | 3.322 | 1.145 | 1.058 |
+| supply current (uA) | 226.865 | 250.066 | 198.729 | 204.054 |
+
+I_ref falls from 2.22 uA (ss_cold) to 1.58 uA (ss_hot): Vgs/RREF is CTAT, which with the mobility makes the cutoff drift over temperature (the drift stretch row, README); a reference nearer PTAT is the next step for drift.
+

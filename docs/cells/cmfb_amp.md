@@ -1,0 +1,60 @@
+# cmfb_amp: common-mode feedback of one integrating node pair
+
+Leaf cell, `xschem/cmfb_amp.sch`. Ports `xp xn vcm vcmc vbn vtrk vdd vss`. One instance on X
+(the loads of G1, G2 and G4: six PMOS) and one on Y (the loads of G3: two).
+
+## What it must hold (architecture Section 4)
+
+Sense the pair's common mode without loading the difference; drive only the gates of the
+cells' own loads (no injecting devices, DR-6); range over the cells' common-mode current
+errors at every code and corner; loop phase margin >= 55 deg at every corner (row cmfb_pm,
+design target 60); supply current <= 10 uA.
+
+## How it works and why each size
+
+Two nfet_01v8_lvt pairs, xp against vcm (M1, M2) and xn against vcm (M3, M4), W = 4, L = 1
+(weak inversion, the most gm per uA). The vcm-side drains feed the PMOS diode MD1 + MD2
+(pfet_01v8_lvt, 2 x W = 2.9, L = 2), whose gate is vcmc; the loads (W = 3, L = 2) copy 0.52 of
+its current. The x-side drains go to vdd. A common mode above vcm takes current from the
+diode, vcmc rises and the loads give less: negative feedback with one high-impedance node
+(the integrating nodes); the diode node is low-impedance, so the loop has one dominant pole,
+set on purpose by CCP and CCN, 1.0 pF of MIM from each sensed node to vss (the floating C1 and
+C2 leave the common mode only parasitics; the macro takes their 0.5 pF differential share off
+C1 and C2).
+
+Each tail is 0.5 uA fixed (M5, M6 at vbn, W = 1, L = 8) plus 1.5 I0 from vtrk (M7, M8, W = 1,
+L = 4): bias_sf's replica of the controlled pair makes 1.5 I0 at every code and corner, so at
+balance the diode carries 0.5 uA + 1.5 I0 and the loads about I0; with the nodes stuck high
+(power-up) all the tail current leaves the diode and the loads are cut off
+(docs/notes/cm-stuck-high.md). L = 2 for the diode and the loads keeps the gate load of vcmc
+small: its pole sits above 10 MHz (docs/notes/cmfb-phase-margin.md).
+
+## What it measured
+
+Loop gain by Middlebrook's double injection at the macro's loop-break probes (cmloop bench,
+method in benches/cmloop.sp), filter closed at code 16; and the macro's operating point from
+a ramped supply (run C2: `python3 benches/cells/macro_op.py`), code 16:
+
+Run C2 at commit 3f6b6d8:
+
+| quantity | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vcm (V) | 0.903 | 1.057 | 0.794 | 0.710 |
+| X common mode (V) | 0.903 | 1.037 | 0.809 | 0.741 |
+| Y common mode (V) | 0.903 | 1.038 | 0.809 | 0.740 |
+| output common mode (V) | 0.473 | 0.536 | 0.424 | 0.400 |
+| vcmc of loop X (V) | 1.200 | 0.787 | 1.149 | 1.679 |
+| I_ref into the DAC (uA) | 2.046 | 2.221 | 1.576 | 1.760 |
+| I_DAC a shifter (uA) | 4.151 | 4.471 | 3.177 | 3.597 |
+| I_f of MD (uA) | 1.346 | 1.413 | 1.246 | 1.268 |
+| follower It (uA) | 10.439 | 11.178 | 9.818 | 9.723 |
+| I0 of ME1 in G1 (uA) | 1.038 | 1.710 | 0.607 | 0.583 |
+| load ML1 of G1 (uA) | 1.038 | 1.693 | 0.612 | 0.592 |
+| replica 1.5 I0 (uA) | 1.653 | 2.604 | 1.002 | 0.991 |
+| CMFB X diode (uA) | 1.971 | 3.322 | 1.145 | 1.058 |
+| supply current (uA) | 226.865 | 250.066 | 198.729 | 204.054 |
+
+Loop gain (R1, cmloop bench, worse of the two loops printed as pm_deg): see the README's table for pm_deg at each corner; loop X is the worse (six loads), loop Y has 85 to 87 deg.
+The integrator common modes end within 0.4 mV (tt) to 30 mV (ff_hot) of vcm after the supply ramp (R1, supply bench, core_cm).
+Supply current: the two tails, 1 + 3 I0, 4 to 8 uA a CMFB.
+
