@@ -35,26 +35,25 @@ Loop gain by Middlebrook's double injection at the macro's loop-break probes (cm
 method in benches/cmloop.sp), filter closed at code 16; and the macro's operating point from
 a ramped supply (run C2: `python3 benches/cells/macro_op.py`), code 16:
 
-Run C2 at commit 3f6b6d8:
+Run C2 at commit 87a81f9:
 
 | quantity | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | vcm (V) | 0.903 | 1.057 | 0.794 | 0.710 |
-| X common mode (V) | 0.903 | 1.037 | 0.809 | 0.741 |
-| Y common mode (V) | 0.903 | 1.038 | 0.809 | 0.740 |
-| output common mode (V) | 0.473 | 0.536 | 0.424 | 0.400 |
-| vcmc of loop X (V) | 1.200 | 0.787 | 1.149 | 1.679 |
+| X common mode (V) | 0.901 | 1.036 | 0.806 | 0.737 |
+| Y common mode (V) | 0.901 | 1.036 | 0.806 | 0.737 |
+| output common mode (V) | 0.472 | 0.535 | 0.421 | 0.397 |
+| vcmc of loop X (V) | 1.191 | 0.780 | 1.139 | 1.669 |
 | I_ref into the DAC (uA) | 2.046 | 2.221 | 1.576 | 1.760 |
 | I_DAC a shifter (uA) | 4.151 | 4.471 | 3.177 | 3.597 |
-| I_f of MD (uA) | 1.346 | 1.413 | 1.246 | 1.268 |
-| follower It (uA) | 10.439 | 11.178 | 9.818 | 9.723 |
-| I0 of ME1 in G1 (uA) | 1.038 | 1.710 | 0.607 | 0.583 |
-| load ML1 of G1 (uA) | 1.038 | 1.693 | 0.612 | 0.592 |
-| replica 1.5 I0 (uA) | 1.653 | 2.604 | 1.002 | 0.991 |
-| CMFB X diode (uA) | 1.971 | 3.322 | 1.145 | 1.058 |
-| supply current (uA) | 226.865 | 250.066 | 198.729 | 204.054 |
+| I_f of MD (uA) | 1.346 | 1.412 | 1.245 | 1.267 |
+| follower It (uA) | 10.439 | 11.178 | 9.817 | 9.723 |
+| I0 of ME1 in G1 (uA) | 1.124 | 1.829 | 0.667 | 0.642 |
+| load ML1 of G1 (uA) | 1.124 | 1.811 | 0.672 | 0.652 |
+| replica 1.5 I0 (uA) | 1.787 | 2.784 | 1.099 | 1.086 |
+| CMFB X diode (uA) | 2.136 | 3.554 | 1.260 | 1.169 |
+| supply current (uA) | 228.329 | 252.012 | 199.766 | 205.088 |
 
-Loop gain (R1, cmloop bench, worse of the two loops printed as pm_deg): see the README's table for pm_deg at each corner; loop X is the worse (six loads), loop Y has 85 to 87 deg.
-The integrator common modes end within 0.4 mV (tt) to 30 mV (ff_hot) of vcm after the supply ramp (R1, supply bench, core_cm).
+The integrator common modes end -2.0 mV (tt) to +27.4 mV (ff_hot) from vcm after the supply ramp (run R2, supply bench, core_cm); the CMFB phase margin is 67.7 deg (ff_hot) to 74.3 deg (ss_hot), loop X the worse (R2, cmloop).
 Supply current: the two tails, 1 + 3 I0, 4 to 8 uA a CMFB.
 

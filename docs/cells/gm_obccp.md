@@ -52,8 +52,8 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
    L = 4 for output resistance and 1/f.
 4. R1 = 33 kOhm (res_high_po_0p35, L = 30 um): its noise is R gm = 0.48 of ME's channel noise;
    larger R lowers the current but adds noise.
-5. MD1 W = 16 at L = 4 and I_f about 1.3 uA: the pedestal that puts the 32 codes at
-   -30/+29 % with steps of 1.9 % at tt (trimscan); narrower shrinks the span, wider enlarges
+5. MD1 W = 14 at L = 4 and I_f about 1.35 uA: the pedestal that puts the 32 codes at
+   -29/+28 % with steps under 1.9 % at tt (trimscan); narrower shrinks the span, wider enlarges
    the steps (the three attempts are in docs/notes/trim-law-corners.md).
 6. Followers W = 8, L = 2, two per input, 4 uA each: weak to moderate inversion for headroom
    (sa = 0.30 V at tt), area for 1/f (docs/notes/noise-shifter-sink.md).
@@ -74,7 +74,7 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
 
 ## What it measured
 
-Run C1: `python3 benches/cells/gm_obccp_char.py` at commit 3f6b6d8 (bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
+Run C1: `python3 benches/cells/gm_obccp_char.py` at commit 87a81f9 (bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
 
 ### tt (tt 1.8 27 C, res nom, cap nom)
 
@@ -83,34 +83,34 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | node | V |
 |---|---|
 | sa (follower source, ME2 source) | 0.323 |
-| fa (FVF drain, MFA gate) | 0.609 |
-| h1 (MD1 gate and drain) | 0.817 |
-| g1 (ME1 gate) | 0.942 |
-| Vsh = g1 - sa | 0.619 |
+| fa (FVF drain, MFA gate) | 0.610 |
+| h1 (MD1 gate and drain) | 0.823 |
+| g1 (ME1 gate) | 0.948 |
+| Vsh = g1 - sa | 0.625 |
 
-ME quiescent current I0 = 0.86 uA; cell supply current 32.0 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 0.94 uA; cell supply current 32.2 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 11.88 uS, G3/G1 = 1.865 V^-2, HD3 at 0.118 V peak = -43.8 dBc, at 17 mV = -77.4 dBc.
-At code 0 (lowest Vb): G1 = 8.14 uS, G3/G1 = 8.186 V^-2, HD3 at 0.118 V = -30.9 dBc.
+DC sweep at code 16: G1 = 12.51 uS, G3/G1 = 1.286 V^-2, HD3 at 0.118 V peak = -47.0 dBc, at 17 mV = -80.6 dBc.
+At code 0 (lowest Vb): G1 = 8.72 uS, G3/G1 = 6.769 V^-2, HD3 at 0.118 V = -32.6 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 8.14 / 11.89 / 15.54 uS; span -31.5 / +30.7 %, steps 1.88 to 2.05 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 8.73 / 12.52 / 16.17 uS; span -30.3 / +29.2 %, steps 1.82 to 1.95 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -0.73 / +0.54 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -0.72 / +0.53 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -1.96 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -1.89 deg.
 
 32-code table at tt (G in uS):
 
 | code | G | code | G | code | G | code | G |
 |---|---|---|---|---|---|---|---|
-| 0 | 8.141 | 8 | 9.974 | 16 | 11.887 | 24 | 13.834 |
-| 1 | 8.364 | 9 | 10.210 | 17 | 12.129 | 25 | 14.078 |
-| 2 | 8.589 | 10 | 10.447 | 18 | 12.372 | 26 | 14.322 |
-| 3 | 8.816 | 11 | 10.685 | 19 | 12.615 | 27 | 14.566 |
-| 4 | 9.045 | 12 | 10.923 | 20 | 12.858 | 28 | 14.810 |
-| 5 | 9.275 | 13 | 11.163 | 21 | 13.102 | 29 | 15.053 |
-| 6 | 9.507 | 14 | 11.404 | 22 | 13.346 | 30 | 15.296 |
-| 7 | 9.740 | 15 | 11.645 | 23 | 13.590 | 31 | 15.539 |
+| 0 | 8.727 | 8 | 10.591 | 16 | 12.519 | 24 | 14.470 |
+| 1 | 8.954 | 9 | 10.829 | 17 | 12.763 | 25 | 14.714 |
+| 2 | 9.184 | 10 | 11.069 | 18 | 13.006 | 26 | 14.958 |
+| 3 | 9.415 | 11 | 11.309 | 19 | 13.250 | 27 | 15.201 |
+| 4 | 9.648 | 12 | 11.550 | 20 | 13.494 | 28 | 15.444 |
+| 5 | 9.882 | 13 | 11.792 | 21 | 13.738 | 29 | 15.687 |
+| 6 | 10.117 | 14 | 12.034 | 22 | 13.982 | 30 | 15.930 |
+| 7 | 10.354 | 15 | 12.276 | 23 | 14.226 | 31 | 16.172 |
 
 ### ss_cold (ss 1.62 -40 C, res high, cap high)
 
@@ -119,21 +119,21 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | node | V |
 |---|---|
 | sa (follower source, ME2 source) | 0.275 |
-| fa (FVF drain, MFA gate) | 0.665 |
-| h1 (MD1 gate and drain) | 0.826 |
-| g1 (ME1 gate) | 0.958 |
-| Vsh = g1 - sa | 0.684 |
+| fa (FVF drain, MFA gate) | 0.666 |
+| h1 (MD1 gate and drain) | 0.831 |
+| g1 (ME1 gate) | 0.964 |
+| Vsh = g1 - sa | 0.689 |
 
-ME quiescent current I0 = 1.18 uA; cell supply current 32.5 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 1.27 uA; cell supply current 32.7 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 16.85 uS, G3/G1 = 1.156 V^-2, HD3 at 0.118 V peak = -47.9 dBc, at 17 mV = -81.6 dBc.
-At code 0 (lowest Vb): G1 = 11.15 uS, G3/G1 = 8.192 V^-2, HD3 at 0.118 V = -30.9 dBc.
+DC sweep at code 16: G1 = 17.64 uS, G3/G1 = 0.706 V^-2, HD3 at 0.118 V peak = -52.2 dBc, at 17 mV = -85.8 dBc.
+At code 0 (lowest Vb): G1 = 11.89 uS, G3/G1 = 6.766 V^-2, HD3 at 0.118 V = -32.6 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 11.16 / 16.87 / 22.32 uS; span -33.8 / +32.4 %, steps 2.03 to 2.17 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 11.90 / 17.65 / 23.10 uS; span -32.6 / +30.8 %, steps 1.97 to 2.07 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.33 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.30 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -1.83 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -1.76 deg.
 
 ### ss_hot (ss 1.62 125 C, res high, cap high)
 
@@ -142,21 +142,21 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | node | V |
 |---|---|
 | sa (follower source, ME2 source) | 0.344 |
-| fa (FVF drain, MFA gate) | 0.595 |
-| h1 (MD1 gate and drain) | 0.800 |
-| g1 (ME1 gate) | 0.945 |
-| Vsh = g1 - sa | 0.601 |
+| fa (FVF drain, MFA gate) | 0.596 |
+| h1 (MD1 gate and drain) | 0.807 |
+| g1 (ME1 gate) | 0.952 |
+| Vsh = g1 - sa | 0.608 |
 
-ME quiescent current I0 = 0.80 uA; cell supply current 31.8 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 0.87 uA; cell supply current 32.0 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 9.37 uS, G3/G1 = 0.504 V^-2, HD3 at 0.118 V peak = -55.1 dBc, at 17 mV = -88.8 dBc.
-At code 0 (lowest Vb): G1 = 6.43 uS, G3/G1 = 5.741 V^-2, HD3 at 0.118 V = -34.0 dBc.
+DC sweep at code 16: G1 = 9.87 uS, G3/G1 = 0.031 V^-2, HD3 at 0.118 V peak = -79.4 dBc, at 17 mV = -113.1 dBc.
+At code 0 (lowest Vb): G1 = 6.91 uS, G3/G1 = 4.535 V^-2, HD3 at 0.118 V = -36.0 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 6.43 / 9.38 / 12.11 uS; span -31.4 / +29.2 %, steps 1.86 to 2.00 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 6.91 / 9.88 / 12.59 uS; span -30.1 / +27.4 %, steps 1.74 to 1.90 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.46 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.45 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -2.34 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -2.25 deg.
 
 ### ff_hot (ff 1.98 125 C, res low, cap low)
 
@@ -165,30 +165,31 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | node | V |
 |---|---|
 | sa (follower source, ME2 source) | 0.378 |
-| fa (FVF drain, MFA gate) | 0.545 |
-| h1 (MD1 gate and drain) | 0.804 |
-| g1 (ME1 gate) | 0.921 |
-| Vsh = g1 - sa | 0.543 |
+| fa (FVF drain, MFA gate) | 0.546 |
+| h1 (MD1 gate and drain) | 0.811 |
+| g1 (ME1 gate) | 0.928 |
+| Vsh = g1 - sa | 0.550 |
 
-ME quiescent current I0 = 0.63 uA; cell supply current 31.7 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 0.69 uA; cell supply current 31.8 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 8.02 uS, G3/G1 = 1.539 V^-2, HD3 at 0.118 V peak = -45.4 dBc, at 17 mV = -79.1 dBc.
-At code 0 (lowest Vb): G1 = 5.64 uS, G3/G1 = 7.173 V^-2, HD3 at 0.118 V = -32.1 dBc.
+DC sweep at code 16: G1 = 8.54 uS, G3/G1 = 0.775 V^-2, HD3 at 0.118 V peak = -51.4 dBc, at 17 mV = -85.0 dBc.
+At code 0 (lowest Vb): G1 = 6.10 uS, G3/G1 = 5.747 V^-2, HD3 at 0.118 V = -34.0 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 5.63 / 8.03 / 10.43 uS; span -29.8 / +30.0 %, steps 1.75 to 2.01 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 6.10 / 8.54 / 10.95 uS; span -28.6 / +28.3 %, steps 1.70 to 1.89 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -1.56 / +0.00 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -1.55 / +0.00 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -2.26 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -2.17 deg.
 
 ## Reading the tables
 
 - Stack (DR-1, DR-4): at ss_cold the followers' sources sit at 0.275 V, enough for the
-  flipped-follower sinks, and ME1's gate at 0.958 V leaves the shifter source 0.66 V.
-- G3/G1 at code 16 exceeds the plan's 0.7 V^-2 at tt, ss_cold and ff_hot (1.2 to 1.9): Vb is low enough that
-  moderate inversion makes gm expansive; at code 0 it is 5.7 to 8.2 V^-2. The filter's HD3
-  (hd3 bench, README) is nevertheless met at every corner, since X carries only 0.14 of the
-  input and G1, G2 partly cancel; the margin is thinnest at ff_hot, whose trimmed code is low.
-- Excess phase at 1 MHz is about 2 deg (plan: 1 deg). At 27 C the trim absorbs it; the model
-  (not built yet) must carry it (DR-11).
-- Supply (DR-8): about +-0.7 % from 1.62 to 1.98 V (plan: 0.5 %).
+  flipped-follower sinks, and ME1's gate at 0.964 V leaves the shifter source 0.66 V.
+- G3/G1 at code 16 is over the plan's 0.7 V^-2 at tt (1.29) and ff_hot (0.78), at it at
+  ss_cold (0.71): Vb is low enough there that moderate inversion makes gm expansive; at code
+  0 it is 4.5 to 6.8 V^-2. The filter's HD3 (hd3 bench, README) is nevertheless met at every
+  corner, since X carries only 0.14 of the input and G1, G2 partly cancel; the margin is
+  thinnest at ff_hot, whose trimmed code is low.
+- Excess phase at 1 MHz is 1.8 to 2.3 deg (plan: 1 deg). At 27 C the trim absorbs it; the
+  model (not built yet) must carry it (DR-11).
+- Supply (DR-8): -0.72/+0.53 % from 1.62 to 1.98 V at tt (plan: 0.5 %).
