@@ -8,11 +8,15 @@ sections are built.
 import os
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from tester.ngspice import check_log  # noqa: E402  the project's one list of ngspice error lines
+
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 NETLIST = ROOT / "build/netlist"
 
 
@@ -49,7 +53,7 @@ def run(deck, folder):
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    bad = [l for l in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|ERROR|error:)", l) or "Timestep too small" in l]
+    bad = check_log(done.stdout + "\n" + done.stderr)
     if done.returncode or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {(bad or [done.stderr[-300:]])[0]}")
     return done.stdout
