@@ -22,20 +22,52 @@ xg4 xn  xp  xp xn vshp vshn vcmx ibias vbp vdd vss gm_obccp
 * integrator Y: G3 from X
 xg3 xp  xn  yp yn vshp vshn vcmy ibias vbp vdd vss gm_obccp
 * one common-mode loop per integrating node pair; each drives the loads of the cells on it
-xcmx xp xn vcm vcmxa ibias vtrk vdd vss cmfb_amp
-xcmy yp yn vcm vcmya ibias vtrk vdd vss cmfb_amp
-* loop-break probes (0 V): the cmloop bench injects here (benches/cmloop.sp)
-vbrkx vcmx vcmxa 0
-vbrky vcmy vcmya 0
+xcmx xp xn vcm vcmx ibias vtrk vdd vss cmfb_amp
+xcmy yp yn vcm vcmy ibias vtrk vdd vss cmfb_amp
 * output buffer
 xbuf yp yn outp outn ibias vdd vss out_buf
 * C1 = 1.414 pF across X, C2 = 2.828 pF across Y in all. Each cmfb_amp grounds its two
 * nodes with 1.0 pF (its loop's dominant pole), which the differential sees as 0.5 pF in
 * parallel, so the floating parts are C1f = 0.914 pF and C2f = 2.328 pF, each as two
 * anti-parallel halves of cap_mim_m3_1 (2.0 fF/um2, W = L) so that bottom-plate parasitics
-* load both sides alike.  First cut: the other node parasitics are left to the trim.
+* load both sides alike.  The remaining node parasitics (the wires below, the drawn cells'
+* extracted capacitance) are left to the trim.
 xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
 xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
 xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
 xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
+
+* wire loads between blocks
+* Estimates from the floorplan sketch in docs/floorplan.md: metal2 at 0.3 um with one
+* neighbour, 0.15 fF/um (the kit's extraction rules: 17.5 aF/um2 area, 37.8 aF/um per
+* edge to substrate, 50 aF/um sidewall at 0.3 um).  Each goes when the macro is drawn.
+* integrating nodes: G1, G2, G4 drains, G3 and G4 gates, C1, cmfb X (240 um)
+cwxp xp vss 36f
+cwxn xn vss 36f
+* G3 drains, G2 gates, C2, cmfb Y, out_buf (260 um)
+cwyp yp vss 39f
+cwyn yn vss 39f
+* CMFB outputs to the loads: three cells on X (200 um), one on Y (80 um)
+cwvcmx vcmx vss 30f
+cwvcmy vcmy vss 12f
+* trim DAC to the four cells' shifters (300 um); vshp also runs 130 um along the DAC's units
+cwvshp vshp vss 65f
+cwvshn vshn vss 45f
+* bias to the cells, the CMFBs, the DAC and the buffer; viref also runs 130 um along the
+* DAC's unit gates
+cwvbp vbp vss 45f
+cwvbn ibias vss 60f
+cwvcm vcm vss 38f
+cwvtrk vtrk vss 38f
+cwviref viref vss 29f
+* pins to G1 (50 um)
+cwinp inp vss 8f
+cwinn inn vss 8f
+* buffer to the pins (50 um)
+cwoutp outp vss 8f
+cwoutn outn vss 8f
+* out_buf's followers sit in isolated p-wells (on outp, outn) in deep n-well (on vdd): the
+* kit's pw2dn junction over 420 um2 and 88 um of edge, 150 fF at 1.3 V reverse
+cjoutp outp vdd 150f
+cjoutn outn vdd 150f
 .ends semlina

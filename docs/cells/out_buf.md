@@ -56,6 +56,15 @@ warnings. They come from its models, not from the decks.
   depletion charge is not bootstrapped. Fix: each follower's body is tied to its source, in its own
   isolated p-well in deep n-well (DNW on vdd). This gives 0.400 / 0.351 V, 39 fF and gain 0.988.
   The architecture allows it.
+- **The isolated well loads the output.** The p-well that holds each follower sits on its
+  output and faces the deep n-well on `vdd`: about 420 um2 and 88 um of edge, 150 fF at 1.3 V
+  of reverse bias from the kit's pw2dn junction model. The macro carries it as a capacitor from
+  each output to `vdd` beside the output's wire load (`spice/semlina.spice`, docs/floorplan.md).
+  With it the bandwidth at ss_hot falls from 28.2 to 25.1 MHz (the ac deck above at ss, 1.62 V,
+  125 C, 150 fF added on each output). We first placed the kit's pw2dn diode inside this cell's
+  schematic, but in ngspice 45 that moved the followers' operating point (output CM 0.471 to
+  0.441 V at tt, 13 uA more through MFP, while the diode itself reported 1.4 pA), so the
+  junction is carried as its capacitance at the bias it sees.
 - **Single L=2 sinks** (3 x W=2.5 L=2 a side, 13 uA). Sink 1/f noise gave 29.8 uVrms at tt and
   36.2 uVrms at ss_hot. Earlier one W=5 L=2 sink at 10 uA gave 33.7 uVrms at tt. Fix: 2-in-series
   strings of the diode's W=5 L=2 device: 22.2 / 28.5 uVrms at the same current and headroom.
