@@ -57,3 +57,45 @@ Run C2 at commit 87a81f9:
 The integrator common modes end -2.0 mV (tt) to +27.4 mV (ff_hot) from vcm after the supply ramp (run R2, supply bench, core_cm); the CMFB phase margin is 67.7 deg (ff_hot) to 74.3 deg (ss_hot), loop X the worse (R2, cmloop).
 Supply current: the two tails, 1 + 3 I0, 4 to 8 uA a CMFB.
 
+
+## Layout
+
+`layout/cmfb_amp.tcl` draws the cell in Magic with the kit's own device generators, and `make
+layout` runs it into `build/gds/cmfb_amp.gds` (picture: `docs/layout/cmfb_amp.png`, from
+`make layout-png`). The cell is 69.4 um by 27.6 um. The transistors sit in a column in the
+middle with a MIM cap on each side, CCP on the left and CCN on the right.
+
+| Row, bottom to top | Devices, left to right | Guard ring |
+|---|---|---|
+| fixed tails | dummy, M5, M6, dummy (W = 1, L = 8) | p-tap, vss |
+| tracking tails | dummy, M7, M8, dummy (W = 1, L = 4) | p-tap, vss |
+| input quad | dummy, M1 M2 M4 M3 M3 M4 M2 M1, dummy (fingers W = 2, L = 1) | p-tap, vss |
+| diode | dummy, MD1, MD2, dummy (W = 2.9, L = 2) | n-tap in the n-well, vdd |
+
+Each input device is split into two fingers placed symmetrically about the row's centre, so
+all four share one centroid and a linear gradient along the row shifts none of them against
+another. The fingers share diffusion: the M1 and M3 drains (vdd), the vcmc drains and the
+tail nodes t1 and t2 each sit between two fingers of the same net. The tails and the diode
+halves are matched pairs sharing their middle diffusion (vss, or vcmc for the diode). Every
+dummy has its gate tied to its own diffusion net, so LVS drops it. The dummies of the input
+row are tied to vdd and those of the tails to t1 or t2.
+
+Routing uses metal2 across the rows and metal3 up and down. The ports are labelled on metal3
+at the top edge (xp, vcm, xn, vdd, vcmc) and at the bottom edge (vbn, vtrk), and vss on
+metal2 at the bottom edge. The caps' top plates are reached on metal4 from the column's side.
+Their bottom plates drop through short metal3 tabs onto the fixed-tail ring.
+
+Run L1: `make netlist layout` and `signoff run signoff/cmfb_amp.toml -j 2` end SIGNOFF PASS.
+DRC finds no violation in the kit's KLayout deck or in Magic's full rules. LVS matches 12
+devices and 8 ports, and the extraction adds 155.6 fF of wiring capacitance. The cell's own
+row is the bandwidth from the common mode of xp and xn to vcmc (`benches/cells/cmfb_amp_gain.sp`),
+with the six loads of node X and the diode on vcmc. This is the loops' second pole, and it must
+stay above 10 MHz:
+
+| Extracted, run L1 | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| vcmc bandwidth (MHz) | 15.6 | 19.7 | 13.6 | 12.8 | >= 10 |
+| gain, common mode to vcmc (dB) | 1.44 | 1.00 | 0.65 | 1.19 | |
+| vcmc at balance (V) | 1.195 | 0.837 | 1.086 | 1.598 | |
+
+The schematic gives 16.3 MHz at tt with the same bench.
