@@ -41,22 +41,22 @@ xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
 * Estimates from the floorplan sketch in docs/floorplan.md: metal2 at 0.3 um with one
 * neighbour, 0.15 fF/um (the kit's extraction rules: 17.5 aF/um2 area, 37.8 aF/um per
 * edge to substrate, 50 aF/um sidewall at 0.3 um).  Each goes when the macro is drawn.
-* integrating nodes: G1, G2, G4 drains, G3 and G4 gates, C1, cmfb X (240 um)
-cwxp xp vss 36f
-cwxn xn vss 36f
+* integrating nodes: G1, G2, G4 drains, G3 and G4 gates, C1, cmfb X (300 um)
+cwxp xp vss 45f
+cwxn xn vss 45f
 * G3 drains, G2 gates, C2, cmfb Y, out_buf (260 um)
 cwyp yp vss 39f
 cwyn yn vss 39f
-* CMFB outputs to the loads: three cells on X (200 um), one on Y (80 um)
-cwvcmx vcmx vss 30f
-cwvcmy vcmy vss 12f
-* trim DAC to the four cells' shifters (300 um); vshp also runs 130 um along the DAC's units
-cwvshp vshp vss 65f
-cwvshn vshn vss 45f
+* CMFB outputs to the loads: three cells on X (250 um), one on Y (120 um)
+cwvcmx vcmx vss 38f
+cwvcmy vcmy vss 18f
+* trim DAC to the four cells' shifters (350 um); vshp also runs 130 um along the DAC's units
+cwvshp vshp vss 72f
+cwvshn vshn vss 53f
 * bias to the cells, the CMFBs, the DAC and the buffer; viref also runs 130 um along the
 * DAC's unit gates
-cwvbp vbp vss 45f
-cwvbn ibias vss 60f
+cwvbp vbp vss 53f
+cwvbn ibias vss 68f
 cwvcm vcm vss 38f
 cwvtrk vtrk vss 38f
 cwviref viref vss 29f

@@ -1,21 +1,24 @@
 # Floorplan sketch and wire loads
 
 The macro itself is not drawn yet, but its schematic must carry the wires between its blocks.
-We placed the blocks on paper at the sizes that the two drawn cells and the device areas of
-the other three suggest, measured the length of each net between blocks, and put one
-capacitor to `vss` on each net at the end of `spice/semlina.spice`.
+We placed the blocks on paper, the two drawn cells at their size and the other three at what
+their device areas suggest, with the four transconductors as a 2 x 2 block. We then measured
+the length of each net between blocks and put one capacitor to `vss` on each net at the end
+of `spice/semlina.spice`.
 
 ```
-    +--------------------+   +-------------------------------+
-    | bias_sf  80 x 60   |   | trim_dac  130 x 80 (69 units) |
-    +--------------------+   +-------------------------------+
-    +--------+--------+--------+--------+
-    |  G1    |  G2    |  G4    |  G3    |   gm_obccp, 60 x 50 each
-    +--------+--------+--------+--------+
+    +-------------------+  +---------------------------------+
+    | bias_sf  80 x 60  |  | trim_dac  130 x 80 (69 units)   |
+    +-------------------+  +---------------------------------+
+    +----------------+----------------+
+    |  G1            |  G2            |   gm_obccp, 111 x 87 each (drawn)
+    +----------------+----------------+
+    |  G4            |  G3            |
+    +----------------+----------------+
     +--------+--------------+----------------------+--------+---------+
     | cmfb X | C1 2 x 15 um | C2 2 x 24 um         | cmfb Y | out_buf |
     +--------+--------------+----------------------+--------+---------+
-     inp, inn enter at the left (G1); outp, outn leave at the right
+     cmfb_amp 69 x 27 (drawn); inp, inn enter at the left (G1); outp, outn leave at the right
 ```
 
 A wire is metal2 at 0.3 um with one neighbour at minimum space: 0.15 fF/um from the kit's
@@ -24,14 +27,14 @@ at 0.3 um).
 
 | Net | Runs between | Length (um) | Load (fF) |
 |---|---|---|---|
-| xp, xn | G1, G2, G4 drains; G3, G4 gates; C1; cmfb X | 240 | 36 each |
+| xp, xn | G1, G2, G4 drains; G3, G4 gates; C1; cmfb X | 300 | 45 each |
 | yp, yn | G3 drains; G2 gates; C2; cmfb Y; out_buf | 260 | 39 each |
-| vcmx | cmfb X to the loads of G1, G2, G4 | 200 | 30 |
-| vcmy | cmfb Y to the loads of G3 | 80 | 12 |
-| vshp | trim_dac to the four shifters, plus 130 um along the DAC's units | 430 | 65 |
-| vshn | trim_dac to the four shifters | 300 | 45 |
-| vbp | bias_sf to the four cells | 300 | 45 |
-| ibias (vbn) | bias_sf to the cells, both CMFBs and out_buf | 400 | 60 |
+| vcmx | cmfb X to the loads of G1, G2, G4 | 250 | 38 |
+| vcmy | cmfb Y to the loads of G3 | 120 | 18 |
+| vshp | trim_dac to the four shifters, plus 130 um along the DAC's units | 480 | 72 |
+| vshn | trim_dac to the four shifters | 350 | 53 |
+| vbp | bias_sf to the four cells | 350 | 53 |
+| ibias (vbn) | bias_sf to the cells, both CMFBs and out_buf | 450 | 68 |
 | vcm, vtrk | bias_sf to both CMFBs | 250 | 38 each |
 | viref | bias_sf to trim_dac, plus 130 um along the units' gates | 190 | 29 |
 | inp, inn | pins to G1 | 50 | 8 each |
