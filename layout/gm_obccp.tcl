@@ -143,31 +143,29 @@ proc group {row x y type w l nf ring units} {
 cellname create gm_obccp
 load gm_obccp
 
-# row 0: shifter resistors with a dummy strip each side, shifter diodes, shifter sinks
-set x [expr {$x_left}]
+# row 0: shifter resistors lying down, a dummy strip above and below; R1 reaches up,
+# R2 down. Turned 90 degrees clockwise, a point (u, v) of the cell lands at (v, -u).
 set rc [resistors $l_r 4]
 lassign $bbox($rc) llx lly urx ury
-lassign [place $rc $x 0] ox oy
-set strip 0.83
-foreach k {0 1 2 3} top {vss g1 g2 vss} bottom {vss h1 h2 vss} {
-    set xs [expr {$ox + ($k - 1.5) * $strip}]
-    if {$top eq "vss"} {
-        rect metal1 [expr {$xs - 0.125}] [expr {$oy + $lly}] [expr {$xs + 0.125}] [expr {$oy + $ury}]
+set ox [expr {$x_left - $lly}]
+set oy $urx
+box values 0 0 0 0
+getcell $rc 90 child 0 0 parent [um $ox] [um $oy]
+set pad [expr {$ury - 1.3}]
+foreach k {0 1 2 3} net1 {vss g1 g2 vss} net2 {vss h1 h2 vss} side {up up down up} {
+    set ys [expr {$oy - ($k - 1.5) * 0.83}]
+    if {$net1 eq "vss"} {
+        rect metal1 [expr {$ox + $lly}] [expr {$ys - 0.125}] [expr {$ox + $ury}] [expr {$ys + 0.125}]
     } else {
-        via1 $xs [expr {$oy + $ury - 1.3}]
-        reach 0 $top $xs [expr {$oy + $ury - 1.3}]
-        via1 $xs [expr {$oy + $lly + 1.3}]
-        reach 0 $bottom $xs [expr {$oy + $lly + 1.3}] down
+        foreach xs [list [expr {$ox - $pad}] [expr {$ox + $pad}]] net [list $net2 $net1] {
+            via1 $xs $ys h
+            reach 0 $net $xs $ys $side
+        }
     }
 }
-rect metal1 [expr {$ox - 0.15}] -0.7 [expr {$ox + 0.15}] [expr {$oy + $lly + 0.1}]
-lappend rows(0) [list 0 [expr {$ury - $lly}] [expr {$x + $urx - $llx}]]
-set x [expr {$x + $urx - $llx + $gap}]
-set x [group 0 $x 0 nfet_01v8_lvt [expr {$w_md / 2}] $l_md 2 vss \
-    {{vss vss vss} {h1 h1 sa} {h2 h2 sb} {vss vss vss}}]
-set x [group 0 $x 0 nfet_01v8 $w_sn $l_sn 1 vss \
-    {{vss vss vss} {h1 vshn vss} {h2 vshn vss} {vss vss vss}}]
-set right0 $x
+rect metal1 [expr {$ox - 0.15}] -0.7 [expr {$ox + 0.15}] 0.1
+lappend rows(0) [list 0 [expr {$urx - $llx}] [expr {$x_left + $ury - $lly}]]
+set right0 [expr {$x_left + $ury - $lly + $gap}]
 
 # the rows above start at their channel's top; y is filled in row by row
 proc channel_height {row} {
@@ -184,36 +182,45 @@ proc row_top {row} {
     return $top
 }
 
-# row 1: input followers as a common-centroid quad (A B B A, dummies at the ends),
-# follower feedback devices, controlled pair interdigitated (A B B A)
+# row 1: shifter diodes and sinks, each pair between dummies
 set y1 [expr {[row_top 0] + [channel_height 0]}]
 set x $x_left
-set x [group 1 $x $y1 nfet_01v8_lvt [expr {$w_fol / 2}] $l_fol 2 vss \
-    {{vss vss vss} {fa inp sa} {fb inn sb} {fb inn sb} {fa inp sa} {vss vss vss}}]
-set x [group 1 $x $y1 nfet_01v8_lvt $w_fvf $l_fvf 1 vss \
-    {{vss vss vss} {sa fa vss} {sb fb vss} {vss vss vss}}]
-set x [group 1 $x $y1 nfet_01v8_lvt [expr {$w_me / 2}] $l_me 1 vss \
-    {{vss vss vss} {outn g1 sb} {outp g2 sa} {outp g2 sa} {outn g1 sb} {vss vss vss}}]
+set x [group 1 $x $y1 nfet_01v8_lvt [expr {$w_md / 2}] $l_md 2 vss \
+    {{vss vss vss} {h1 h1 sa} {h2 h2 sb} {vss vss vss}}]
+set x [group 1 $x $y1 nfet_01v8 $w_sn $l_sn 1 vss \
+    {{vss vss vss} {h1 vshn vss} {h2 vshn vss} {vss vss vss}}]
 set right1 $x
 
-# row 2: loads (A B B A), shifter sources, shifter diode currents
+# row 2: input followers as a common-centroid quad (A B B A, dummies at the ends),
+# follower feedback devices, controlled pair interdigitated (A B B A)
 set y2 [expr {[row_top 1] + [channel_height 1]}]
 set x $x_left
-set x [group 2 $x $y2 pfet_01v8_lvt [expr {$w_ld / 2}] $l_ld 1 vdd \
-    {{vdd vdd vdd} {outp vcmc vdd} {outn vcmc vdd} {outn vcmc vdd} {outp vcmc vdd} {vdd vdd vdd}}]
-set x [group 2 $x $y2 pfet_01v8_lvt $w_sp $l_sp 1 vdd \
-    {{vdd vdd vdd} {g1 vshp vdd} {g2 vshp vdd} {vdd vdd vdd}}]
-set x [group 2 $x $y2 pfet_01v8_lvt $w_if $l_if 1 vdd \
-    {{vdd vdd vdd} {h1 vbp vdd} {h2 vbp vdd} {vdd vdd vdd}}]
+set x [group 2 $x $y2 nfet_01v8_lvt [expr {$w_fol / 2}] $l_fol 2 vss \
+    {{vss vss vss} {fa inp sa} {fb inn sb} {fb inn sb} {fa inp sa} {vss vss vss}}]
+set x [group 2 $x $y2 nfet_01v8_lvt $w_fvf $l_fvf 1 vss \
+    {{vss vss vss} {sa fa vss} {sb fb vss} {vss vss vss}}]
+set x [group 2 $x $y2 nfet_01v8_lvt [expr {$w_me / 2}] $l_me 1 vss \
+    {{vss vss vss} {outn g1 sb} {outp g2 sa} {outp g2 sa} {outn g1 sb} {vss vss vss}}]
 set right2 $x
 
-# row 3: follower currents
+# row 3: loads (A B B A) and shifter sources
 set y3 [expr {[row_top 2] + [channel_height 2]}]
 set x $x_left
-set x [group 3 $x $y3 pfet_01v8_lvt [expr {$w_it / 4}] $l_it 4 vdd \
-    {{fa vbp vdd} {fb vbp vdd}}]
+set x [group 3 $x $y3 pfet_01v8_lvt [expr {$w_ld / 2}] $l_ld 1 vdd \
+    {{vdd vdd vdd} {outp vcmc vdd} {outn vcmc vdd} {outn vcmc vdd} {outp vcmc vdd} {vdd vdd vdd}}]
+set x [group 3 $x $y3 pfet_01v8_lvt $w_sp $l_sp 1 vdd \
+    {{vdd vdd vdd} {g1 vshp vdd} {g2 vshp vdd} {vdd vdd vdd}}]
 set right3 $x
-set ytop [expr {[row_top 3] + [channel_height 3]}]
+
+# row 4: follower currents, shifter diode currents
+set y4 [expr {[row_top 3] + [channel_height 3]}]
+set x $x_left
+set x [group 4 $x $y4 pfet_01v8_lvt [expr {$w_it / 2}] $l_it 2 vdd \
+    {{fa vbp vdd} {fb vbp vdd}}]
+set x [group 4 $x $y4 pfet_01v8_lvt $w_if $l_if 1 vdd \
+    {{vdd vdd vdd} {h1 vbp vdd} {h2 vbp vdd} {vdd vdd vdd}}]
+set right4 $x
+set ytop [expr {[row_top 4] + [channel_height 4]}]
 
 # channels: one metal3 track a net above each row (below row 0 for the
 # resistors' lower ends), metal2 reaches, spines left of the rows
@@ -270,23 +277,23 @@ foreach net $spines {
 # supply rails on metal1 under each row, strapped to every ring: vss to a spine on the
 # right, vdd to a spine on the far left; one nwell over both pfet rows
 set x_vdd [expr {$x_spine - 0.8}]
-set x_right [expr {max($right0, $right1, $right2, $right3) + 0.5}]
-foreach r {0 1} y [list 0 $y1] {
+set x_right [expr {max($right0, $right1, $right2, $right3, $right4) + 0.5}]
+foreach y [list 0 $y1 $y2] {
     wire metal1 0.4 [expr {$x_left - 0.4}] [expr {$y - 0.7}] $x_right [expr {$y - 0.7}]
 }
-wire metal1 0.6 $x_right -0.7 $x_right [expr {$y1 - 0.7}]
-foreach r {2 3} y [list $y2 $y3] {
+wire metal1 0.6 $x_right -0.7 $x_right [expr {$y2 - 0.7}]
+foreach r {3 4} y [list $y3 $y4] {
     wire metal1 0.4 $x_vdd [expr {$y - 0.7}] [expr {[set right$r] - $gap + 0.4}] [expr {$y - 0.7}]
 }
-wire metal1 0.6 $x_vdd [expr {$y2 - 0.7}] $x_vdd [expr {$y3 - 0.7}]
-rect nwell [expr {$x_left - 0.6}] [expr {$y2 - 0.6}] [expr {max($right2, $right3) - $gap + 0.6}] [expr {[row_top 3] + 0.6}]
+wire metal1 0.6 $x_vdd [expr {$y3 - 0.7}] $x_vdd [expr {$y4 - 0.7}]
+rect nwell [expr {$x_left - 0.6}] [expr {$y3 - 0.6}] [expr {max($right3, $right4) - $gap + 0.6}] [expr {[row_top 4] + 0.6}]
 
 # ports
 foreach net {inp inn outp outn vshp vshn vcmc vbp} {
     lassign $label($net) lx ly
     pin $net metal3 $lx $ly
 }
-pin vdd metal1 $x_vdd $y2
+pin vdd metal1 $x_vdd $y3
 pin vss metal1 $x_right 0
 rect metal3 [expr {$x_vdd - 0.3}] [expr {$ytop - 0.3}] [expr {$x_vdd + 0.3}] [expr {$ytop + 0.3}]
 pin vbn metal3 $x_vdd $ytop
