@@ -5,8 +5,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem wants a HOME with .xschem, or some runs exit 1 with no netlist (tool notes).
 XHOME := $(abspath build/xhome)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PROBED := build/probed/semlina_probed.spice
 
-.PHONY: netlist test signoff clean deps
+.PHONY: netlist layout layout-png test signoff crossings clean deps
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
@@ -15,15 +19,42 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(abspath build/netlist) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
+# The macro with 0 V probes at the cmfb_amp outputs, for benches/cmloop.sp
+$(PROBED): spice/semlina.spice build/netlist/cmfb_amp.spice tools/probe_macro.py
+	python3 tools/probe_macro.py spice/semlina.spice build/netlist/cmfb_amp.spice $@
+
+# Drawn cells: each layout/CELL.tcl is a Magic batch script that writes build/gds/CELL.gds.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# A PNG of every built layout, for docs/layout.
+layout-png:
+	@mkdir -p docs/layout
+	@for gds in $(wildcard build/gds/*.gds); do \
+	    png=docs/layout/$$(basename $$gds .gds).png; \
+	    klayout -zz -r tools/layout_png.py -rd gds=$$gds -rd png=$$png && echo "wrote $$png" || exit 1; \
+	done
+
 # The Python packages the tester and its tests import (numpy, pytest), from PyPI if missing.
 deps:
 	@python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
-test: deps netlist
+test: deps netlist $(PROBED)
 	python3 -m pytest -q tests
 
-signoff: deps netlist
-	signoff run signoff/semlina.toml
+# Every configuration in signoff/, the drawn cells before the macro; each ends on its verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: deps netlist layout $(PROBED)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI).
+crossings: deps netlist layout $(PROBED)
+	signoff run benches/crossings.toml --out build/crossings
 
 clean:
 	rm -rf build

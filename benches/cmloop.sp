@@ -1,71 +1,69 @@
-* cmloop: phase margin of each common-mode loop (specification row cmfb_pm).
+* cmloop: phase margin of each common-mode loop at trim codes 0, 16 and 31 (row cmfb_pm)
 *
-* Method: Middlebrook's double injection at the loop-break probe that the macro carries
-* between each cmfb_amp output (driver side, vcm?a) and the gates of the loads it drives
-* (load side, vcm?): the 0 V sources xdut.vbrkx and xdut.vbrky.
-*  1. voltage injection: the probe source gets AC 1; Tv = -v(driver side) / v(load side).
-*  2. current injection: 1 A AC into the load-side node, probe source at 0;
-*     Ti = -i(driver to load) / i(into load) = i(probe) / (1 - i(probe)),
-*     where i(probe) is ngspice's current through the probe (load side to driver side).
-*  T = (Tv Ti - 1) / (Tv + Ti + 2) is the loop gain with both loadings kept.
-* The phase margin is 180 + phase(T) where |T| = 1; the worse of the two loops is printed.
-* The filter is closed, at mid-code 16, inputs at the common mode through 1 kOhm.
-.include ../spice/semlina.spice
+* Middlebrook's double injection at the 0 V probes of the macro's probed copy, which make
+* builds from spice/semlina.spice (tools/probe_macro.py): vprobe_vcm? runs from the loads'
+* gates (vcm?) to the cmfb_amp output (vcm?_drv).
+*  1. voltage injection: the probe gets AC 1; Tv = -v(driver side) / v(load side).
+*  2. current injection: 1 A AC into the load side, probe at 0; with i(probe) the current
+*     through it from load to driver side, Ti = i(probe) / (1 - i(probe)).
+*  T = (Tv Ti - 1) / (Tv + Ti + 2), the loop gain with both loadings kept.
+* The phase margin is 180 + phase(T) where |T| = 1. The trim moves the cells' currents and
+* so the loop gain: each loop is measured at codes 0, 16 and 31, with the filter closed and
+* its inputs at the common mode. pm_cN is the worse loop at code N, pm_deg the worst of all.
+.param code=16
+.include ../build/probed/semlina_probed.spice
+.include fixture.inc
 vdd vdd 0 {vdd}
-ib vdd ibias 10u
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 {vdd}
-vsp sp 0 0.9
-vsn sn 0 0.9
-rp sp inp 1k
-rn sn inn 1k
-cop outp 0 1p
-con outn 0 1p
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
+xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina_probed
 iinjx 0 xdut.vcmx dc 0 ac 0
 iinjy 0 xdut.vcmy dc 0 ac 0
+
 .control
 set units=degrees
-op
-* loop X
-alter v.xdut.vbrkx acmag=1
-ac dec 40 10k 1g
-let tvx = -v(xdut.vcmxa)/v(xdut.vcmx)
-alter v.xdut.vbrkx acmag=0
-alter iinjx acmag=1
-ac dec 40 10k 1g
-let ipx = i(v.xdut.vbrkx)
-let tix = ipx/(1-ipx)
-alter iinjx acmag=0
-* loop Y
-alter v.xdut.vbrky acmag=1
-ac dec 40 10k 1g
-let tvy = -v(xdut.vcmya)/v(xdut.vcmy)
-alter v.xdut.vbrky acmag=0
-alter iinjy acmag=1
-ac dec 40 10k 1g
-let ipy = i(v.xdut.vbrky)
-let tiy = ipy/(1-ipy)
-let tx = (ac1.tvx*ac2.tix - 1)/(ac1.tvx + ac2.tix + 2)
-let ty = (ac3.tvy*tiy - 1)/(ac3.tvy + tiy + 2)
-let magx = db(tx)
-let phx = cph(tx)
-let magy = db(ty)
-let phy = cph(ty)
-let dcx = magx[0]
-let dcy = magy[0]
-meas ac ugf_x when magx=0
-meas ac phu_x find phx when magx=0
-meas ac ugf_y when magy=0
-meas ac phu_y find phy when magy=0
-let pm_x = 180 + phu_x
-let pm_y = 180 + phu_y
-let pm_deg = min(pm_x, pm_y)
-let ugf_x_mhz = ugf_x/1e6
-let ugf_y_mhz = ugf_y/1e6
-print dcx dcy ugf_x_mhz ugf_y_mhz pm_x pm_y pm_deg
+alter vsp acmag=0
+alter vsn acmag=0
+set worst = 360
+foreach code 0 16 31
+  let c = $code
+  alter et0 gain = c % 2
+  alter et1 gain = floor(c/2) % 2
+  alter et2 gain = floor(c/4) % 2
+  alter et3 gain = floor(c/8) % 2
+  alter et4 gain = floor(c/16) % 2
+
+  set codeworst = 360
+  foreach side x y
+    alter v.xdut.vprobe_vcm$side acmag=1
+    ac dec 40 10k 1g
+    let tv = -v(xdut.vcm{$side}_drv)/v(xdut.vcm$side)
+    set voltplot = $curplot
+    alter v.xdut.vprobe_vcm$side acmag=0
+    alter iinj$side acmag=1
+    ac dec 40 10k 1g
+    let ip = i(v.xdut.vprobe_vcm$side)
+    let ti = ip/(1 - ip)
+    alter iinj$side acmag=0
+    let tl = ({$voltplot}.tv*ti - 1)/({$voltplot}.tv + ti + 2)
+    let mag = db(tl)
+    let ph = cph(tl)
+    meas ac ugf when mag=0
+    meas ac phu find ph when mag=0
+    let pm_{$side}_c$code = 180 + phu
+    let ugf_{$side}_c{$code}_mhz = ugf/1e6
+    print pm_{$side}_c$code ugf_{$side}_c{$code}_mhz
+    let pm = 180 + phu
+    if pm < $codeworst
+      set codeworst = "$&pm"
+    end
+  end
+  let pm_c$code = $codeworst
+  print pm_c$code
+  if pm_c$code < $worst
+    set worst = "$codeworst"
+  end
+end
+
+let pm_deg = $worst
+print pm_deg
 .endc
 .end

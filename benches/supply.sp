@@ -1,26 +1,15 @@
 * supply: power-up of the common modes (rows cm_settle, out_cm and the project's core_cm).
-* VDD ramps 0 to vdd in 10 us; the 10 uA bias follows it (a current of 10 uA * v(vdd)/vdd);
-* the trim word is code 16 with trim4 tied to the ramping supply. Inputs sit at 0.9 V
-* through 1 kOhm; each output carries 1 pF.
+* VDD ramps 0 to vdd in 10 us; the fixture's 10 uA bias and the trim word (code 16) follow
+* it. Inputs sit at 0.9 V through 1 kOhm; each output carries 1 pF.
 *   settle_us     time after the ramp's end until the output common mode and both
 *                 integrator common modes stay within 10 mV of their values at the end
 *   out_cm_v      output common mode at the end (mean over the last microsecond)
 *   core_cm_err_mv  the integrator common mode (X or Y, the larger error) against vcm at
 *                 the end: a node stuck near a rail passes the first two, not this one
+.param code=16
 .include ../spice/semlina.spice
+.include fixture.inc
 vdd vdd 0 pwl(0 0 10u {vdd})
-bib vdd ibias i='10u*v(vdd)/{vdd}'
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-rt4 trim4 vdd 1
-vsp sp 0 0.9
-vsn sn 0 0.9
-rp sp inp 1k
-rn sn inn 1k
-cop outp 0 1p
-con outn 0 1p
 xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
 .control
 tran 20n 60u uic

@@ -1,38 +1,24 @@
 * trimscan: cutoff at all 32 trim codes at the corner (rows trim_span_down, trim_span_up,
-* trim_step). fc(c) is the -3 dB frequency of v(outp)-v(outn) against its gain at 1 kHz.
+* trim_step, trim_step_mismatch). fc(c) is the -3 dB frequency of v(outp)-v(outn) against its
+* gain at 1 kHz.
 *   span_down_pct = 100 (1 - fc(0)/fc(16))     span_up_pct = 100 (fc(31)/fc(16) - 1)
 *   step_max_pct  = max over c of 100 (fc(c+1) - fc(c)) / fc(16)
 * Also prints step_min_pct (a negative one would be a non-monotonic code).
+.param code=0
 .include ../spice/semlina.spice
+.include fixture.inc
 vdd vdd 0 {vdd}
-ib vdd ibias 10u
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 0
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac -0.5
-rp sp inp 1k
-rn sn inn 1k
-cop outp 0 1p
-con outn 0 1p
 xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
+
 .control
-let vhi = @vdd[dc]
 let fcs = vector(32)
 let c = 0
 while c < 32
-  let b0 = vhi*(c % 2)
-  let b1 = vhi*(floor(c/2) % 2)
-  let b2 = vhi*(floor(c/4) % 2)
-  let b3 = vhi*(floor(c/8) % 2)
-  let b4 = vhi*(floor(c/16) % 2)
-  alter vt0 dc = b0
-  alter vt1 dc = b1
-  alter vt2 dc = b2
-  alter vt3 dc = b3
-  alter vt4 dc = b4
+  alter et0 gain = c % 2
+  alter et1 gain = floor(c/2) % 2
+  alter et2 gain = floor(c/4) % 2
+  alter et3 gain = floor(c/8) % 2
+  alter et4 gain = floor(c/16) % 2
   ac dec 100 1k 4meg
   let hdb = db(v(outp)-v(outn))
   let lim = hdb[0] - 3.0103
@@ -41,6 +27,7 @@ while c < 32
   destroy
   let c = c + 1
 end
+
 let fc16 = fcs[16]
 let span_down_pct = 100*(1 - fcs[0]/fc16)
 let span_up_pct = 100*(fcs[31]/fc16 - 1)

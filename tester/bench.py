@@ -129,11 +129,12 @@ def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
     return "\n".join(out) + "\n"
 
 
-def fixture(code, vin=None):
-    """The bench around the macro at a trim code.
+def fixture(code, vin=None, top="semlina", ac=True):
+    """The bench around the macro (subcircuit top) at a trim code.
 
-    vin: None for AC only (0.5 V on each side, opposite phase), or a dict
-    {"f": Hz, "ap": peak volts per side} for a sine (differential peak 2 ap).
+    vin: None for AC only (0.5 V on each side, opposite phase, or no AC when ac
+    is false), or a dict {"f": Hz, "ap": peak volts per side} for a sine
+    (differential peak 2 ap).
     """
     if not 0 <= code < (1 << BITS):
         raise BenchError(f"trim code {code} outside 0..{(1 << BITS) - 1}")
@@ -143,7 +144,9 @@ def fixture(code, vin=None):
         "vvss vss 0 0",
         "ibias vdd ibias 10u",
     ]
-    if vin is None:
+    if vin is None and not ac:
+        lines += ["vinp inp_s 0 dc 0.9", "vinn inn_s 0 dc 0.9"]
+    elif vin is None:
         lines += ["vinp inp_s 0 dc 0.9 ac 0.5",
                   "vinn inn_s 0 dc 0.9 ac 0.5 180"]
     else:
@@ -155,7 +158,7 @@ def fixture(code, vin=None):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines.append(f"vtrim{bit} trim{bit} 0 {level}")
     lines += ["cloadp outp 0 1p", "cloadn outn 0 1p",
-              "xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd vss semlina"]
+              f"xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd vss {top}"]
     return lines
 
 

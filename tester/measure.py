@@ -16,7 +16,7 @@ import numpy as np
 __all__ = [
     "MeasureError", "FilterRefused", "TARGET_DB", "F_REF", "F_TEST", "F_TARGET",
     "db", "diff_gain", "gain_at", "f3db", "harmonics", "integrated_noise_uvrms",
-    "flicker_share_pct", "butterworth_fc", "check_filter",
+    "flicker_share_pct", "butterworth_fc", "check_filter", "phase_margin",
 ]
 
 #: the -3 dB point: |H| = 1/sqrt(2), -3.0103 dB (the "-3.01 dB" of the specification)
@@ -109,6 +109,44 @@ def f3db(freq, h, f_ref=F_REF, drop_db=TARGET_DB):
             w = (drop_db - r0) / (r1 - r0)
             return float(10 ** (math.log10(f0) + w * (math.log10(f1) - math.log10(f0))))
     raise MeasureError(f"f3db: the gain does not fall by {-drop_db:.2f} dB up to {freq[-1]:g} Hz")
+
+
+def phase_margin(freq, loop):
+    """(unity-gain frequency, phase margin in degrees) of a loop gain T(f).
+
+    T is the return ratio with the sign that makes negative feedback positive at
+    the lowest frequency (phase near 0 there); the margin is 180 + phase(T) where
+    |T| crosses 1, on log |T| and the unwrapped phase interpolated in log f.  With
+    several crossings the worst margin is returned, with its frequency.
+    """
+    freq = np.asarray(freq, dtype=float)
+    t = np.asarray(loop, dtype=complex)
+    _finite("phase_margin", freq, t)
+    if freq.ndim != 1 or freq.size != t.size or freq.size < 2:
+        raise MeasureError("phase_margin: frequency and loop-gain vectors differ or are too short")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("phase_margin: frequencies must be positive and rising")
+    if np.any(t == 0):
+        raise MeasureError("phase_margin: the loop gain is zero somewhere in the sweep")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"phase_margin: the loop gain has phase {phase[0]:.1f} deg at "
+                           f"{freq[0]:g} Hz: positive feedback, or the wrong sign")
+    if abs(t[0]) <= 1:
+        raise MeasureError(f"phase_margin: loop gain {20 * math.log10(abs(t[0])):.1f} dB at "
+                           f"{freq[0]:g} Hz, no unity-gain crossing above it")
+    lf = np.log10(freq)
+    lm = np.log10(np.abs(t))
+    worst = None
+    for i in np.nonzero(np.sign(lm[:-1]) != np.sign(lm[1:]))[0]:
+        w = lm[i] / (lm[i] - lm[i + 1])
+        fu = 10 ** (lf[i] + w * (lf[i + 1] - lf[i]))
+        pm = 180.0 + phase[i] + w * (phase[i + 1] - phase[i])
+        if worst is None or pm < worst[1]:
+            worst = (float(fu), float(pm))
+    if worst is None:
+        raise MeasureError(f"phase_margin: |T| stays above 1 up to {freq[-1]:g} Hz")
+    return worst
 
 
 def harmonics(t, y, f0, t_start, periods, orders=(2, 3), step_tol=1e-6):

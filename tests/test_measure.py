@@ -8,7 +8,7 @@ import pytest
 import make_cases
 from tester.measure import (TARGET_DB, FilterRefused, MeasureError, check_filter, diff_gain,
                             f3db, flicker_share_pct, gain_at, harmonics,
-                            integrated_noise_uvrms)
+                            integrated_noise_uvrms, phase_margin)
 from tester.raw import find_plot, read_raw
 
 K_BOLTZMANN = 1.380649e-23
@@ -164,3 +164,49 @@ def test_sanity_check_cutoff_far_off(fc, refused):
             check_filter(g0, g1m)
     else:
         check_filter(g0, g1m)
+
+
+def one_pole_loop(freq, a0=1000.0, pole=1e3, delay=100e-9, sign=1.0):
+    return sign * a0 / (1 + 1j * freq / pole) * np.exp(-2j * np.pi * freq * delay)
+
+
+def test_phase_margin_known_loop():
+    # one pole and a delay: |T| = 1 at pole sqrt(a0^2 - 1), the delay adds 360 fu tau of lag
+    freq = np.logspace(2, 9, 281)
+    fu_want = 1e3 * math.sqrt(1000.0 ** 2 - 1)
+    pm_want = 180 - math.degrees(math.atan(fu_want / 1e3)) - 360 * fu_want * 100e-9
+    fu, pm = phase_margin(freq, one_pole_loop(freq))
+    assert fu == pytest.approx(fu_want, rel=2e-3)
+    assert pm == pytest.approx(pm_want, abs=0.2)        # 54.06 deg
+    fu2, pm2 = phase_margin(freq, one_pole_loop(freq, delay=200e-9))
+    assert pm2 == pytest.approx(pm_want - 36, abs=0.2)  # twice the delay, twice its lag
+
+
+def test_phase_margin_takes_the_worst_crossing():
+    # a loop that dips under 1 and comes back: three crossings, the last one the worst
+    freq = np.logspace(3, 8, 501)
+    dip = (1 + 1j * freq / 3e4) / (1 + 1j * freq / 1e4)
+    t = 2.0 * dip ** 2 / (1 + 1j * freq / 3e6) ** 2 * (1 + 1j * freq / 1e5) ** 2 / (1 + 1j * freq / 1e6) ** 2
+    fu, pm = phase_margin(freq, t)
+    mags = np.abs(t)
+    crossings = np.nonzero(np.sign(mags[:-1] - 1) != np.sign(mags[1:] - 1))[0]
+    assert len(crossings) >= 3
+    pms = [180 + math.degrees(np.angle(t[i])) for i in crossings]
+    assert pm == pytest.approx(min(pms), abs=1.0)
+    assert fu == pytest.approx(freq[crossings[int(np.argmin(pms))]], rel=0.05)
+
+
+def test_phase_margin_refuses_bad_loops():
+    freq = np.logspace(2, 9, 281)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        phase_margin(freq, one_pole_loop(freq, sign=-1.0))
+    with pytest.raises(MeasureError, match="no unity-gain"):
+        phase_margin(freq, one_pole_loop(freq, a0=0.5))
+    with pytest.raises(MeasureError, match="stays above"):
+        phase_margin(freq[:100], one_pole_loop(freq[:100]))
+    bad = one_pole_loop(freq)
+    bad[40] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        phase_margin(freq, bad)
+    with pytest.raises(MeasureError, match="differ"):
+        phase_margin(freq[:-1], one_pole_loop(freq))

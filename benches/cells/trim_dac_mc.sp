@@ -6,10 +6,12 @@
 * Unit sigma comes from the vshp diode MDP's current, which by KCL at vshp is the units'
 * current exactly; the test copy adds its own mismatch, a gain that varies with the code (its
 * gm/I does).
-* With Iu = (I(31) - I(0))/31 of the sample, bit k's error in units
+* With Iu = (I(31) - I(0))/31 of the sample, the error of weight 2^k in units
 * e_k = (I(2^k) - I(0))/Iu - 2^k varies over the samples by 2^k (1 - 2^k/31) sigma_u^2 (its
-* mean, a small systematic part, is removed); the five bits are pooled. A second estimate comes
-* from the 15-to-16 carry alone (also on MDP): its step varies by sqrt(31) sigma_u units.
+* mean, a small systematic part, is removed); the five weights are pooled (codes 4, 8 and 16
+* are one, two and four segments of 4 units). A second estimate comes from the 15-to-16 carry
+* alone (also on MDP): segment 4 on, bits 0 and 1 off, so the step varies by sqrt(7) sigma_u
+* units.
 * The steps and I(16) are read on the test copy, as a cell's copy sees them.
 * Prints: sigma_unit_pct, sigma_unit_carry_pct, step1516_mean_pct, step1516_sigma_pct,
 *         step_max_pct and step_min_pct (worst samples; > 0 is monotonic), i16_mean_ua,
@@ -91,7 +93,7 @@ end
 let sigma_unit_pct = 100*sqrt(vsum/5)
 let step1516_mean_pct = mean(s1516)
 let step1516_sigma_pct = sqrt(mean(s1516*s1516) - mean(s1516)^2)
-let sigma_unit_carry_pct = sqrt(mean(c1516*c1516) - mean(c1516)^2)/sqrt(31)
+let sigma_unit_carry_pct = sqrt(mean(c1516*c1516) - mean(c1516)^2)/sqrt(7)
 let step_max_pct = vecmax(smax)
 let step_min_pct = vecmin(smin)
 let i16_mean_ua = mean(i16s)*1e6

@@ -1,4 +1,11 @@
-* trim_dac codes, ff_hot (ff, 1.98 V, 125 C): I_DAC at all 32 codes (docs/cells/trim_dac.md)
+* trim_dac codes: I_DAC at all 32 codes at one corner (docs/cells/trim_dac.md)
+* Corner: the three lines after this header, tt (tt, 1.80 V, 27 C) as written. The others
+* are the same deck with those lines rewritten, from benches/cells:
+*   ss_cold  sed -e 's/ tt$/ ss/' -e 's/^.param vdd=1.8$/.param vdd=1.62/' -e 's/^.temp 27$/.temp -40/'
+*   ss_hot   sed -e 's/ tt$/ ss/' -e 's/^.param vdd=1.8$/.param vdd=1.62/' -e 's/^.temp 27$/.temp 125/'
+*   ff_hot   sed -e 's/ tt$/ ff/' -e 's/^.param vdd=1.8$/.param vdd=1.98/' -e 's/^.temp 27$/.temp 125/'
+* piped to ngspice, e.g. sed ... trim_dac_codes.sp | ngspice -b (includes resolve from
+* benches/cells, so run it there).
 * I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp at 0.9 V drain-source (vt), the way
 * the cells copy it; eight more such copies on vshp at 1.0 V and eight nfet_01v8 W=1 L=8 sinks
 * on vshn at 0.8 V drain stand for the four transconductors' copies (their supply is vl, not
@@ -8,9 +15,9 @@
 *         copy16 (vshn sink / I_DAC at code 16), copy_min, copy_max (over all codes),
 *         isup16_ua (cell supply current at code 16), vshp, vshn and vx (the vshn loop's
 *         summing node) at codes 0 and 31.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.param vdd=1.98
-.temp 125
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
 .include ../../build/netlist/trim_dac.spice
 
 vdd vdd 0 {vdd}
