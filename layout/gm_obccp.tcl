@@ -2,12 +2,12 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_obccp.tcl
 
 # sizes (xschem/gm_obccp.sch); ME and ML are drawn as two units each
-set w_fol 8.0;   set l_fol 2.0
+set w_fol 16.0;  set l_fol 4.0
 set w_fvf 4.0;   set l_fvf 1.0
 set w_md 14.0;   set l_md 4.0
-set w_me 1.8;    set l_me 4.0
+set w_me 2.2;    set l_me 5.0
 set w_sn 1.0;    set l_sn 8.0
-set w_ld 3.0;    set l_ld 2.0
+set w_ld 3.6;    set l_ld 2.4
 set w_sp 8.0;    set l_sp 8.0
 set w_if 4.0;    set l_if 8.0
 set w_it 32.0;   set l_it 8.0
@@ -143,8 +143,9 @@ proc group {row x y type w l nf ring units} {
 cellname create gm_obccp
 load gm_obccp
 
-# row 0: shifter resistors lying down, a dummy strip above and below; R1 reaches up,
-# R2 down. Turned 90 degrees clockwise, a point (u, v) of the cell lands at (v, -u).
+# row 0: shifter resistors lying down, a dummy strip above and below (R1 reaches up, R2
+# down; turned 90 degrees clockwise, a point (u, v) of the cell lands at (v, -u)), then the
+# controlled pair interdigitated (A B B A)
 set rc [resistors $l_r 4]
 lassign $bbox($rc) llx lly urx ury
 set ox [expr {$x_left - $lly}]
@@ -165,7 +166,10 @@ foreach k {0 1 2 3} net1 {vss g1 g2 vss} net2 {vss h1 h2 vss} side {up up down u
 }
 rect metal1 [expr {$ox - 0.15}] -0.7 [expr {$ox + 0.15}] 0.1
 lappend rows(0) [list 0 [expr {$urx - $llx}] [expr {$x_left + $ury - $lly}]]
-set right0 [expr {$x_left + $ury - $lly + $gap}]
+set x [expr {$x_left + $ury - $lly + $gap}]
+set x [group 0 $x 0 nfet_01v8_lvt [expr {$w_me / 2}] $l_me 1 vss \
+    {{vss vss vss} {outn g1 sb} {outp g2 sa} {outp g2 sa} {outn g1 sb} {vss vss vss}}]
+set right0 $x
 
 # the rows above start at their channel's top; y is filled in row by row
 proc channel_height {row} {
@@ -191,16 +195,14 @@ set x [group 1 $x $y1 nfet_01v8 $w_sn $l_sn 1 vss \
     {{vss vss vss} {h1 vshn vss} {h2 vshn vss} {vss vss vss}}]
 set right1 $x
 
-# row 2: input followers as a common-centroid quad (A B B A, dummies at the ends),
-# follower feedback devices, controlled pair interdigitated (A B B A)
+# row 2: input followers as a common-centroid quad (A B B A, dummies at the ends) and the
+# follower feedback devices
 set y2 [expr {[row_top 1] + [channel_height 1]}]
 set x $x_left
 set x [group 2 $x $y2 nfet_01v8_lvt [expr {$w_fol / 2}] $l_fol 2 vss \
     {{vss vss vss} {fa inp sa} {fb inn sb} {fb inn sb} {fa inp sa} {vss vss vss}}]
 set x [group 2 $x $y2 nfet_01v8_lvt $w_fvf $l_fvf 1 vss \
     {{vss vss vss} {sa fa vss} {sb fb vss} {vss vss vss}}]
-set x [group 2 $x $y2 nfet_01v8_lvt [expr {$w_me / 2}] $l_me 1 vss \
-    {{vss vss vss} {outn g1 sb} {outp g2 sa} {outp g2 sa} {outn g1 sb} {vss vss vss}}]
 set right2 $x
 
 # row 3: loads (A B B A) and shifter sources
