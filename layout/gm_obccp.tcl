@@ -2,7 +2,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_obccp.tcl
 
 # sizes (xschem/gm_obccp.sch); ME and ML are drawn as two units each
-set w_fol 16.0;  set l_fol 4.0
+set w_fol 8.0;   set l_fol 2.0
 set w_fvf 4.0;   set l_fvf 1.0
 set w_md 14.0;   set l_md 4.0
 set w_me 2.2;    set l_me 5.0

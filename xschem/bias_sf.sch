@@ -83,13 +83,13 @@ C {lab_pin.sym} 580 600 0 1 {name=l_MV2_G sig_type=std_logic lab=vm}
 C {lab_pin.sym} 620 630 0 0 {name=l_MV2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l_MV2_B sig_type=std_logic lab=vss}
 T {lower diode of the vcm stack} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MRF1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MRF1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l_MRF1_D sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1180 600 0 1 {name=l_MRF1_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1220 630 0 0 {name=l_MRF1_S sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1220 600 0 0 {name=l_MRF1_B sig_type=std_logic lab=vss}
 T {replica follower half (as MA1 of gm_obccp), input at vcm} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MRF2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MRF2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l_MRF2_D sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1780 600 0 1 {name=l_MRF2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1820 630 0 0 {name=l_MRF2_S sig_type=std_logic lab=rs}

@@ -23,25 +23,25 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vbp}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MA1_D sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 0 0 1 {name=l_MA1_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l_MA1_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 0 0 0 {name=l_MA1_B sig_type=std_logic lab=vss}
-T {follower on inp, half of two: 4 uA each, constant current in the FVF; 64 um2 for matching (its Vth offset is the input's) and 1/f} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MA2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {follower on inp, half of two: 4 uA each, constant current in the FVF; area for 1/f. Larger (W=16 L=4) makes the FVF loop ring} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MA2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l_MA2_D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 580 0 0 1 {name=l_MA2_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 30 0 0 {name=l_MA2_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 620 0 0 0 {name=l_MA2_B sig_type=std_logic lab=vss}
 T {second half, separate instance for matching} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MB1 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MB1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l_MB1_D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1180 0 0 1 {name=l_MB1_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1220 30 0 0 {name=l_MB1_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1220 0 0 0 {name=l_MB1_B sig_type=std_logic lab=vss}
 T {follower on inn} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MB2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MB2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l_MB2_D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1780 0 0 1 {name=l_MB2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1820 30 0 0 {name=l_MB2_S sig_type=std_logic lab=sb}

@@ -2,6 +2,7 @@
 """Characterise one gm_obccp cell; prints the tables of docs/cells/gm_obccp.md.
 
 Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
+       python3 benches/cells/gm_obccp_char.py --offset   (output offset shares at tt)
 
 The cell is driven as in the macro: bias diodes like those of bias_sf and trim_dac (vbp
 from 4 uA in a pfet_01v8_lvt W=16 L=8, vshp from I_DAC in a pfet_01v8_lvt W=8 L=8, vshn
@@ -10,11 +11,24 @@ mode, both outputs held at 0.9 V by sources that read the output currents, the
 PMOS loads off (their gates at vdd) so that the sources read the controlled pair alone.
 G is the transconductance into a floating capacitor: (I(outp) - I(outn)) / 2 per volt of
 inp - inn (second review of the plan, case 2).
+
+--offset splits the macro's differential output offset by device group. The kit draws
+mismatch as a threshold shift of each transistor (sigma = A / sqrt(W L)) and a relative
+error of each poly resistor (body and head), so the offset is linear in those draws: each
+transistor gets a 0 V source in series with its gate, each shifter resistor one in series
+with its body, and `tf` gives the output's sensitivity to each source at the offset
+bench's operating point (tt, code 16, inputs at 0.9 V through 1 kOhm). A group's share is
+the root sum of squares of sensitivity times sigma over its devices in all four cells.
+bias_sf and trim_dac feed the four cells alike and are not split.
 """
+import os
+import re
 import sys
+from pathlib import Path
+
 import numpy as np
 from concurrent.futures import ThreadPoolExecutor
-from kit import models, run, values, scratch, CORNERS, NETLIST
+from kit import models, run, values, scratch, CORNERS, NETLIST, ROOT
 
 IU = 75e-9
 
@@ -133,7 +147,133 @@ def report(corner):
     return "\n".join(out)
 
 
+GROUPS = [
+    ("followers MA1, MA2, MB1, MB2", "gm_obccp", ("MA1", "MA2", "MB1", "MB2")),
+    ("follower sources MPA, MPB", "gm_obccp", ("MPA", "MPB")),
+    ("FVF feedback MFA, MFB", "gm_obccp", ("MFA", "MFB")),
+    ("shifter sources MS1P, MS2P", "gm_obccp", ("MS1P", "MS2P")),
+    ("shifter resistors R1, R2", "gm_obccp", ("R1", "R2")),
+    ("shifter sinks MS1N, MS2N", "gm_obccp", ("MS1N", "MS2N")),
+    ("I_f sources MF1, MF2", "gm_obccp", ("MF1", "MF2")),
+    ("shifter diodes MD1, MD2", "gm_obccp", ("MD1", "MD2")),
+    ("controlled pair ME1, ME2", "gm_obccp", ("ME1", "ME2")),
+    ("loads ML1, ML2", "gm_obccp", ("ML1", "ML2")),
+    ("cmfb_amp (both)", "cmfb_amp", None),
+    ("out_buf", "out_buf", None),
+]
+INSTANCES = {"gm_obccp": ("xg1", "xg2", "xg3", "xg4"), "cmfb_amp": ("xcmx", "xcmy"), "out_buf": ("xbuf",)}
+LEAVES = ("gm_obccp", "cmfb_amp", "bias_sf", "trim_dac", "out_buf")
+MOS = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np]fet_\w+) (.*)$")
+RES = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po_0p35 (.*)$")
+
+
+def matching(name):
+    text = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/continuous/models_global.spice").read_text()
+    return float(re.search(rf"sw_mm_{name}\s*=\s*([-+0-9.e]+)", text)[1])
+
+
+def resistor_sigma(length):
+    """Sigma of a res_high_po_0p35 of this length, in ohm, and its nominal value (tt)."""
+    weff = 0.35 - 0.001 - 0.0672 * (0.69 - 0.35)
+    body = 325.0 * (length + 0.247) / weff
+    head = 345.8312 / (weff + 0.1558)
+    sigma = np.hypot(matching("sky130_fd_pr__res_high_po") / np.sqrt(0.35 * length) * body,
+                     matching("sky130_fd_pr__res_generic_po_head") / np.sqrt(0.35) * head)
+    return sigma, body + head
+
+
+def probed(cell):
+    """The cell's netlist with a 0 V probe source at each gate and resistor; {device: (kind, sigma)}."""
+    lines, sigmas = [], {}
+    for line in (NETLIST / f"{cell}.spice").read_text().replace("\n+", " ").split("\n"):
+        mos, res = MOS.match(line), RES.match(line)
+        if cell in INSTANCES and mos:
+            name, d, g, s, b, model, rest = mos.groups()
+            w = float(re.search(r"\bW=([0-9.]+)", rest)[1])
+            length = float(re.search(r"\bL=([0-9.]+)", rest)[1])
+            lines += [f"X{name} {d} q_{name} {s} {b} sky130_fd_pr__{model} {rest}", f"vq_{name} q_{name} {g} 0"]
+            sigmas[name] = ("vth", matching(f"vth0_sky130_fd_pr__{model}") / np.sqrt(w * length))
+        elif cell in INSTANCES and res:
+            name, a, b, sub, rest = res.groups()
+            sigma, _ = resistor_sigma(float(re.search(r"\bL=([0-9.]+)", rest)[1]))
+            lines += [f"X{name} {a} q_{name} {sub} sky130_fd_pr__res_high_po_0p35 {rest}", f"vq_{name} q_{name} {b} 0"]
+            sigmas[name] = ("res", sigma)
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n", sigmas
+
+
+def offset_shares():
+    process, vdd, temp, res, cap = CORNERS["tt"]
+    folder = scratch("shares")
+    sigmas = {}
+    for cell in LEAVES:
+        text, sigmas[cell] = probed(cell)
+        (folder / f"{cell}.spice").write_text(text)
+    head = f"""* gm_obccp offset shares at tt, code 16
+{models(process, res, cap)}
+.temp {temp}
+.param vdd={vdd}
+""" + "".join(f".include {folder}/{c}.spice\n" for c in LEAVES) + f"""\
+.include {ROOT}/spice/semlina.spice
+vdd vdd 0 {vdd}
+ib vdd ibias 10u
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 {vdd}
+vsp sp 0 0.9
+vsn sn 0 0.9
+rp sp inp 1k
+rn sn inn 1k
+cop outp 0 1p
+con outn 0 1p
+xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
+.control
+op
+let xcm_err = 1e3*((v(xdut.xp)+v(xdut.xn))/2 - v(xdut.vcm))
+print xcm_err
+"""
+    probes = [(cell, x, name) for cell in INSTANCES for name in sigmas[cell] for x in INSTANCES[cell]]
+    blocks = []
+    for n, (cell, x, name) in enumerate(probes):
+        blocks.append(f"tf v(outp,outn) v.xdut.{x}.vq_{name}\nlet s{n} = transfer_function\nprint s{n}")
+        if sigmas[cell][name][0] == "res":
+            blocks.append(f"op\nlet i{n} = i(v.xdut.{x}.vq_{name})\nprint i{n}")
+
+    def part(k):
+        body = "\n".join(blocks[k::3])
+        return values(run(head + body + "\n.endc\n.end\n", folder / f"part{k}"))
+
+    got = {}
+    with ThreadPoolExecutor(3) as pool:
+        for part_values in pool.map(part, range(3)):
+            got.update(part_values)
+    if abs(got["xcm_err"]) > 20:
+        raise RuntimeError(f"integrator common mode {got['xcm_err']:.1f} mV off vcm: wrong operating point")
+    share = {}
+    for n, (cell, x, name) in enumerate(probes):
+        kind, sigma = sigmas[cell][name]
+        volts = sigma if kind == "vth" else sigma * abs(got[f"i{n}"])
+        share[(cell, name)] = share.get((cell, name), 0.0) + (got[f"s{n}"] * volts) ** 2
+    rows = []
+    for label, cell, names in GROUPS:
+        names = names or sigmas[cell].keys()
+        rows.append((label, np.sqrt(sum(share[(cell, d)] for d in names))))
+    total = np.sqrt(sum(v ** 2 for _, v in rows))
+    out = ["| group | sigma at the output (mV) | share of the variance (%) |", "|---|---|---|"]
+    out += [f"| {label} | {v * 1e3:.2f} | {100 * v ** 2 / total ** 2:.1f} |" for label, v in rows]
+    out += [f"| all | {total * 1e3:.2f} | 100 |", "",
+            "Device sigmas: " + ", ".join(f"{d} {s[1] * (1e3 if s[0] == 'vth' else 1):.2f} {'mV' if s[0] == 'vth' else 'ohm'}"
+                                          for d, s in sigmas["gm_obccp"].items()) + "."]
+    return "\n".join(out)
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--offset"]:
+        print(offset_shares())
+        sys.exit()
     names = sys.argv[1:] or list(CORNERS)
     with ThreadPoolExecutor(2) as pool:
         for text in pool.map(report, names):

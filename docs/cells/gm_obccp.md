@@ -48,8 +48,11 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
    from the 6 % fall of the last increment). Moderate inversion sets the curve below
    Vb = 0.1 V (the increment falls to 3.7 uS), mobility above 0.2 V.
 3. Vb at mid-code about 0.13 V (R1 I_DAC = 33 kOhm x 4.05 uA) sits where gm is most nearly
-   linear over the codes' +-30 %: ME W/L = 1.8/4 then gives gm = 14.5 uS at I0 of about 1 uA.
-   L = 4 for output resistance and 1/f.
+   linear over the codes' +-30 %: ME W/L = 0.45 then gives gm = 14.5 uS at I0 of about 1 uA.
+   ME is W = 2.2, L = 5 (11 um2, 1.65 mV threshold sigma) for matching. More area puts the
+   pole of g1 (ME's gate through R1 and 1/gm of MD, about 58 kOhm) under 10 MHz: at 3.6/8 the
+   excess phase of G at 1 MHz was -5.4 deg and the untrimmed cutoff left the trim's reach
+   (docs/notes/hd3-hot.md).
 4. R1 = 33 kOhm (res_high_po_0p35, L = 30 um): its noise is R gm = 0.48 of ME's channel noise;
    larger R lowers the current but adds noise.
 5. MD1 W = 14 at L = 4 and I_f about 1.35 uA: the pedestal that puts the 32 codes at
@@ -60,9 +63,47 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
 7. MS1N W = 1, L = 8: long and narrow, because its noise current flows through MD1;
    MS1P, MF1 and the follower sources MPA/MPB are L = 8 so their currents hold over the
    supply (DR-8).
-8. Loads W = 3, L = 2, pfet_01v8_lvt: pfet_01v8 has no headroom at ss, 1.62 V, -40 C
-   (docs/notes/pmos-vth-ss-cold.md), and L = 2 keeps the gate load on vcmc small for the
-   CMFB's second pole (docs/notes/cmfb-phase-margin.md).
+8. Loads W = 3.6, L = 2.4, pfet_01v8_lvt: pfet_01v8 has no headroom at ss, 1.62 V, -40 C
+   (docs/notes/pmos-vth-ss-cold.md). W/L stays at 1.5 because at code 31 and ss_cold a
+   lower W/L (2/3 was tried) needs a vcmc that the CMFB cannot reach. The area (8.6 um2) is
+   what the CMFB's second pole allows: six loads hang on vcmx, and at 3/4 the loop had 52 deg
+   at ff_hot (docs/notes/cmfb-phase-margin.md, docs/notes/offset.md). cmfb_amp's diode MD1,
+   MD2 follows at W = 3.48, L = 2.4.
+
+## Offset shares
+
+The output offset is linear in the kit's mismatch draws (a threshold shift per transistor, a
+relative error per poly resistor), so `python3 benches/cells/gm_obccp_char.py --offset`
+takes the output's sensitivity to a 0 V source at each gate and resistor (`tf` at the offset
+bench's operating point, tt, code 16) and multiplies it by the device's Pelgrom sigma. A
+group's share is the root sum of squares over its devices in all four cells. bias_sf and
+trim_dac feed the four cells alike and are not split.
+
+Both columns were run on a copy of the tree at commit 40df59d, the second with the present
+sizes written into the schematics. The 50-seed offset bench (`signoff sim
+signoff/semlina.toml offset --corner tt`, same two states) gave sigma 6.53 and 5.87 mV,
+within the spread of 50 samples of the linear 7.00 and 6.30 mV.
+
+| group | sigma at the output, old sizes (mV) | present sizes (mV) | share now (%) |
+|---|---|---|---|
+| loads ML1, ML2 | 4.67 | 3.92 | 38.8 |
+| followers MA1, MA2, MB1, MB2 | 2.69 | 2.69 | 18.3 |
+| shifter sources MS1P, MS2P | 2.70 | 2.70 | 18.3 |
+| controlled pair ME1, ME2 | 2.83 | 2.29 | 13.2 |
+| shifter resistors R1, R2 | 1.19 | 1.19 | 3.6 |
+| shifter diodes MD1, MD2 | 1.01 | 1.01 | 2.5 |
+| shifter sinks MS1N, MS2N | 0.78 | 0.78 | 1.5 |
+| I_f sources MF1, MF2 | 0.75 | 0.75 | 1.4 |
+| follower sources MPA, MPB | 0.71 | 0.71 | 1.3 |
+| out_buf | 0.64 | 0.64 | 1.0 |
+| FVF feedback MFA, MFB | 0.09 | 0.09 | 0.0 |
+| cmfb_amp (both) | 0.00 | 0.00 | 0.0 |
+| all | 7.00 | 6.30 | 100 |
+
+The loads lead because their current error is I0 (gm/Id of the load, about 11 in moderate
+inversion) times a 3.7 mV threshold sigma, referred to the input through 2G. Their area is
+bound by the CMFB's phase margin and their W/L by the headroom of vcmc, so the row stays
+open (docs/notes/offset.md).
 
 ## Differences from the plan (also in the schematic's header)
 
@@ -74,7 +115,7 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
 
 ## What it measured
 
-Run C1: `python3 benches/cells/gm_obccp_char.py` at commit 87a81f9 (bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
+Run C1: `python3 benches/cells/gm_obccp_char.py` on a copy of the tree at commit 40df59d with the present sizes in the schematics (bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
 
 ### tt (tt 1.8 27 C, res nom, cap nom)
 
@@ -88,29 +129,29 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | g1 (ME1 gate) | 0.948 |
 | Vsh = g1 - sa | 0.625 |
 
-ME quiescent current I0 = 0.94 uA; cell supply current 32.2 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 0.97 uA; cell supply current 32.2 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 12.51 uS, G3/G1 = 1.286 V^-2, HD3 at 0.118 V peak = -47.0 dBc, at 17 mV = -80.6 dBc.
-At code 0 (lowest Vb): G1 = 8.72 uS, G3/G1 = 6.769 V^-2, HD3 at 0.118 V = -32.6 dBc.
+DC sweep at code 16: G1 = 12.71 uS, G3/G1 = 1.106 V^-2, HD3 at 0.118 V peak = -48.3 dBc, at 17 mV = -82.0 dBc.
+At code 0 (lowest Vb): G1 = 8.93 uS, G3/G1 = 6.194 V^-2, HD3 at 0.118 V = -33.3 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 8.73 / 12.52 / 16.17 uS; span -30.3 / +29.2 %, steps 1.82 to 1.95 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 8.94 / 12.72 / 16.35 uS; span -29.7 / +28.5 %, steps 1.79 to 1.91 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -0.72 / +0.53 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -0.71 / +0.52 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -1.89 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -2.51 deg.
 
 32-code table at tt (G in uS):
 
 | code | G | code | G | code | G | code | G |
 |---|---|---|---|---|---|---|---|
-| 0 | 8.727 | 8 | 10.591 | 16 | 12.519 | 24 | 14.470 |
-| 1 | 8.954 | 9 | 10.829 | 17 | 12.763 | 25 | 14.714 |
-| 2 | 9.184 | 10 | 11.069 | 18 | 13.006 | 26 | 14.958 |
-| 3 | 9.415 | 11 | 11.309 | 19 | 13.250 | 27 | 15.201 |
-| 4 | 9.648 | 12 | 11.550 | 20 | 13.494 | 28 | 15.444 |
-| 5 | 9.882 | 13 | 11.792 | 21 | 13.738 | 29 | 15.687 |
-| 6 | 10.117 | 14 | 12.034 | 22 | 13.982 | 30 | 15.930 |
-| 7 | 10.354 | 15 | 12.276 | 23 | 14.226 | 31 | 16.172 |
+| 0 | 8.941 | 8 | 10.804 | 16 | 12.725 | 24 | 14.664 |
+| 1 | 9.169 | 9 | 11.042 | 17 | 12.967 | 25 | 14.907 |
+| 2 | 9.399 | 10 | 11.280 | 18 | 13.209 | 26 | 15.149 |
+| 3 | 9.630 | 11 | 11.520 | 19 | 13.452 | 27 | 15.390 |
+| 4 | 9.862 | 12 | 11.760 | 20 | 13.694 | 28 | 15.632 |
+| 5 | 10.096 | 13 | 12.000 | 21 | 13.937 | 29 | 15.873 |
+| 6 | 10.331 | 14 | 12.241 | 22 | 14.179 | 30 | 16.114 |
+| 7 | 10.567 | 15 | 12.483 | 23 | 14.422 | 31 | 16.355 |
 
 ### ss_cold (ss 1.62 -40 C, res high, cap high)
 
@@ -124,16 +165,16 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | g1 (ME1 gate) | 0.964 |
 | Vsh = g1 - sa | 0.689 |
 
-ME quiescent current I0 = 1.27 uA; cell supply current 32.7 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 1.33 uA; cell supply current 32.8 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 17.64 uS, G3/G1 = 0.706 V^-2, HD3 at 0.118 V peak = -52.2 dBc, at 17 mV = -85.8 dBc.
-At code 0 (lowest Vb): G1 = 11.89 uS, G3/G1 = 6.766 V^-2, HD3 at 0.118 V = -32.6 dBc.
+DC sweep at code 16: G1 = 18.16 uS, G3/G1 = 0.517 V^-2, HD3 at 0.118 V peak = -54.9 dBc, at 17 mV = -88.6 dBc.
+At code 0 (lowest Vb): G1 = 12.36 uS, G3/G1 = 6.073 V^-2, HD3 at 0.118 V = -33.5 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 11.90 / 17.65 / 23.10 uS; span -32.6 / +30.8 %, steps 1.97 to 2.07 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 12.38 / 18.18 / 23.65 uS; span -31.9 / +30.1 %, steps 1.94 to 2.02 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.30 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.27 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -1.76 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -2.34 deg.
 
 ### ss_hot (ss 1.62 125 C, res high, cap high)
 
@@ -147,16 +188,16 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | g1 (ME1 gate) | 0.952 |
 | Vsh = g1 - sa | 0.608 |
 
-ME quiescent current I0 = 0.87 uA; cell supply current 32.0 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 0.90 uA; cell supply current 32.1 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 9.87 uS, G3/G1 = 0.031 V^-2, HD3 at 0.118 V peak = -79.4 dBc, at 17 mV = -113.1 dBc.
-At code 0 (lowest Vb): G1 = 6.91 uS, G3/G1 = 4.535 V^-2, HD3 at 0.118 V = -36.0 dBc.
+DC sweep at code 16: G1 = 10.07 uS, G3/G1 = -0.161 V^-2, HD3 at 0.118 V peak = -65.0 dBc, at 17 mV = -98.7 dBc.
+At code 0 (lowest Vb): G1 = 7.12 uS, G3/G1 = 3.915 V^-2, HD3 at 0.118 V = -37.3 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 6.91 / 9.88 / 12.59 uS; span -30.1 / +27.4 %, steps 1.74 to 1.90 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 7.12 / 10.08 / 12.75 uS; span -29.3 / +26.5 %, steps 1.68 to 1.85 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.45 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: +0.00 / +1.41 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -2.25 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -2.98 deg.
 
 ### ff_hot (ff 1.98 125 C, res low, cap low)
 
@@ -170,26 +211,28 @@ Stack at code 16 (DR-1, DR-4): inputs 0.9 V, outputs 0.9 V.
 | g1 (ME1 gate) | 0.928 |
 | Vsh = g1 - sa | 0.550 |
 
-ME quiescent current I0 = 0.69 uA; cell supply current 31.8 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
+ME quiescent current I0 = 0.71 uA; cell supply current 31.8 uA (the bench's reference diodes, 8.1 uA, taken off; the two loads' I0 added).
 
-DC sweep at code 16: G1 = 8.54 uS, G3/G1 = 0.775 V^-2, HD3 at 0.118 V peak = -51.4 dBc, at 17 mV = -85.0 dBc.
-At code 0 (lowest Vb): G1 = 6.10 uS, G3/G1 = 5.747 V^-2, HD3 at 0.118 V = -34.0 dBc.
+DC sweep at code 16: G1 = 8.59 uS, G3/G1 = 0.495 V^-2, HD3 at 0.118 V peak = -55.3 dBc, at 17 mV = -88.9 dBc.
+At code 0 (lowest Vb): G1 = 6.18 uS, G3/G1 = 5.158 V^-2, HD3 at 0.118 V = -34.9 dBc.
 
-Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 6.10 / 8.54 / 10.95 uS; span -28.6 / +28.3 %, steps 1.70 to 1.89 % of G(16).
+Trim law (DR-2, DR-3): G(0) / G(16) / G(31) = 6.18 / 8.59 / 10.96 uS; span -28.1 / +27.6 %, steps 1.67 to 1.84 % of G(16).
 
-Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -1.55 / +0.00 %.
+Supply (DR-8), code 16: G at 1.62 / 1.98 V against the corner's own: -1.52 / +0.00 %.
 
-Excess phase of G at 1 MHz (DR-5, DR-11): -2.17 deg.
+Excess phase of G at 1 MHz (DR-5, DR-11): -2.87 deg.
 
 ## Reading the tables
 
-- Stack (DR-1, DR-4): at ss_cold the followers' sources sit at 0.275 V, enough for the
-  flipped-follower sinks, and ME1's gate at 0.964 V leaves the shifter source 0.66 V.
-- G3/G1 at code 16 is over the plan's 0.7 V^-2 at tt (1.29) and ff_hot (0.78), at it at
-  ss_cold (0.71): Vb is low enough there that moderate inversion makes gm expansive; at code
-  0 it is 4.5 to 6.8 V^-2. The filter's HD3 (hd3 bench, README) is nevertheless met at every
-  corner, since X carries only 0.14 of the input and G1, G2 partly cancel; the margin is
-  thinnest at ff_hot, whose trimmed code is low.
-- Excess phase at 1 MHz is 1.8 to 2.3 deg (plan: 1 deg). At 27 C the trim absorbs it; the
-  model (not built yet) must carry it (DR-11).
-- Supply (DR-8): -0.72/+0.53 % from 1.62 to 1.98 V at tt (plan: 0.5 %).
+- Stack (DR-1, DR-4): the stack tables give the followers' sources and ME1's gate at each
+  corner. The flipped-follower sinks need sa near 0.27 V or more, and the shifter source
+  needs about 0.6 V above g1.
+- G3/G1 at code 16 is over the plan's 0.7 V^-2 at tt (1.11) and under it at the other
+  corners (0.52 at ss_cold, -0.16 at ss_hot, 0.50 at ff_hot). At code 0 it is 3.9 to
+  6.2 V^-2, because Vb is low enough there that moderate inversion makes gm expansive. The
+  filter's HD3 (hd3 bench) still meets its row at every corner, since X carries only 0.14 of
+  the input and G1, G2 partly cancel. The margin is thinnest at ff_hot, whose trimmed code is
+  low (docs/notes/hd3-hot.md).
+- Excess phase at 1 MHz is 2.3 to 3.0 deg (plan: 1 deg), up from 1.8 to 2.3 deg with the
+  larger ME. At 27 C the trim absorbs it, and the model must carry it (DR-11).
+- Supply (DR-8): -0.71/+0.52 % from 1.62 to 1.98 V at tt (plan: 0.5 %).
