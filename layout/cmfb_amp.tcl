@@ -5,7 +5,7 @@
 set w_in 4.0;    set l_in 1.0
 set w_fix 1.0;   set l_fix 8.0
 set w_trk 1.0;   set l_trk 4.0
-set w_dio 3.48;  set l_dio 2.4
+set w_dio 2.9;   set l_dio 2.0
 set c_side 22.3
 
 # floorplan

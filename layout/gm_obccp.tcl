@@ -7,7 +7,7 @@ set w_fvf 4.0;   set l_fvf 1.0
 set w_md 14.0;   set l_md 4.0
 set w_me 2.2;    set l_me 5.0
 set w_sn 1.0;    set l_sn 8.0
-set w_ld 3.6;    set l_ld 2.4
+set w_ld 3.0;    set l_ld 2.0
 set w_sp 8.0;    set l_sp 8.0
 set w_if 4.0;    set l_if 8.0
 set w_it 32.0;   set l_it 8.0

@@ -37,7 +37,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -560 420 0 0 {name=MS1N W=1 L=8 nf=1 mult=1 ad="'
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -480 0 0 {name=MS1P W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -440 -300 0 0 {name=R1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 250 0 0 {name=ME1 W=2.2 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -200 0 0 {name=ML2 W=3.6 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -200 0 0 {name=ML2 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -1140 -510 -1140 -640 {lab=vdd}
 N -680 -510 -680 -640 {lab=vdd}
 N -440 -510 -440 -640 {lab=vdd}
@@ -101,7 +101,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 560 420 0 1 {name=MS2N W=1 L=8 nf=1 mult=1 ad="'i
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -480 0 1 {name=MS2P W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 -300 0 1 {name=R2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 250 0 1 {name=ME2 W=2.2 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=ML1 W=3.6 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=ML1 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1140 -510 1140 -640 {lab=vdd}
 N 680 -510 680 -640 {lab=vdd}
 N 440 -510 440 -640 {lab=vdd}
@@ -179,5 +179,5 @@ T {sinks I_DAC below R1, copy of the DAC's vshn diode; long and narrow for noise
 T {I_DAC into R1, 1:1 copy of the DAC's vshp diode} -560 -580 0 0 0.2 0.2 {}
 T {33 kOhm: R I_DAC = 0.13 V at code 16} -420 -330 0 0 0.2 0.2 {}
 T {controlled pair W=2.2 L=5: gm 14.5 uS at 1 uA; more area puts the g1 pole under 10 MHz} -700 500 0 0 0.2 0.2 {}
-T {load on outn, W=3.6 L=2.4: W/L 1.5 for headroom at ss_cold, code 31} -200 -300 0 0 0.2 0.2 {}
+T {load on outn, W=3 L=2: W/L 1.5 for headroom at ss_cold, code 31; a larger gate drops the CMFB's vcmc pole under 10 MHz} -200 -300 0 0 0.2 0.2 {}
 T {right half: the mirror image (MPB, MB1, MB2, MFB, MF2, MD2, MS2N, MS2P, R2, ME2, ML1)} 300 500 0 0 0.2 0.2 {}

@@ -63,12 +63,12 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
 7. MS1N W = 1, L = 8: long and narrow, because its noise current flows through MD1;
    MS1P, MF1 and the follower sources MPA/MPB are L = 8 so their currents hold over the
    supply (DR-8).
-8. Loads W = 3.6, L = 2.4, pfet_01v8_lvt: pfet_01v8 has no headroom at ss, 1.62 V, -40 C
+8. Loads W = 3, L = 2, pfet_01v8_lvt: pfet_01v8 has no headroom at ss, 1.62 V, -40 C
    (docs/notes/pmos-vth-ss-cold.md). W/L stays at 1.5 because at code 31 and ss_cold a
-   lower W/L (2/3 was tried) needs a vcmc that the CMFB cannot reach. The area (8.6 um2) is
-   what the CMFB's second pole allows: six loads hang on vcmx, and at 3/4 the loop had 52 deg
-   at ff_hot (docs/notes/cmfb-phase-margin.md, docs/notes/offset.md). cmfb_amp's diode MD1,
-   MD2 follows at W = 3.48, L = 2.4.
+   lower W/L (2/3 was tried) needs a vcmc that the CMFB cannot reach. The area is what the
+   CMFB's second pole allows: six loads hang on vcmx. At 3.6/2.4 (cmfb_amp's diode at
+   3.48/2.4) the vcmc pole of the drawn cmfb_amp fell to 9.0 MHz at ff_hot, under the 10 MHz
+   of its own row, so the loads went back to 3/2 (docs/notes/offset.md).
 
 ## Offset shares
 
@@ -79,26 +79,27 @@ bench's operating point, tt, code 16) and multiplies it by the device's Pelgrom 
 group's share is the root sum of squares over its devices in all four cells. bias_sf and
 trim_dac feed the four cells alike and are not split.
 
-Both columns were run on a copy of the tree at commit 40df59d, the second with the present
-sizes written into the schematics. The 50-seed offset bench (`signoff sim
-signoff/semlina.toml offset --corner tt`, same two states) gave sigma 6.53 and 5.87 mV,
-within the spread of 50 samples of the linear 7.00 and 6.30 mV.
+The first two columns were run on a copy of the tree at commit 40df59d, the second with ME at
+2.2/5 and the loads at 3.6/2.4 (an attempt, since undone for the CMFB's pole); the third on
+the present tree. The 50-seed offset bench (`signoff sim signoff/semlina.toml offset --corner
+tt`, first two states) gave sigma 6.53 and 5.87 mV, within the spread of 50 samples of the
+linear 7.00 and 6.30 mV.
 
-| group | sigma at the output, old sizes (mV) | present sizes (mV) | share now (%) |
-|---|---|---|---|
-| loads ML1, ML2 | 4.67 | 3.92 | 38.8 |
-| followers MA1, MA2, MB1, MB2 | 2.69 | 2.69 | 18.3 |
-| shifter sources MS1P, MS2P | 2.70 | 2.70 | 18.3 |
-| controlled pair ME1, ME2 | 2.83 | 2.29 | 13.2 |
-| shifter resistors R1, R2 | 1.19 | 1.19 | 3.6 |
-| shifter diodes MD1, MD2 | 1.01 | 1.01 | 2.5 |
-| shifter sinks MS1N, MS2N | 0.78 | 0.78 | 1.5 |
-| I_f sources MF1, MF2 | 0.75 | 0.75 | 1.4 |
-| follower sources MPA, MPB | 0.71 | 0.71 | 1.3 |
-| out_buf | 0.64 | 0.64 | 1.0 |
-| FVF feedback MFA, MFB | 0.09 | 0.09 | 0.0 |
-| cmfb_amp (both) | 0.00 | 0.00 | 0.0 |
-| all | 7.00 | 6.30 | 100 |
+| group | sigma at the output, first cut (mV) | ME 2.2/5, loads 3.6/2.4 (mV) | present: ME 2.2/5, loads 3/2 (mV) | share now (%) |
+|---|---|---|---|---|
+| loads ML1, ML2 | 4.67 | 3.92 | 4.70 | 47.5 |
+| followers MA1, MA2, MB1, MB2 | 2.69 | 2.69 | 2.69 | 15.7 |
+| shifter sources MS1P, MS2P | 2.70 | 2.70 | 2.70 | 15.7 |
+| controlled pair ME1, ME2 | 2.83 | 2.29 | 2.29 | 11.3 |
+| shifter resistors R1, R2 | 1.19 | 1.19 | 1.19 | 3.1 |
+| shifter diodes MD1, MD2 | 1.01 | 1.01 | 1.01 | 2.2 |
+| shifter sinks MS1N, MS2N | 0.78 | 0.78 | 0.78 | 1.3 |
+| I_f sources MF1, MF2 | 0.75 | 0.75 | 0.75 | 1.2 |
+| follower sources MPA, MPB | 0.71 | 0.71 | 0.71 | 1.1 |
+| out_buf | 0.64 | 0.64 | 0.64 | 0.9 |
+| FVF feedback MFA, MFB | 0.09 | 0.09 | 0.09 | 0.0 |
+| cmfb_amp (both) | 0.00 | 0.00 | 0.00 | 0.0 |
+| all | 7.00 | 6.30 | 6.81 | 100 |
 
 The loads lead because their current error is I0 (gm/Id of the load, about 11 in moderate
 inversion) times a 3.7 mV threshold sigma, referred to the input through 2G. Their area is
@@ -115,7 +116,7 @@ open (docs/notes/offset.md).
 
 ## What it measured
 
-Run C1: `python3 benches/cells/gm_obccp_char.py` on a copy of the tree at commit 40df59d with the present sizes in the schematics (bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
+Run C1: `python3 benches/cells/gm_obccp_char.py` on a copy of the tree at commit 40df59d with ME at 2.2/5 in the schematics (the loads are off in this bench, so their size does not enter; bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
 
 ### tt (tt 1.8 27 C, res nom, cap nom)
 

@@ -28,13 +28,21 @@ reach. MS1P and MS2P are 1:1 copies of the DAC's vshp diode (8/8), and a 14/14 c
 from it at ss_cold. Followers at 16/4 make the flipped-follower loop ring (fa swings 0.77 Vpp
 in a transient with the inputs at rest), which also spoiled the first hd3 attempts.
 
-**Fix so far.** ME 2.2/5 and loads 3.6/2.4 (cmfb_amp's diode 3.48/2.4): sigma 7.0 to 6.3 mV
-in the linear split, 20.2 to 18.1 mV in the bench. cmloop stays at 60.9 deg or more, and
-trimscan, noise and hd3 still meet their limits at every corner.
+**Attempts** (offset bench, 50 seeds at tt, code 16; the linear split of
+docs/cells/gm_obccp.md beside it):
+
+| attempt | change | mean + 3 sigma | what it cost |
+|---|---|---|---|
+| first cut (run R2) | ME 1.8/4, loads 3/2 | 20.2 mV (linear sigma 7.00 mV) | |
+| 1 | loads 2/3 | not kept | the loads cannot source I0 at code 31, ss_cold: integrators 68 mV under vcm, trimscan's upward span -99 % |
+| 2 | loads 3/4, 2.4/5, 3/6 (diode following) | not kept | cmloop at ff_hot 52, 47, 39 deg |
+| 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
+| 4 (present) | ME 2.2/5, loads 3/2 | see the README's run (linear sigma 6.81 mV) | |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
-against the CM loop. Two ways out are a larger dominant-pole capacitor in cmfb_amp, which
-leaves room for loads of four times the area, or a split load where a long-channel PMOS on a
+against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
+of four times the area, but CCP and CCN already give X 0.5 pF of its 1.414 pF, so the floating
+C1 would have to grow with G and the cells' current. The other way out is a split load where a long-channel PMOS on a
 replica of I0 (bias_sf already makes 1.5 I0) carries most of the current and a small device
 on vcmc trims it. The split load changes the cell's topology and ports. The shifter sources
 need the DAC's vshp diode redrawn at the same larger size.
