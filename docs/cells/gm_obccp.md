@@ -237,3 +237,35 @@ Excess phase of G at 1 MHz (DR-5, DR-11): -2.87 deg.
 - Excess phase at 1 MHz is 2.3 to 3.0 deg (plan: 1 deg), up from 1.8 to 2.3 deg with the
   larger ME. At 27 C the trim absorbs it, and the model must carry it (DR-11).
 - Supply (DR-8): -0.71/+0.52 % from 1.62 to 1.98 V at tt (plan: 0.5 %).
+
+## Layout
+
+`layout/gm_obccp.tcl` draws the cell in Magic (`make layout` writes `build/gds/gm_obccp.gds`).
+Each device is one of the kit's generated devices with its own guard ring, placed box to box
+so that neighbours in a group share one ring side. Groups sit in five rows, nfets below and
+pfets above under one n-well, and every pin reaches up (R2's ends down) on metal2 to a
+metal3 track of its net in the channel over its row. Nets on more than one channel are joined
+by metal2 spines on the left. Each row's rings are strapped to a metal1 rail beneath it:
+vss rails to a spine on the right, vdd rails to one on the far left.
+
+| Row | Group, left to right | Matching |
+|---|---|---|
+| 0 | R1, R2 lying down, a dummy strip above and below; ME1 ME2 ME2 ME1 | resistors side by side between dummy strips; controlled pair interdigitated, each device two units of W/2, dummies at both ends |
+| 1 | MD1 MD2; MS1N MS2N | side by side between dummies |
+| 2 | MA1 MB1 MB2 MA2 (the input quad); MFA MFB | common-centroid quad A B B A with dummies at both ends; feedback pair between dummies |
+| 3 | ML1 ML2 ML2 ML1; MS1P MS2P | loads interdigitated (two units of W/2 each, dummies at both ends), sources between dummies |
+| 4 | MPA MPB; MF1 MF2 | side by side; MF pair between dummies |
+
+Dummies tie gate, source and drain to their ring (vss or vdd), so LVS drops them. The cell
+is 89.5 um by 73.0 um. The planted layout fault
+`tests/faults/quad_unit_on_inp.patch` wires the second MB unit's gate to inp, and LVS must
+fail on it (signoff/gm_obccp.toml).
+
+Run G2: `signoff run signoff/gm_obccp.toml -j 1` at commit b1c9789 ends SIGNOFF PASS. DRC
+finds no violation in the kit's KLayout deck or in Magic's full rules, LVS matches, and the
+extraction adds 607 fF of wiring capacitance over the cell's nets. The planted fault fails
+LVS as it must. The cell's own row is G at code 16's shifter bias on the extracted netlist
+(`benches/cells/gm_obccp_g.sp`): 11.69 uS at tt, inside the 9.9 to 17.6 uS that the trim can
+bring to 1.00 MHz. The schematic gives 12.73 uS in the same bench. Most of the 8 % is the
+split of ME into units of W = 1.1, which sit at a higher threshold than one device of
+W = 2.2, and the trim takes it up with a higher code.

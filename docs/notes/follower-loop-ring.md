@@ -1,0 +1,18 @@
+# Larger followers make the flipped-follower loop ring
+
+**Seen.** With the input followers MA1, MA2, MB1, MB2 at W = 16, L = 4 (four times the area,
+tried for offset and 1/f), a plain transient of the macro at tt with the inputs at rest showed
+fa swinging 0.77 Vpp at 68 MHz and X 68 mVpp. An offset sample took 788 s in place of about 9 s,
+and two HD3 attempts read on that state (-42.3 and -42.6 dBc at ff_hot) were void. One commit
+(7115db0) carried the size into the layout before the ringing was found.
+
+**Cause.** The flipped voltage follower is a two-pole loop: fa (the follower's drain, high
+impedance) and sa (its source, loaded by MFA's drain, MD's source and ME's source). A four
+times larger follower adds gate-source capacitance across the loop and lowers its second
+pole until the loop's margin is gone.
+
+**Fix.** The followers went back to W = 8, L = 2 (bias_sf's replicas MRF1, MRF2 with them),
+and the layout followed. With the drawn cells extracted, fa then moves by 6 uV over 10 to
+20 us of the same rest transient at tt (`ngspice` on the power bench's deck, run by hand),
+and an offset sample takes about 10 s again. The followers' share of the offset (16 % of the
+variance) stays where it is.
