@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem wants a HOME with .xschem, or some runs exit 1 with no netlist (tool notes).
 XHOME := $(abspath build/xhome)
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PROBED := build/probed/semlina_probed.spice
@@ -26,7 +26,7 @@ $(PROBED): spice/semlina.spice build/netlist/cmfb_amp.spice tools/probe_macro.py
 # Drawn cells: each layout/CELL.tcl is a Magic batch script that writes build/gds/CELL.gds.
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null

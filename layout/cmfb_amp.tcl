@@ -20,6 +20,9 @@ set x_edge 9.0
 set y_top 16.0
 set y_bot -9.6
 
+source [file join [file dirname [info script]] draw.tcl]
+set ports {xp xn vcm vcmc vbn vtrk vdd vss}
+
 # Magic's device generators draw at the origin of the cell being edited, so each
 # group is drawn into a cell of its own and placed by its origin.
 proc group {name type args} {
@@ -34,49 +37,6 @@ proc group {name type args} {
 proc place {name x y {orient 0}} {
     box values 0 0 0 0
     getcell $name $orient child 0 0 parent [expr {$x}]um [expr {$y}]um
-}
-
-# internal units of 5 nm
-proc um {v} { return [expr {round($v * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# wires of width w from (x1,y1) to (x2,y2), horizontal or vertical
-proc wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# vias with the metal around them that the enclosure rules ask for
-# via1 on a vertical metal1 stripe by default, "h" on a horizontal one
-proc via1 {x y {dir v}} {
-    set ex [expr {$dir eq "h" ? 0.16 : 0.13}]
-    set ey [expr {$dir eq "h" ? 0.13 : 0.16}]
-    rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x y} {
-    set index [expr {[lsearch {xp xn vcm vcmc vbn vtrk vdd vss} $name] + 1}]
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name center $layer
-    port make $index
 }
 
 # geometry of a generated row: stripe k and finger k centres, ring and pad bands

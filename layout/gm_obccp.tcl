@@ -19,41 +19,7 @@ set pitch 0.7
 set x_left 0.0
 set ports {inp inn outp outn vshp vshn vcmc vbn vbp vdd vss}
 
-snap internal
-proc um {v} { return [expr {round($v * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# vias with the metal that the enclosure rules ask for; "h" on a horizontal metal1 pad
-proc via1 {x y {dir v}} {
-    set ex [expr {$dir eq "h" ? 0.16 : 0.13}]
-    set ey [expr {$dir eq "h" ? 0.13 : 0.16}]
-    rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc pin {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name center $layer
-    port make [expr {[lsearch $::ports $name] + 1}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # One generated device a cell, drawn once for each size. Its abutment box is the centre
 # line of its guard ring, so neighbours placed box to box share one ring side.

@@ -85,7 +85,7 @@ class Bench:
                    macro=macro)
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """SPICE lines with '+' continuations joined."""
     lines = []
     for raw in text.splitlines():
@@ -109,7 +109,7 @@ def trim_header(text, vdd=TRIM_VDD, temp=TRIM_TEMP):
     """
     out = ["* trim header: the corner's header with .temp and .param vdd replaced"]
     saw_temp = saw_vdd = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         low = line.strip().lower()
         if low.startswith(".temp"):
             out.append(f".temp {temp:g}")

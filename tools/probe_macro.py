@@ -14,6 +14,9 @@ stand between the IP's blocks.
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tester.bench import logical_lines  # noqa: E402
+
 TOP = "semlina"
 PROBED = "semlina_probed"
 CELL = "cmfb_amp"
@@ -22,17 +25,6 @@ OUTPUT = "vcmc"
 
 class NetlistError(Exception):
     """The netlist lacks what the copy needs."""
-
-
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
 
 
 def subckt(text, name):
