@@ -1,7 +1,7 @@
 # The cutoff drifts +63/-41 % over temperature (stretch row)
 
 **Seen.** cutoff bench, drift points (1.8 V, -40 and 125 C after the trim at 27 C): +59.1 %
-at -40 C and -39.9 % at 125 C at tt (run R2 of the README); the stretch row asks for 10 %.
+at -40 C and -39.9 % at 125 C at tt (run R2 at commit 87a81f9); the stretch row asks for 10 %.
 
 **Cause.** G goes as the mobility times Vb, and Vb = R I_DAC with I_DAC = Vgs/RREF: both the
 mobility (about T^-1.5) and the diode's Vgs fall with temperature, so they add. The same low

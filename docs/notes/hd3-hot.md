@@ -1,6 +1,6 @@
 # HD3 margin at ff_hot is 1.4 dB
 
-**Seen.** hd3 bench at ff_hot: -41.2 dBc against the -40 dBc row (run R2 of the README). The
+**Seen.** hd3 bench at ff_hot: -41.2 dBc against the -40 dBc row (run R2, `signoff run signoff/semlina.toml` at commit 87a81f9). The
 trim picks code 4 at ff, 1.8 V, 27 C, and the filter then runs at 125 C.
 
 **Cause.** At code 4 Vb = R I_DAC is near its lowest, and I_ref = Vgs/RREF falls by about
@@ -18,7 +18,8 @@ the sizes written into the cell netlists):
 | 2 | ME 3.6/8 (W/L 0.45, four times the area), followers 16/4 | excess phase of G at 1 MHz -5.4 deg (was -1.9), fc = 1.98 MHz at code 16, trim refused |
 | 3 | ME 2.2/5, followers 16/4, MS1P/MS2P 14/14, loads 2/3 | -42.3 dBc, not valid: the followers at 16/4 make the flipped-follower loop ring, and the loads run out of headroom at ss_cold, code 31 |
 | 4 | ME 2.2/5, followers 16/4 | -42.6 dBc, not valid for the same ringing |
-| 5 | ME 2.2/5, loads 3.6/2.4, followers back at 8/2 (the sizes kept) | -41.4 dBc; tt -54.9, ss_cold -81.3, ss_hot -49.2 dBc |
+| 5 | ME 2.2/5, loads 3.6/2.4, followers back at 8/2 | -41.4 dBc; tt -54.9, ss_cold -81.3, ss_hot -49.2 dBc |
+| 6 | ME 2.2/5, loads back at 3/2 (the CMFB's pole), drawn cells extracted (runs R4 and R5, the present design) | -41.8 dBc; tt -60.2, ss_cold -68.2, ss_hot -52.6 dBc |
 
 Attempts 1 and 2 show the two bounds on ME. A larger ME gate on g1 (driven through R1 and
 1/gm of MD, about 58 kOhm) puts a pole near 10 MHz, and the excess phase raises Q and the

@@ -1,7 +1,7 @@
 # Output offset 18 mV at 3 sigma
 
-**Seen.** offset bench, 50 seeds at tt, code 16: mean + 3 sigma = 20.2 mV (run R2 of the
-README), against the specification's 12 mV. With the present sizes, `signoff sim
+**Seen.** offset bench, 50 seeds at tt, code 16: mean + 3 sigma = 20.2 mV (run R2 at commit
+87a81f9), against the specification's 12 mV. With the present sizes, `signoff sim
 signoff/semlina.toml offset --corner tt` on the schematic (a copy of the tree at commit
 40df59d with the present xschem sizes) gives mean 0.45 mV, sigma 5.87 mV, mean + 3 sigma =
 18.1 mV and mean - 3 sigma = -17.2 mV. The row stays open.
@@ -37,7 +37,7 @@ docs/cells/gm_obccp.md beside it):
 | 1 | loads 2/3 | not kept | the loads cannot source I0 at code 31, ss_cold: integrators 68 mV under vcm, trimscan's upward span -99 % |
 | 2 | loads 3/4, 2.4/5, 3/6 (diode following) | not kept | cmloop at ff_hot 52, 47, 39 deg |
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
-| 4 (present) | ME 2.2/5, loads 3/2 | see the README's run (linear sigma 6.81 mV) | |
+| 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.81 mV) | |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads

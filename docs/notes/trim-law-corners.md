@@ -20,7 +20,7 @@ Recorded attempts (trimscan, filter level; attempts 1 to 4 with the DAC stand-in
 **Cause.** The pedestal that the shifter diode adds is Vgs(MD, I_f) minus ME's extrapolated
 threshold, and it moves with temperature; gm against Vb compresses more at cold.
 
-**Fix so far.** Attempt 6 meets all four corners (trimscan at each corner, then run R2 of the
-README): the margins are thin on both sides (step 1.92 % at ss_cold, span 26.5 % at
+**Fix so far.** Attempt 6 meets all four corners (trimscan at each corner, then run R2 at commit
+87a81f9): the margins are thin on both sides (step 1.92 % at ss_cold, span 26.5 % at
 ff_hot). A pedestal that tracks ME's threshold over temperature (MD biased at ME's own
 current density from a replica) would widen them; it belongs to the corner campaign.
