@@ -86,6 +86,8 @@ metal2 at the bottom edge. The caps' top plates are reached on metal4 from the c
 Their bottom plates drop through short metal3 tabs onto the fixed-tail ring.
 
 Run L1: `make netlist layout` and `signoff run signoff/cmfb_amp.toml -j 2` end SIGNOFF PASS.
+Run L2, the same at commit b1c9789 after the loads and the diode went back to these sizes,
+gave the same figures.
 DRC finds no violation in the kit's KLayout deck or in Magic's full rules. LVS matches 12
 devices and 8 ports, and the extraction adds 155.6 fF of wiring capacitance. The cell's own
 row is the bandwidth from the common mode of xp and xn to vcmc (`benches/cells/cmfb_amp_gain.sp`),
