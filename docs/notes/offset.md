@@ -45,7 +45,7 @@ of four times the area, but CCP and CCN already give X 0.5 pF of its 1.414 pF, s
 C1 would have to grow with G and the cells' current. The other way out is a split load where a long-channel PMOS on a
 replica of I0 (bias_sf already makes 1.5 I0) carries most of the current and a small device
 on vcmc trims it. The split load changes the cell's topology and ports, and it is not
-enough alone: with the loads' share taken out entirely, the linear split leaves 3.57 mV of
-sigma, about 10.7 mV at 3 sigma before the mean, so the shifter sources and the followers
+enough alone: with the loads' share taken out entirely, the linear split leaves 4.93 mV of
+sigma, about 14.8 mV at 3 sigma before the mean, so the shifter sources and the followers
 must shrink too. The shifter sources
 need the DAC's vshp diode redrawn at the same larger size.
