@@ -64,20 +64,27 @@ def diff_gain(plot, outp="outp", outn="outn", inp="inp_s", inn="inn_s"):
     return freq, num / den
 
 
+def _sweep(name, freq, h, what, min_size):
+    """freq and h as arrays of one complex sweep: finite, equal in length, at least min_size
+    points, frequencies positive and rising, h nowhere zero."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    _finite(name, freq, h)
+    if freq.ndim != 1 or freq.size != h.size or freq.size < min_size:
+        raise MeasureError(f"{name}: frequency and {what} vectors differ in length or are too short")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{name}: frequencies must be positive and rising")
+    if np.any(h == 0):
+        raise MeasureError(f"{name}: the {what} is zero somewhere in the sweep")
+    return freq, h
+
+
 def gain_at(freq, h, f):
     """Complex gain at f, interpolated on log f (log |H| and unwrapped phase).
 
     f must lie inside the sweep; no extrapolation.
     """
-    freq = np.asarray(freq, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    _finite("gain_at", freq, h)
-    if freq.ndim != 1 or freq.size != h.size or freq.size < 1:
-        raise MeasureError("gain_at: frequency and gain vectors differ in length")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("gain_at: frequencies must be positive and rising")
-    if np.any(h == 0):
-        raise MeasureError("gain_at: the gain is zero somewhere in the sweep")
+    freq, h = _sweep("gain_at", freq, h, "gain", 1)
     lo, hi = freq[0], freq[-1]
     tol = 1e-9 * f
     if f < lo - tol or f > hi + tol:
@@ -119,15 +126,7 @@ def phase_margin(freq, loop):
     |T| crosses 1, on log |T| and the unwrapped phase interpolated in log f.  With
     several crossings the worst margin is returned, with its frequency.
     """
-    freq = np.asarray(freq, dtype=float)
-    t = np.asarray(loop, dtype=complex)
-    _finite("phase_margin", freq, t)
-    if freq.ndim != 1 or freq.size != t.size or freq.size < 2:
-        raise MeasureError("phase_margin: frequency and loop-gain vectors differ or are too short")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("phase_margin: frequencies must be positive and rising")
-    if np.any(t == 0):
-        raise MeasureError("phase_margin: the loop gain is zero somewhere in the sweep")
+    freq, t = _sweep("phase_margin", freq, loop, "loop gain", 2)
     phase = np.degrees(np.unwrap(np.angle(t)))
     if abs(phase[0]) > 90:
         raise MeasureError(f"phase_margin: the loop gain has phase {phase[0]:.1f} deg at "
