@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from probe_macro import NetlistError, instance_cell, subckt  # noqa: E402
+from probe_macro import NetlistError, renamed_copy, subckt  # noqa: E402
 from tester.bench import BenchError, deck, fixture, run_main  # noqa: E402
 from tester.measure import db, gain_at, phase_margin  # noqa: E402
 from tester.raw import find_plot, read_raw  # noqa: E402
@@ -53,18 +53,11 @@ def loop_broken_dac(netlist_text):
 
 
 def macro_with_copy(macro_text):
-    out, swapped = [], 0
-    for line in subckt(macro_text, TOP):
-        words = line.split()
-        low = [w.lower() for w in words]
-        if low and low[0] == ".subckt":
-            words[1] = TOP_COPY
-        elif low and low[0].startswith("x") and instance_cell(low) == DAC:
-            words[len(words) - 1 - low[::-1].index(DAC)] = DAC_COPY
-            swapped += 1
-        elif low and low[0] == ".ends":
-            words = [".ends", TOP_COPY]
-        out.append(" ".join(words))
+    def swap(words, low):
+        words[len(words) - 1 - low[::-1].index(DAC)] = DAC_COPY
+        return [" ".join(words)]
+
+    out, swapped = renamed_copy(macro_text, TOP, TOP_COPY, DAC, swap)
     if swapped != 1:
         raise BenchError(f"{TOP} holds {swapped} instances of {DAC}, not one")
     return out

@@ -55,28 +55,38 @@ def instance_cell(words):
     return nodes[-1] if nodes else ""
 
 
+def renamed_copy(text, name, new_name, cell, rewrite):
+    """Subcircuit name as new_name, each instance of cell replaced by rewrite(words, low),
+    a list of lines; returns the lines and how many instances were rewritten."""
+    out, count = [], 0
+    for line in subckt(text, name):
+        words = line.split()
+        low = [w.lower() for w in words]
+        if low and low[0] == ".subckt":
+            words[1] = new_name
+            out.append(" ".join(words))
+        elif low and low[0].startswith("x") and instance_cell(low) == cell:
+            out += rewrite(words, low)
+            count += 1
+        elif low and low[0] == ".ends":
+            out.append(f".ends {new_name}")
+        else:
+            out.append(line)
+    return out, count
+
+
 def probed(macro_text, cell_text):
     cell_ports = [p.lower() for p in ports(cell_text, CELL)]
     if OUTPUT not in cell_ports:
         raise NetlistError(f"{CELL} has no port {OUTPUT}")
     index = cell_ports.index(OUTPUT)
-    out, probes = [], 0
-    for line in subckt(macro_text, TOP):
-        words = line.split()
-        low = [w.lower() for w in words]
-        if low and low[0] == ".subckt":
-            words[1] = PROBED
-            out.append(" ".join(words))
-        elif low and low[0].startswith("x") and instance_cell(low) == CELL:
-            net = words[1 + index]
-            words[1 + index] = f"{net}_drv"
-            out.append(" ".join(words))
-            out.append(f"vprobe_{net} {net} {net}_drv 0")
-            probes += 1
-        elif low and low[0] == ".ends":
-            out.append(f".ends {PROBED}")
-        else:
-            out.append(line)
+
+    def probe(words, low):
+        net = words[1 + index]
+        words[1 + index] = f"{net}_drv"
+        return [" ".join(words), f"vprobe_{net} {net} {net}_drv 0"]
+
+    out, probes = renamed_copy(macro_text, TOP, PROBED, CELL, probe)
     if probes == 0:
         raise NetlistError(f"no {CELL} instance in {TOP}")
     return out
