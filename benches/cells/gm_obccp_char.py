@@ -215,20 +215,10 @@ def offset_shares():
 .temp {temp}
 .param vdd={vdd}
 """ + "".join(f".include {folder}/{c}.spice\n" for c in LEAVES) + f"""\
+.param code=16
 .include {ROOT}/spice/semlina.spice
+.include {ROOT}/benches/fixture.inc
 vdd vdd 0 {vdd}
-ib vdd ibias 10u
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 {vdd}
-vsp sp 0 0.9
-vsn sn 0 0.9
-rp sp inp 1k
-rn sn inn 1k
-cop outp 0 1p
-con outn 0 1p
 xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
 .control
 op

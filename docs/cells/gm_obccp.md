@@ -81,25 +81,25 @@ trim_dac feed the four cells alike and are not split.
 
 The first two columns were run on a copy of the tree at commit 40df59d, the second with ME at
 2.2/5 and the loads at 3.6/2.4 (an attempt, since undone for the CMFB's pole); the third on
-the present tree. The 50-seed offset bench (`signoff sim signoff/semlina.toml offset --corner
+the present tree (commit a3a8efc, trim DAC pedestal 40). The 50-seed offset bench (`signoff sim signoff/semlina.toml offset --corner
 tt`, first two states) gave sigma 6.53 and 5.87 mV, within the spread of 50 samples of the
 linear 7.00 and 6.30 mV.
 
 | group | sigma at the output, first cut (mV) | ME 2.2/5, loads 3.6/2.4 (mV) | present: ME 2.2/5, loads 3/2 (mV) | share now (%) |
 |---|---|---|---|---|
-| loads ML1, ML2 | 4.67 | 3.92 | 4.70 | 47.5 |
-| followers MA1, MA2, MB1, MB2 | 2.69 | 2.69 | 2.69 | 15.7 |
-| shifter sources MS1P, MS2P | 2.70 | 2.70 | 2.70 | 15.7 |
-| controlled pair ME1, ME2 | 2.83 | 2.29 | 2.29 | 11.3 |
-| shifter resistors R1, R2 | 1.19 | 1.19 | 1.19 | 3.1 |
+| loads ML1, ML2 | 4.67 | 3.92 | 4.71 | 47.2 |
+| followers MA1, MA2, MB1, MB2 | 2.69 | 2.69 | 2.69 | 15.5 |
+| shifter sources MS1P, MS2P | 2.70 | 2.70 | 2.76 | 16.2 |
+| controlled pair ME1, ME2 | 2.83 | 2.29 | 2.29 | 11.2 |
+| shifter resistors R1, R2 | 1.19 | 1.19 | 1.23 | 3.2 |
 | shifter diodes MD1, MD2 | 1.01 | 1.01 | 1.01 | 2.2 |
-| shifter sinks MS1N, MS2N | 0.78 | 0.78 | 0.78 | 1.3 |
+| shifter sinks MS1N, MS2N | 0.78 | 0.78 | 0.79 | 1.3 |
 | I_f sources MF1, MF2 | 0.75 | 0.75 | 0.75 | 1.2 |
 | follower sources MPA, MPB | 0.71 | 0.71 | 0.71 | 1.1 |
 | out_buf | 0.64 | 0.64 | 0.64 | 0.9 |
 | FVF feedback MFA, MFB | 0.09 | 0.09 | 0.09 | 0.0 |
 | cmfb_amp (both) | 0.00 | 0.00 | 0.00 | 0.0 |
-| all | 7.00 | 6.30 | 6.81 | 100 |
+| all | 7.00 | 6.30 | 6.85 | 100 |
 
 The loads lead because their current error is I0 (gm/Id of the load, about 11 in moderate
 inversion) times a 3.7 mV threshold sigma, referred to the input through 2G. Their area is

@@ -37,7 +37,7 @@ docs/cells/gm_obccp.md beside it):
 | 1 | loads 2/3 | not kept | the loads cannot source I0 at code 31, ss_cold: integrators 68 mV under vcm, trimscan's upward span -99 % |
 | 2 | loads 3/4, 2.4/5, 3/6 (diode following) | not kept | cmloop at ff_hot 52, 47, 39 deg |
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
-| 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.81 mV) | |
+| 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
