@@ -4,159 +4,231 @@ K {}
 V {}
 S {}
 E {}
-T {Drafted with tools/sch_draft.py (every pin carries a net label); this schematic is the cell's source and is edited in place.} 0 -1000 0 0 0.3 0.3 {}
-T {bias_sf} 0 -470 0 0 0.6 0.6 {}
-T {Bias generator (architecture Section 4): sinks the bench's 10 uA in the diode MN0 at ibias, whose gate is the macro's vbn,} 0 -430 0 0 0.3 0.3 {}
-T {and makes vbp, the DAC reference current into viref, vcm, and vtrk, the gate of the load-tracking tails of cmfb_amp.} 0 -400 0 0 0.3 0.3 {}
-T {vcm: two stacked lvt diodes fed 2 uA, so it follows the threshold and the output buffer (vcm minus one Vgs) keeps its common mode.} 0 -370 0 0 0.3 0.3 {}
-T {Source-follower replica: MRF, MRP, MRB copy one side of gm_obccp's flipped voltage follower with its input at vcm; MRS, RR, MRN, MRI, MRD} 0 -340 0 0 0.3 0.3 {}
-T {copy its level shifter at the same DAC current, so MRE (1.5 times ME) carries 1.5 I0 at every code and corner. MRL, MRM and MRT turn} 0 -310 0 0 0.3 0.3 {}
-T {it into vtrk: each cmfb_amp tail adds 1.5 I0, so at balance its loads give I0, and with the nodes high they are cut off entirely.} 0 -280 0 0 0.3 0.3 {}
-T {The DAC reference is Vgs/RREF, not the bench current (second review, case 3): R cancels from Vb = R I_DAC, so fc goes as K Vgs / C, and a slow} 0 -250 0 0 0.3 0.3 {}
-T {process (low K) has a high Vgs: the untrimmed spread narrows to what the trim covers.} 0 -220 0 0 0.3 0.3 {}
-T {Differs from the plan: vsh comes from trim_dac (vshp, vshn), and vtrk is a new port.} 0 -190 0 0 0.3 0.3 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=ibias}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=vcm}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=vbp}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=viref}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=vshp}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=vshn}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=vtrk}
-C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l_MN0_D sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 1 {name=l_MN0_G sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l_MN0_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l_MN0_B sig_type=std_logic lab=vss}
-T {reference diode: 10 uA from the bench, 2 uA per um} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l_MN1_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 580 0 0 1 {name=l_MN1_G sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 620 30 0 0 {name=l_MN1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l_MN1_B sig_type=std_logic lab=vss}
-T {4 uA into the PMOS reference; L=8 holds it over the supply (DR-8)} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP0 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l_MP0_D sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1180 0 0 1 {name=l_MP0_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1220 -30 0 0 {name=l_MP0_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l_MP0_B sig_type=std_logic lab=vdd}
-T {vbp diode: W/L = 2 per 4 uA; every vbp source is L=8 so currents hold over the supply (DR-8)} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MVI W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l_MVI_D sig_type=std_logic lab=vir}
-C {lab_pin.sym} 1780 0 0 1 {name=l_MVI_G sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1820 30 0 0 {name=l_MVI_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 1820 0 0 0 {name=l_MVI_B sig_type=std_logic lab=vss}
-T {follower at MV1's current density: its source vr sits one diode (MV2's Vgs) above vss} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=RREF L=206 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 270 0 0 {name=l_RREF_P sig_type=std_logic lab=vr}
-C {lab_pin.sym} 0 330 0 0 {name=l_RREF_M sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 300 0 1 {name=l_RREF_B sig_type=std_logic lab=vss}
-T {225 kOhm: I_ref = Vgs(MV2) / RREF = 2 uA, the same poly as the cells' R, so G goes as Vgs R / RREF} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPR W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 330 0 0 {name=l_MPR_D sig_type=std_logic lab=vir}
-C {lab_pin.sym} 580 300 0 1 {name=l_MPR_G sig_type=std_logic lab=vir}
-C {lab_pin.sym} 620 270 0 0 {name=l_MPR_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 300 0 0 {name=l_MPR_B sig_type=std_logic lab=vdd}
-T {diode for I_ref} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MP1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l_MP1_D sig_type=std_logic lab=viref}
-C {lab_pin.sym} 1180 300 0 1 {name=l_MP1_G sig_type=std_logic lab=vir}
-C {lab_pin.sym} 1220 270 0 0 {name=l_MP1_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 300 0 0 {name=l_MP1_B sig_type=std_logic lab=vdd}
-T {I_ref (2 uA) into the DAC; L=8 holds it over the supply. I_DAC, hence Vb = R I_DAC, no longer rests on the poly sheet resistance} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MP2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 330 0 0 {name=l_MP2_D sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1780 300 0 1 {name=l_MP2_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 270 0 0 {name=l_MP2_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 300 0 0 {name=l_MP2_B sig_type=std_logic lab=vdd}
-T {2 uA into the vcm stack} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MV1 W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l_MV1_D sig_type=std_logic lab=vcm}
-C {lab_pin.sym} -20 600 0 1 {name=l_MV1_G sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 630 0 0 {name=l_MV1_S sig_type=std_logic lab=vm}
-C {lab_pin.sym} 20 600 0 0 {name=l_MV1_B sig_type=std_logic lab=vss}
-T {upper diode of the vcm stack: 0.9 V in all at tt; L=4 so MVI copies its Vgs without DIBL} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MV2 W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l_MV2_D sig_type=std_logic lab=vm}
-C {lab_pin.sym} 580 600 0 1 {name=l_MV2_G sig_type=std_logic lab=vm}
-C {lab_pin.sym} 620 630 0 0 {name=l_MV2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 600 0 0 {name=l_MV2_B sig_type=std_logic lab=vss}
-T {lower diode of the vcm stack} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MRF1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l_MRF1_D sig_type=std_logic lab=rf}
-C {lab_pin.sym} 1180 600 0 1 {name=l_MRF1_G sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1220 630 0 0 {name=l_MRF1_S sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1220 600 0 0 {name=l_MRF1_B sig_type=std_logic lab=vss}
-T {replica follower half (as MA1 of gm_obccp), input at vcm} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=MRF2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l_MRF2_D sig_type=std_logic lab=rf}
-C {lab_pin.sym} 1780 600 0 1 {name=l_MRF2_G sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1820 630 0 0 {name=l_MRF2_S sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1820 600 0 0 {name=l_MRF2_B sig_type=std_logic lab=vss}
-T {replica follower half (as MA2)} 1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MRP W=32 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l_MRP_D sig_type=std_logic lab=rf}
-C {lab_pin.sym} -20 900 0 1 {name=l_MRP_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 870 0 0 {name=l_MRP_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 900 0 0 {name=l_MRP_B sig_type=std_logic lab=vdd}
-T {replica It = 8 uA (as MPA)} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=MRB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l_MRB_D sig_type=std_logic lab=rs}
-C {lab_pin.sym} 580 900 0 1 {name=l_MRB_G sig_type=std_logic lab=rf}
-C {lab_pin.sym} 620 930 0 0 {name=l_MRB_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 900 0 0 {name=l_MRB_B sig_type=std_logic lab=vss}
-T {replica FVF feedback (as MFA)} 640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MRS W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=l_MRS_D sig_type=std_logic lab=rg}
-C {lab_pin.sym} 1180 900 0 1 {name=l_MRS_G sig_type=std_logic lab=vshp}
-C {lab_pin.sym} 1220 870 0 0 {name=l_MRS_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 900 0 0 {name=l_MRS_B sig_type=std_logic lab=vdd}
-T {replica I_DAC source (as MS1P)} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 900 0 0 {name=RR L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 870 0 0 {name=l_RR_P sig_type=std_logic lab=rg}
-C {lab_pin.sym} 1800 930 0 0 {name=l_RR_M sig_type=std_logic lab=rh}
-C {lab_pin.sym} 1780 900 0 1 {name=l_RR_B sig_type=std_logic lab=vss}
-T {replica shifter resistor (as R1)} 1840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MRN W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l_MRN_D sig_type=std_logic lab=rh}
-C {lab_pin.sym} -20 1200 0 1 {name=l_MRN_G sig_type=std_logic lab=vshn}
-C {lab_pin.sym} 20 1230 0 0 {name=l_MRN_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l_MRN_B sig_type=std_logic lab=vss}
-T {replica I_DAC sink (as MS1N)} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=MRI W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 0 {name=l_MRI_D sig_type=std_logic lab=rh}
-C {lab_pin.sym} 580 1200 0 1 {name=l_MRI_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 620 1170 0 0 {name=l_MRI_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1200 0 0 {name=l_MRI_B sig_type=std_logic lab=vdd}
-T {replica I_f (as MF1)} 640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MRD W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l_MRD_D sig_type=std_logic lab=rh}
-C {lab_pin.sym} 1180 1200 0 1 {name=l_MRD_G sig_type=std_logic lab=rh}
-C {lab_pin.sym} 1220 1230 0 0 {name=l_MRD_S sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1220 1200 0 0 {name=l_MRD_B sig_type=std_logic lab=vss}
-T {replica shifter diode (as MD1)} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=MRE W=3.3 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 0 {name=l_MRE_D sig_type=std_logic lab=rd}
-C {lab_pin.sym} 1780 1200 0 1 {name=l_MRE_G sig_type=std_logic lab=rg}
-C {lab_pin.sym} 1820 1230 0 0 {name=l_MRE_S sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1820 1200 0 0 {name=l_MRE_B sig_type=std_logic lab=vss}
-T {1.5 times ME at ME's bias: 1.5 I0} 1840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MRL W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l_MRL_D sig_type=std_logic lab=rd}
-C {lab_pin.sym} -20 1500 0 1 {name=l_MRL_G sig_type=std_logic lab=rd}
-C {lab_pin.sym} 20 1470 0 0 {name=l_MRL_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1500 0 0 {name=l_MRL_B sig_type=std_logic lab=vdd}
-T {diode for the replica current} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=MRM W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 0 {name=l_MRM_D sig_type=std_logic lab=vtrk}
-C {lab_pin.sym} 580 1500 0 1 {name=l_MRM_G sig_type=std_logic lab=rd}
-C {lab_pin.sym} 620 1470 0 0 {name=l_MRM_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1500 0 0 {name=l_MRM_B sig_type=std_logic lab=vdd}
-T {1:1 copy into the vtrk diode} 640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MRT W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l_MRT_D sig_type=std_logic lab=vtrk}
-C {lab_pin.sym} 1180 1500 0 1 {name=l_MRT_G sig_type=std_logic lab=vtrk}
-C {lab_pin.sym} 1220 1530 0 0 {name=l_MRT_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1500 0 0 {name=l_MRT_B sig_type=std_logic lab=vss}
-T {vtrk diode: cmfb_amp's tracking tails are W=1 L=4 copies} 1240 1540 0 0 0.2 0.2 {}
+C {iopin.sym} -1200 120 0 1 {name=p1 lab=ibias}
+C {iopin.sym} 1850 250 0 0 {name=p2 lab=vcm}
+C {iopin.sym} 1850 300 0 0 {name=p3 lab=vbp}
+C {iopin.sym} 1850 350 0 0 {name=p4 lab=viref}
+C {iopin.sym} -1200 300 0 1 {name=p5 lab=vshp}
+C {iopin.sym} -1200 350 0 1 {name=p6 lab=vshn}
+C {iopin.sym} 1850 -150 0 0 {name=p7 lab=vtrk}
+C {iopin.sym} -1200 -450 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -1200 450 0 1 {name=p9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 1 {name=MN0 W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 200 0 0 {name=MN1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -300 0 1 {name=MP0 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=MVI W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 150 0 0 {name=RREF L=206 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -300 0 1 {name=MPR W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=MP1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -300 0 0 {name=MP2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 0 0 0 {name=MV1 W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 150 0 0 {name=MV2 W=60 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MRF1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MRF2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MRP W=32 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=MRB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MRS W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 -150 0 0 {name=RR L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MRN W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -300 0 0 {name=MRI W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 0 0 0 {name=MRD W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 0 {name=MRE W=3.3 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -300 0 1 {name=MRL W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MRM W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MRT W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -1200 -450 -780 -450 {lab=vdd}
+N -780 -450 -440 -450 {lab=vdd}
+N -440 -450 -80 -450 {lab=vdd}
+N -80 -450 120 -450 {lab=vdd}
+N 120 -450 420 -450 {lab=vdd}
+N 420 -450 920 -450 {lab=vdd}
+N 920 -450 1080 -450 {lab=vdd}
+N 1080 -450 1400 -450 {lab=vdd}
+N 1400 -450 1620 -450 {lab=vdd}
+N 1620 -450 1700 -450 {lab=vdd}
+N -1200 450 -1020 450 {lab=vss}
+N -1020 450 -780 450 {lab=vss}
+N -780 450 -440 450 {lab=vss}
+N -440 450 -80 450 {lab=vss}
+N -80 450 720 450 {lab=vss}
+N 720 450 920 450 {lab=vss}
+N 920 450 1620 450 {lab=vss}
+N 1620 450 1700 450 {lab=vss}
+N -1200 300 -1100 300 {lab=vshp}
+N -1200 350 -1100 350 {lab=vshn}
+N 1750 250 1850 250 {lab=vcm}
+N 1750 300 1850 300 {lab=vbp}
+N 1750 350 1850 350 {lab=viref}
+N -1200 120 -1020 120 {lab=ibias}
+N -1020 120 -1020 170 {lab=ibias}
+N -1020 120 -960 120 {lab=ibias}
+N -960 120 -960 200 {lab=ibias}
+N -980 200 -960 200 {lab=ibias}
+N -960 200 -820 200 {lab=ibias}
+N -1020 230 -1020 450 {lab=vss}
+N -780 -220 -780 170 {lab=vbp}
+N -780 -270 -780 -220 {lab=vbp}
+N -780 230 -780 450 {lab=vss}
+N -780 -450 -780 -330 {lab=vdd}
+N -740 -300 -720 -300 {lab=vbp}
+N -720 -300 -720 -220 {lab=vbp}
+N -780 -220 -720 -220 {lab=vbp}
+N -720 -220 -620 -220 {lab=vbp}
+N -440 -450 -440 -330 {lab=vdd}
+N -440 -270 -440 -120 {lab=vcm}
+N -440 -120 -440 -80 {lab=vcm}
+N -440 -80 -440 -30 {lab=vcm}
+N -500 -80 -440 -80 {lab=vcm}
+N -500 -80 -500 0 {lab=vcm}
+N -500 0 -480 0 {lab=vcm}
+N -440 30 -440 75 {lab=vm}
+N -440 75 -440 90 {lab=vm}
+N -440 90 -440 120 {lab=vm}
+N -500 90 -440 90 {lab=vm}
+N -500 90 -500 150 {lab=vm}
+N -500 150 -480 150 {lab=vm}
+N -440 180 -440 450 {lab=vss}
+N -440 -120 -300 -120 {lab=vcm}
+N -300 -120 -140 -120 {lab=vcm}
+N -140 -120 -140 0 {lab=vcm}
+N -140 0 -120 0 {lab=vcm}
+N -80 -160 -80 -30 {lab=vir}
+N -80 -220 -80 -160 {lab=vir}
+N -80 -270 -80 -220 {lab=vir}
+N -80 30 -80 75 {lab=vr}
+N -80 75 -80 120 {lab=vr}
+N -80 180 -80 450 {lab=vss}
+N -80 -450 -80 -330 {lab=vdd}
+N -40 -300 -20 -300 {lab=vir}
+N -20 -300 -20 -220 {lab=vir}
+N -80 -220 -20 -220 {lab=vir}
+N -20 -300 80 -300 {lab=vir}
+N 120 -450 120 -330 {lab=vdd}
+N 120 -270 120 -200 {lab=viref}
+N 120 -200 220 -200 {lab=viref}
+N 420 -450 420 -330 {lab=vdd}
+N 420 -270 420 -100 {lab=rf}
+N 420 -100 420 -30 {lab=rf}
+N 420 30 420 80 {lab=rs}
+N 420 80 500 80 {lab=rs}
+N 500 80 580 80 {lab=rs}
+N 580 80 720 80 {lab=rs}
+N 720 80 720 120 {lab=rs}
+N 420 -100 500 -100 {lab=rf}
+N 500 -100 580 -100 {lab=rf}
+N 580 -100 660 -100 {lab=rf}
+N 660 -100 660 150 {lab=rf}
+N 660 150 680 150 {lab=rf}
+N 580 -100 580 -30 {lab=rf}
+N 580 30 580 80 {lab=rs}
+N 720 180 720 450 {lab=vss}
+N 920 -450 920 -330 {lab=vdd}
+N 920 -270 920 -230 {lab=rg}
+N 920 -230 920 -180 {lab=rg}
+N 920 -120 920 -60 {lab=rh}
+N 920 -60 920 120 {lab=rh}
+N 920 180 920 450 {lab=vss}
+N 1080 -450 1080 -330 {lab=vdd}
+N 1080 -270 1080 -60 {lab=rh}
+N 920 -60 1080 -60 {lab=rh}
+N 1080 -60 1140 -60 {lab=rh}
+N 1140 -60 1200 -60 {lab=rh}
+N 1200 -60 1200 -30 {lab=rh}
+N 1140 -60 1140 0 {lab=rh}
+N 1140 0 1160 0 {lab=rh}
+N 1200 30 1200 80 {lab=rs}
+N 1400 30 1400 80 {lab=rs}
+N 1400 -450 1400 -330 {lab=vdd}
+N 1400 -270 1400 -200 {lab=rd}
+N 1400 -200 1400 -120 {lab=rd}
+N 1400 -120 1400 -30 {lab=rd}
+N 1440 -300 1460 -300 {lab=rd}
+N 1460 -300 1460 -200 {lab=rd}
+N 1400 -200 1460 -200 {lab=rd}
+N 1460 -300 1580 -300 {lab=rd}
+N 1620 -450 1620 -330 {lab=vdd}
+N 1620 -270 1620 -150 {lab=vtrk}
+N 1620 -150 1620 -80 {lab=vtrk}
+N 1620 -80 1620 -30 {lab=vtrk}
+N 1620 -150 1850 -150 {lab=vtrk}
+N 1560 -80 1620 -80 {lab=vtrk}
+N 1560 -80 1560 0 {lab=vtrk}
+N 1560 0 1580 0 {lab=vtrk}
+N 1620 30 1620 450 {lab=vss}
+T {bias_sf} -1200 -760 0 0 0.6 0.6 {}
+T {Bias generator. The diode MN0 sinks the bench's 10 uA (its gate is the macro's vbn); MN1 and MP0 make vbp, the gate of every PMOS source.} -1200 -700 0 0 0.25 0.25 {}
+T {vcm comes from two stacked lvt diodes fed 2 uA, so it follows the threshold and the output buffer (vcm minus one Vgs) keeps its common mode.} -1200 -675 0 0 0.25 0.25 {}
+T {MVI copies MV2's Vgs onto RREF: I_ref = Vgs / RREF goes to the DAC through MPR and MP1. R cancels from Vb = R I_DAC, so fc goes as K Vgs / C} -1200 -650 0 0 0.25 0.25 {}
+T {and a slow process (low K) has a high Vgs. The replica on the right copies one side of gm_obccp's follower and shifter at the DAC's current,} -1200 -625 0 0 0.25 0.25 {}
+T {so MRE (1.5 times ME) carries 1.5 I0 at every code and corner, and MRL, MRM and MRT turn it into vtrk for the CMFB amplifiers' tracking tails.} -1200 -600 0 0 0.25 0.25 {}
+C {lab_pin.sym} -1100 300 0 0 {name=l1 sig_type=std_logic lab=vshp}
+C {lab_pin.sym} -1100 350 0 0 {name=l2 sig_type=std_logic lab=vshn}
+C {lab_pin.sym} 1750 250 0 1 {name=l3 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1750 300 0 1 {name=l4 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1750 350 0 1 {name=l5 sig_type=std_logic lab=viref}
+T {reference diode W=5 L=2 at 10 uA} -1180 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1020 200 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {4 uA into vbp; L=8 holds it over the supply (DR-8)} -760 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -780 200 0 0 {name=l7 sig_type=std_logic lab=vss}
+T {vbp diode W=16 L=8: every vbp source is L=8} -1150 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} -780 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -620 -220 0 0 {name=l9 sig_type=std_logic lab=vbp}
+T {2 uA into the vcm stack} -420 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 -300 0 1 {name=l10 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -440 -300 0 0 {name=l11 sig_type=std_logic lab=vdd}
+T {upper vcm diode: 0.9 V in all at tt; L=4 so MVI copies its Vgs without DIBL} -420 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} -440 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -440 75 0 0 {name=l13 sig_type=std_logic lab=vm}
+T {lower vcm diode} -420 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} -440 150 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -120 0 0 {name=l15 sig_type=std_logic lab=vcm}
+T {follower at MV1's density: vr sits one Vgs up} -60 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -160 0 0 {name=l17 sig_type=std_logic lab=vir}
+C {lab_pin.sym} -80 75 0 0 {name=l18 sig_type=std_logic lab=vr}
+C {lab_pin.sym} -100 150 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {225 kOhm, I_ref 2 uA; the cells' poly} -50 140 0 0 0.2 0.2 {}
+T {I_ref diode} -200 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {I_ref into the DAC} 140 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -300 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -200 0 0 {name=l22 sig_type=std_logic lab=viref}
+T {It = 8 uA (as MPA)} 440 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 -300 0 1 {name=l23 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 420 -300 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {follower halves (as MA1, MA2)} 260 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 0 0 1 {name=l25 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 420 0 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 80 0 0 {name=l27 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 540 0 0 1 {name=l28 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 -100 0 0 {name=l30 sig_type=std_logic lab=rf}
+T {FVF feedback (as MFA)} 600 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 150 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {I_DAC source (as MS1P)} 940 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 -300 0 1 {name=l32 sig_type=std_logic lab=vshp}
+C {lab_pin.sym} 920 -300 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -230 0 0 {name=l34 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 900 -150 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {as R1} 950 -160 0 0 0.2 0.2 {}
+T {I_DAC sink (as MS1N)} 760 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 150 0 1 {name=l36 sig_type=std_logic lab=vshn}
+C {lab_pin.sym} 920 150 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {I_f (as MF1)} 1100 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 -300 0 1 {name=l38 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1080 -300 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 -60 0 0 {name=l40 sig_type=std_logic lab=rh}
+T {shifter diode (as MD1)} 1120 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 0 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 80 0 0 {name=l42 sig_type=std_logic lab=rs}
+T {1.5 times ME at ME's bias: 1.5 I0} 1320 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1360 0 0 1 {name=l43 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 1400 0 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 80 0 0 {name=l45 sig_type=std_logic lab=rs}
+T {diode for 1.5 I0} 1250 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 -120 0 0 {name=l47 sig_type=std_logic lab=rd}
+T {1:1 into the vtrk diode} 1640 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {vtrk diode: cmfb_amp's tails are W=1 L=4 copies} 1500 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 0 0 0 {name=l49 sig_type=std_logic lab=vss}
