@@ -54,3 +54,29 @@ b1c9789. **X2** is `make crossings` at commit a3a8efc (docs/crossings.md).
 | BR-8 | no wire on any net between blocks | parasitics left out of the schematic run | a floorplan sketch (docs/floorplan.md) and one wire capacitor on each net between blocks in `spice/semlina.spice` | every R5 row runs with them; dac_loop_pm and cmfb_pm are measured with them | fixed |
 | BR-9 | vbrkx and vbrky, 0 V sources, stood between cmfb_amp and the loads inside the macro | ideal source in the product | removed; `tools/probe_macro.py` writes a probed copy of the top level at build time for cmloop | R5 cmloop on the probed copy | fixed |
 | BR-10 | largest trim step at mean + 3 sigma 2.07 % over 20 seeds (binary DAC, schematic) | binding row missed | upper three bits as seven thermometer segments of 4 units (2.04 % on the schematic, 2.006 % on the extracted core), a 39-unit pedestal (2.026 %, run R4), then 40 units (step 1.78 % of I(16) nominal; spans 26.4 % or more at every corner) | R5 trim_step_mismatch: mean 1.847 %, sigma 0.038 %, mean + 3 sigma 1.960 %; R5 trimscan at the four corners | fixed, holds with 0.04 % of room (about one sigma) |
+
+## Review of the model and register plan (MR-1 to MR-7)
+
+Before the model and the trim register were built, a reviewer with no part in them read the
+plan and the work at commit 113c669 and worked cases through it. Runs: **V1** is that review's
+set of decks (`signoff sim signoff/semlina.toml hd3` at tt and ff_hot on the extracted cells and
+at tt on the schematic; one extracted cell swept at the macro's own bias; quasi-static biquads
+built from those sweeps; a replay of the trim search through a register; Icarus reset cases).
+The hd3 bench took 169 s of CPU at tt on the extracted cells (126 s of it the transient).
+
+| ID | Failing case | Severity | Fix | Shown by | Status |
+|---|---|---|---|---|---|
+| MR-1 | a cubic's HD3 depends on its fit window: at tt, code 12, extracted (transistors -60.2 dBc) a cubic over +-50 mV reads -68.6 dBc, over +-200 mV -54.5, over +-120 mV (the input cell's peak at 200 mVppd) -59.3; G1 and G3 from the characterisation's 5th-order fit read -66.3 | model_hd3 missed | fit window set at the input cell's peak input and printed, with the residual | the `model` bench at tt | open until the model lands |
+| MR-2 | the cell swept with ideal DAC currents: G1 10.6 uS against 12.52 uS at the macro's own bias, model HD3 -49.9 against -54.9 dBc (schematic, code 7) | model_hd3 missed | bias pins and output common mode from the macro's operating point at the trimmed code, on the same netlist that was trimmed | the `model` bench prints the bias it used | open until the model lands |
+| MR-3 | a cubic fitted at 200 mVppd misses HD3 at 50 and 400 mVppd by +6.4 and -4.8 dB and HD5 by 25 dB | the long records wrong | an odd fifth-order term fitted over +-0.25 V for the long records | `make model-sweeps`, model against transistors at 50 and 400 mVppd at tt | open until the model lands |
+| MR-4 | the input cell sits at the pins' 0.9 V, the other three at the core common mode (0.76 V at ff_hot): G3/G1 4.35 against 5.24 V^-2; a one-CM cubic reads -43.3 against -41.8 dBc at ff_hot | fit row margin at ff_hot | the input cell's instance takes parameters from a sweep at its own common mode | the model's fit row at ff_hot | open until the model lands |
+| MR-5 | the trim search ends with the register on the last code tried, not the chosen one: R5 at tt loads 16, 8, 12, 10, 11, chooses 12 and leaves 11; 181 of 400 dies end one code away (up to 2.2 %, about 3.8 % with the supply) | cutoff missed on those dies | the tester writes the chosen code after the search and reads it back | the register's self-checking bench, with cases chosen 6 after 7 and chosen 8 after 7 and both out-of-range ends | open until the register lands |
+| MR-6 | an asynchronous reset driven from time 0 (`logic rst_n = 1'b0`) makes no edge, and a synchronous reset without a clock edge leaves the outputs x: `unknown_outputs` = 5 in Icarus 12 | logic_reset missed | asynchronous active-low reset to 16; the bench drives rst_n from 1 to 0 after time 0 with the clock stopped; rst_n gets an input delay in the SDC so recovery and removal are timed | the `logic` bench; the flow's slack | open until the register lands |
+| MR-7 | the register never drives the macro in any run, so a register wired MSB first to trim0..4 passes every bench while code 16 reaches the DAC as code 1 (-27 % at tt) | the whole circuit's logic unshown | one short ngspice run with the register (Icarus through d_cosim) driving the macro's trim pins, loading codes 1, 2, 4, 8 and 16 and checking the DAC current against the code table | the `logic` bench | open until the register lands |
+
+Checked and found sound: one second pole carries the cell's excess phase (-2.99 deg at 1 MHz
+on the extracted cell at tt puts it at 19.2 MHz, within 0.15 deg up to 3.2 MHz); the buffer's
+own HD3 is -106 dBc or lower, and its gain is 0.989. The model bench repeats the trim and, at
+tt, the transistor transient (benches share no results), 200 to 360 s of CPU a corner; so the
+transistor comparison runs at tt alone, where the locked model rows are, and the other corners
+run the sweeps and the fit.
