@@ -58,7 +58,7 @@ b1c9789. **X2** is `make crossings` at commit a3a8efc (docs/crossings.md).
 ## Review of the model and register plan (MR-1 to MR-7)
 
 Before the model and the trim register were built, a reviewer with no part in them read the
-plan and the work at commit 113c669 and worked cases through it. Runs: **V1** is that review's
+plan and the work at commit 4344762 and worked cases through it. Runs: **V1** is that review's
 set of decks (`signoff sim signoff/semlina.toml hd3` at tt and ff_hot on the extracted cells and
 at tt on the schematic; one extracted cell swept at the macro's own bias; quasi-static biquads
 built from those sweeps; a replay of the trim search through a register; Icarus reset cases).
