@@ -23,6 +23,13 @@ at the first step, a cutoff so far off that no code could reach the target.
 
 Every step goes to the log file as it happens (code, both gains in dB, ratio in
 dB, decision), then the final choice or the reason for failing.
+
+Final write (``load``, optional): where the code reaches the filter through the trim
+register, measure() leaves the register on the last code tried, which is not always
+the chosen one (trials 16, 8, 12, 10, 11 choose 12 and leave 11).  ``load(code)``
+writes a code and returns the code read back; after the search the chosen code is
+written and read back, and an out-of-range die gets its end code (31 or 0).  A
+read-back that differs, or a load that raises, is a TrimStepFailed.
 """
 
 from __future__ import annotations
@@ -114,7 +121,7 @@ class _Log:
 
 
 def trim(measure, log_path, *, target_db=TARGET_DB, f_test=F_TEST, f_target=F_TARGET,
-         far=1.5, bits=BITS):
+         far=1.5, bits=BITS, load=None):
     """Run the trim search; return TrimResult or raise a TrimError.
 
     measure(code) -> (g_ref, g_test): gains at the low-frequency reference and at
@@ -169,6 +176,20 @@ def trim(measure, log_path, *, target_db=TARGET_DB, f_test=F_TEST, f_target=F_TA
             fail(err)
         return step
 
+    def write(code):
+        if load is None:
+            return
+        try:
+            back = load(code)
+            if back != code:
+                raise ValueError(f"read back {back!r}")
+        except Exception as exc:
+            log(f"WRITE code {code} failed: {type(exc).__name__}: {exc}")
+            err = TrimStepFailed(f"final write of code {code} failed: {type(exc).__name__}: {exc}")
+            err.__cause__ = exc
+            fail(err)
+        log(f"WRITE code {code}, read back {back}")
+
     def note(step, text):
         step.decision = text
         log(f"{step.n:4d}  {step.code:4d}  {step.g_ref_db:8.3f}  {step.g_1m_db:9.3f}  "
@@ -188,6 +209,7 @@ def trim(measure, log_path, *, target_db=TARGET_DB, f_test=F_TEST, f_target=F_TA
         s = cache[top]
         log(f"OUT OF RANGE: code {top} is still below target ({s.ratio_db:.3f} dB): "
             "the cutoff is too low for the trim")
+        write(top)
         log.close()
         raise TrimOutOfRange(f"trim out of range: even code {top} gives {s.ratio_db:.3f} dB "
                              f"at {f_test / 1e6:g} MHz, below {target_db:.3f} dB (cutoff too low)",
@@ -198,6 +220,7 @@ def trim(measure, log_path, *, target_db=TARGET_DB, f_test=F_TEST, f_target=F_TA
             note(low, "code 0 measured: above target")
             log(f"OUT OF RANGE: code 0 is above target ({low.ratio_db:.3f} dB): "
                 "the cutoff is too high for the trim")
+            write(0)
             log.close()
             raise TrimOutOfRange(f"trim out of range: even code 0 gives {low.ratio_db:.3f} dB "
                                  f"at {f_test / 1e6:g} MHz, above {target_db:.3f} dB (cutoff too high)",
@@ -211,6 +234,7 @@ def trim(measure, log_path, *, target_db=TARGET_DB, f_test=F_TEST, f_target=F_TA
     final = high if d_high < d_low else low
     log(f"compare code {low.code} ({low.ratio_db:.3f} dB, {d_low:.3f} dB off) with code "
         f"{high.code} ({high.ratio_db:.3f} dB, {d_high:.3f} dB off): keep {final.code}")
+    write(final.code)
     log(f"FINAL code {final.code} ratio {final.ratio_db:.3f} dB after {len(steps)} measurements")
     log.close()
     return TrimResult(code=final.code, ratio_db=final.ratio_db, steps=steps,
