@@ -10,7 +10,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PROBED := build/probed/semlina_probed.spice
 
-.PHONY: netlist layout layout-png test signoff crossings clean deps
+.PHONY: netlist layout layout-png test signoff crossings model-sweeps plots clean deps
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
@@ -55,6 +55,29 @@ signoff: deps netlist layout $(PROBED)
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI).
 crossings: deps netlist layout $(PROBED)
 	signoff run benches/crossings.toml --out build/crossings
+
+# The model's long records at the four corners (outside CI): build/model-sweeps/*.csv,
+# recorded in docs/model.md. Three corners at once, one thread an ngspice.
+model-sweeps: deps netlist layout $(PROBED)
+	signoff run benches/model_sweeps.toml -j 3 --out build/model-sweeps/signoff
+
+# The trim register: its logic bench (Icarus testbenches and the d_cosim run at tt) and its
+# routed flow on sky130hd, each alone.
+.PHONY: logic flow
+logic: deps netlist layout
+	signoff sim signoff/semlina.toml logic --out build/logic
+
+flow:
+	bash flow/run.sh build/flow
+
+# The datasheet's plots (outside CI): tt noise and offset runs, the response at codes 0, 16
+# and 31, and HD3 against amplitude from the model's long records.
+RUN ?= run at $(shell git rev-parse --short HEAD)
+plots: deps netlist layout $(PROBED)
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	@test -f build/model-sweeps/tt.csv || $(MAKE) model-sweeps
+	signoff sim signoff/semlina.toml noise offset --corner tt -j 2 --out build/plots/sim
+	python3 tools/plots.py "$(RUN)" build/plots/sim build/model-sweeps docs/plots
 
 clean:
 	rm -rf build

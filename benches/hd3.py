@@ -31,8 +31,16 @@ half an hour), with Gear-2 every step stays 5 ns.  Check of the step (tt, first
 transistor cut of the macro, code 13): HD3 -54.8235 dBc at 5 ns and at 2.5 ns,
 within 2e-5 dB.
 
-Prints hd3_dbc, hd2_dbc, vout_mvpp (twice the fundamental's peak, in mV) and
-floor_dbc.  Exits 1 with no figure when the trim or any simulation fails.
+5. Shares: the macro's .op at the code, a DC sweep of each gm_obccp and of
+   out_buf at that operating point, and the model's cubic fits of them
+   (tester/model.py, over the input's peak); each block's cubic is carried
+   through the linear biquad of the measured cutoff (tester.fit.biquad_hd3).
+   hd3_cells_dbc is the four cells' HD3 together, with the cancellation between
+   G1 and G2, and hd3_buffer_dbc the buffer's own.  Two short runs, no transient.
+
+Prints hd3_dbc, hd2_dbc, vout_mvpp (twice the fundamental's peak, in mV),
+floor_dbc, hd3_cells_dbc and hd3_buffer_dbc.  Exits 1 with no figure when the
+trim, any simulation or a fit fails.
 """
 
 import math
@@ -42,7 +50,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester.bench import ac_response, deck, fixture, run_main, trim_code  # noqa: E402
+from tester.fit import biquad_hd3  # noqa: E402
 from tester.measure import F_REF, check_filter, f3db, gain_at, harmonics  # noqa: E402
+from tester.model import CELLS, characterise, fit_model, operating_point  # noqa: E402
 from tester.raw import find_plot, read_raw  # noqa: E402
 
 F0 = 100e3          # tone, Hz
@@ -86,6 +96,15 @@ def transient(bench, run, code, ap, fc, gain, n):
     return dut, ref
 
 
+def shares(bench, run, code, vin, fc):
+    """(cells, buffer) HD3 in dBc from the blocks' cubic fits at the operating point."""
+    op, _, _ = operating_point(bench, run, bench.header, code, None)
+    fit = fit_model(characterise(bench, run, bench.header, op, ac=False), op, vin, VPP / 2)
+    ratios = {name: fit.cells[name]["g3"] / fit.cells[name]["g1"] for name, _, _ in CELLS}
+    cells, buffer, _ = biquad_hd3(F0, fc, vin, ratios, fit.buffer["a1"], fit.buffer["a3"])
+    return cells, buffer
+
+
 def body(bench, run):
     result = trim_code(bench, run)
     code = result.code
@@ -108,8 +127,12 @@ def body(bench, run):
              f"{PERIODS} periods"]
     if ref["hd3_dbc"] > dut["hd3_dbc"] - 20:
         notes.append(f"floor {ref['hd3_dbc']:.1f} dBc is less than 20 dB under the figure")
+    cells, buffer = shares(bench, run, code, 2 * ap, fc)
+    notes.append(f"shares from the cubic fits over +-{2 * ap * 1e3:.1f} mV at the .op, "
+                 f"through the linear biquad: cells {cells:.1f} dBc, buffer {buffer:.1f} dBc")
     figures = [("hd3_dbc", dut["hd3_dbc"]), ("hd2_dbc", dut["hd2_dbc"]),
-               ("vout_mvpp", dut["vpp"] * 1e3), ("floor_dbc", ref["hd3_dbc"])]
+               ("vout_mvpp", dut["vpp"] * 1e3), ("floor_dbc", ref["hd3_dbc"]),
+               ("hd3_cells_dbc", cells), ("hd3_buffer_dbc", buffer)]
     return figures, notes
 
 

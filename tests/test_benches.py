@@ -17,6 +17,8 @@ import pytest
 
 import make_cases
 from tester.bench import fixture, trim_header
+from tester.fit import biquad_hd3
+from tester.model import OP_NODES
 from tester.ngspice import NgspiceError
 
 from conftest import ROOT
@@ -32,8 +34,10 @@ def load(name):
 class FakeSim:
     """Stands in for tester.ngspice.run."""
 
-    def __init__(self, fc16=1.07e6, sign=1.0, a3=-0.7, fail_at=None, how=None, noise=40e-9):
+    def __init__(self, fc16=1.07e6, sign=1.0, a3=-0.7, fail_at=None, how=None, noise=40e-9,
+                 cell_r=0.8, buf_a3=-0.01):
         self.fc16, self.sign, self.a3, self.noise = fc16, sign, a3, noise
+        self.cell_r, self.buf_a3 = cell_r, buf_a3
         self.fail_at, self.how = fail_at, how
         self.decks = []
 
@@ -57,6 +61,13 @@ class FakeSim:
                 raw.write_bytes(raw.read_bytes()[:-100])
                 return raw
             raise NgspiceError("ngspice failed (planted)")
+        if name.startswith("op_code") and ".op" in text and ".ac" not in text:
+            names = [f"v({n})" for n in OP_NODES]
+            make_cases.write_raw(raw, [("Operating Point", [(n, "voltage") for n in names],
+                                        np.full((1, len(names)), 0.9))])
+            return raw
+        if name == "blocks":
+            return self.blocks(raw)
         code = sum(1 << b for b in range(5)
                    if re.search(rf"^vtrim{b} trim{b} 0 \{{vdd\}}$", text, re.M))
         fc = self.fc(code)
@@ -94,6 +105,22 @@ class FakeSim:
         make_cases.write_raw(raw, [("Transient Analysis",
                                     [("time", "time"), ("v(outp)", "voltage"),
                                      ("v(outn)", "voltage"), ("v(ro)", "voltage")], values)])
+        return raw
+
+
+    def blocks(self, raw):
+        # each cell G (v + r v^3) into its outputs, the buffer 0.99 v + a3 v^3
+        v = np.round(np.arange(-0.3, 0.3 + 1e-9, 2e-3), 12)
+        i = 12.6e-6 * (v + self.cell_r * v ** 3)
+        vod = 0.99 * v + self.buf_a3 * v ** 3
+        names = [("v-sweep", "voltage"), ("v(sw)", "voltage")]
+        columns = [v, v]
+        for cell in ("g1", "g2", "g3", "g4"):
+            names += [(f"i(v{cell}op)", "current"), (f"i(v{cell}on)", "current")]
+            columns += [i, -i]
+        names += [("v(bufop)", "voltage"), ("v(bufon)", "voltage")]
+        columns += [0.45 + vod / 2, 0.45 - vod / 2]
+        make_cases.write_raw(raw, [("DC transfer characteristic", names, np.column_stack(columns))])
         return raw
 
 
@@ -190,6 +217,25 @@ def test_hd3_bench(env, capsys):
     assert fig["floor_dbc"] < -150 and fig["hd2_dbc"] < -150
     trans = [n for n, _ in sim.decks if n.startswith("tran")]
     assert len(trans) == 1          # within 1 % of 200 mVpp at once: no correction run
+
+
+def test_hd3_bench_shares(env, capsys):
+    figs = {}
+    for r, a3 in ((0.8, -0.01), (1.6, -0.02)):
+        sim = FakeSim(cell_r=r, buf_a3=a3)
+        code, out, err, fig = run_bench("hd3", env, sim, capsys)
+        assert code == 0, err
+        name, text = [d for d in sim.decks if d[0].startswith("tran")][-1]
+        ap = float(re.search(r"sin\(0\.9 (\S+) ", text).group(1))
+        fc = sim.fc(int(name.split("code")[1]))
+        want = biquad_hd3(100e3, fc, 2 * ap, dict.fromkeys(("g1", "g2", "g3", "g4"), r),
+                          0.99, a3)
+        assert fig["hd3_cells_dbc"] == pytest.approx(want[0], abs=0.3)
+        assert fig["hd3_buffer_dbc"] == pytest.approx(want[1], abs=0.3)
+        figs[r] = fig
+    # twice the cubic is 6 dB more, in the cells' share and in the buffer's
+    assert figs[1.6]["hd3_cells_dbc"] - figs[0.8]["hd3_cells_dbc"] == pytest.approx(6.02, abs=0.2)
+    assert figs[1.6]["hd3_buffer_dbc"] - figs[0.8]["hd3_buffer_dbc"] == pytest.approx(6.02, abs=0.2)
 
 
 def test_hd3_bench_corrects_the_amplitude_once(env, capsys):

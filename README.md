@@ -8,8 +8,9 @@ through 1 kOhm per side, a 10 uA bias current and a 5-bit cutoff trim word on pi
 
 The whole filter is on transistors and is judged at every corner and under mismatch. The
 transconductor and the common-mode amplifier are drawn in Magic and signed off on their own,
-and every instance of them in the macro simulates its extracted netlist. The behavioural model
-and the trim register come next (see "Status").
+and every instance of them in the macro simulates its extracted netlist. A Verilog-A model of
+the filter, fitted from block sweeps at each corner, carries the long spectral records
+(docs/model.md).
 
 ## Block diagram
 
@@ -111,6 +112,13 @@ The drawn cells, each on its own (runs at commit b1c9789, both SIGNOFF PASS):
 At the crossings of the specification's ranges (run X2, docs/crossings.md) every block's
 shortest bench meets its row.
 
+The model rows come from run M1 (docs/model.md), the model bench at the four corners on the
+circuits of commit ce6fc5e with the model's files added, drawn cells extracted: model_fc
+-0.34 % and model_hd3 -0.34 dB at tt (limits +-2 % and +-3 dB), and the project's row
+model_fit (the largest residual of the model's cubic fits, at most 0.15 %) 0.031 to
+0.055 % over the four corners. The model's long records (HD3 and HD5 against amplitude and tone, run M1S) are in
+the same page.
+
 ## Running it
 
 Two commands, from the project's root:
@@ -130,7 +138,8 @@ cmfb_amp end SIGNOFF PASS and the macro ends **SIGNOFF OPEN**: every failure sta
 
 Other targets: `make layout` (the drawn cells into `build/gds/`), `make layout-png` (the
 pictures in `docs/layout/`), `make crossings` (each block's shortest bench at the crossings,
-outside CI). A bench at one corner, while designing: `signoff sim signoff/semlina.toml BENCH
+outside CI), `make model-sweeps` (the model's long records at the four corners, outside CI,
+into `build/model-sweeps/`). A bench at one corner, while designing: `signoff sim signoff/semlina.toml BENCH
 --corner tt`. Cell characterisation: `python3 benches/cells/gm_obccp_char.py` (with
 `--offset` for the offset split), `python3 benches/cells/macro_op.py`, and the plain decks
 `benches/cells/*.sp` (headers say how).
@@ -146,14 +155,18 @@ never edited here). Three configurations stand in `signoff/`:
 | `signoff/gm_obccp.toml` | analog | the drawn transconductor: DRC, LVS, extraction, and G at code 16's shifter bias |
 | `signoff/cmfb_amp.toml` | analog | the drawn common-mode amplifier: DRC, LVS, extraction, and the bandwidth of its vcmc node |
 
-Two planted faults must be caught: `tests/faults/swap_g2_sign.patch` (G2's outputs swapped)
+Planted faults must be caught: `tests/faults/swap_g2_sign.patch` (G2's outputs swapped)
 must make the cutoff row fail, and `tests/faults/quad_unit_on_inp.patch` (one unit of the
 input quad wired to the other input in the layout script) must make LVS fail.
+`tests/faults/trim_reset_code.patch` (the trim register's reset code written as 5'b00001)
+must make the logic_failures row fail. `tests/faults/c2_digits_swapped.patch` (one half of
+C2 in the macro drawn 21.4 um square instead of 24.1 um) must make the model_fc row fail.
 
 | Bench | File | What it measures |
 |---|---|---|
 | cutoff | benches/cutoff.py | trim at the process, 1.8 V, 27 C (tester/trim.py), then the -3 dB frequency at 1.62, 1.8 and 1.98 V (and -40, 125 C for the drift stretch row) |
-| hd3 | benches/hd3.py | trim, then HD3 of 100 kHz at 200 mVppd at the pins from a 5 ns fixed-step transient over 10 whole periods after 20 us; prints the floor of a linear reference in the same deck |
+| hd3 | benches/hd3.py | trim, then HD3 of 100 kHz at 200 mVppd at the pins from a 5 ns fixed-step transient over 10 whole periods after 20 us; prints the floor of a linear reference in the same deck, and the cells' and the buffer's shares of HD3 from their cubic fits at the .op |
+| model | benches/model.py | trim, the macro's .op and AC at the code, block sweeps of gm_obccp, out_buf and cmfb_amp at that bias, the fit, then the Verilog-A model's cutoff and HD3; at tt also the transistors' HD3 at the same code (docs/model.md) |
 | noise | benches/noise.py | trim, then .noise of v(outp, outn) with the 1 kOhm input resistors, 1 kHz to 2 MHz, with the 1/f share |
 | trimscan | benches/trimscan.sp | fc at all 32 codes: spans and largest step (and 20 seeds at tt for trim_step_mismatch) |
 | cmloop | benches/cmloop.sp | both CM loops by Middlebrook's double injection at the probes of a copy of the macro (tools/probe_macro.py), at codes 0, 16 and 31; the worst margin |
@@ -164,6 +177,8 @@ input quad wired to the other input in the layout script) must make LVS fail.
 | spread | benches/spread.py | untrimmed fc(0), fc(16), fc(31) for 3 processes x 9 res/cap pairs at 1.8 V, 27 C |
 | gcell | benches/cells/gm_obccp_g.sp | gm_obccp alone: G at code 16's shifter bias |
 | cmfb_gain | benches/cells/cmfb_amp_gain.sp | cmfb_amp alone: common mode to vcmc, with the six loads of node X on vcmc |
+| logic | benches/logic.py | trim register: Icarus testbench (trim search through the register, seven dies), reset test (x or z outputs), d_cosim run at tt with the register on the macro's trim pins (I_DAC at codes 16, 1, 2, 4, 8, 16) |
+| flow | flow/run.sh | trim register through the stock ORFS flow on sky130hd: worst slack at the slow and fast corners with a 5 % derate, routing and KLayout DRC violations |
 
 The plain decks share one fixture of sources, loads and trim pins (`benches/fixture.inc`).
 The trim procedure (`tester/`) works as a production tester would: gain at 1 kHz and at
@@ -174,9 +189,9 @@ The trim procedure (`tester/`) works as a production tester would: gain at 1 kHz
 
 Built: the five leaf cells and the macro on transistors, gm_obccp and cmfb_amp drawn, LVS-clean
 and extracted into every instance, every transistor row's bench at every corner, the crossings,
-the trim procedure and its tests. Open (each stands in `signoff/pending`): the offset row
-(18.1 mV against 12 mV) and the parts not built yet, the Verilog-A model and its rows and the trim register `rtl/trim_reg.sv` with
-its rows. The trim DAC departs from a plain binary-weighted DAC: its upper three bits are
+the trim procedure and its tests, the Verilog-A model and its rows. Open (each stands in
+`signoff/pending`): the offset row (18.1 mV against 12 mV).
+The trim register `rtl/trim_reg.sv` meets its five rows (runs L1 and F1 in `docs/trim_reg.md`). The trim DAC departs from a plain binary-weighted DAC: its upper three bits are
 thermometer segments with the same binary code law, so that the 15-to-16 carry swaps 7 units
 instead of 31. Design failures met on the way, with their causes and fixes: `docs/notes/`.
 The project's review of the plan's faults and of run R2: `docs/review.md`. Per-cell notes:
@@ -186,5 +201,6 @@ The project's review of the plan's faults and of run R2: `docs/review.md`. Per-c
 
     xschem/   leaf cells          spice/    the macro          benches/  benches, cell decks, crossings
     layout/   Magic scripts       tester/   trim procedure     tests/    pytest, cases/, faults/
+    model/    Verilog-A model
     signoff/  configurations, pending                           tools/    schematic drafting, probes, pictures
     docs/     cell notes, review, design notes, crossings, floorplan, layout pictures

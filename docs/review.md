@@ -23,9 +23,9 @@ cmfb_amp.md); the trim_dac and out_buf decks are named in their cell notes; **T*
 | DR-7 | binary search keeps the wrong neighbour | T: tests/test_trim.py (finals 19 and 20, out of range both ends, failed step); R2's trim log at tt (cutoff bench): trials 16, 8, 12, 10, 11, then code 10 against code 11, 10 kept (0.012 dB off) | holds |
 | DR-8 | supply moves the shifter, and G | C1 G at 1.62/1.98 V: -0.72/+0.53 % at tt (budget 0.5 %); R2 cutoff at 1.62 and 1.98 V at every corner | cutoff holds (README); the cell's 0.5 % budget is missed by 0.2 % |
 | DR-9 | flicker budget 10x off | R2 noise with flicker_pct at every corner | holds (README) |
-| DR-10 | HD3 split with the wrong swing | R2 hd3 at every corner; the cells' HD3 from their sweeps in C1 and the buffer's (-106 dBc or better) in docs/cells/out_buf.md; the hd3 bench does not yet print the shares | row holds (README); the printed shares pending (`hd3_shares`) |
-| DR-11 | model has no excess phase | the model is not built | not built yet (`model`) |
-| DR-12 | model misses the buffer's distortion | the model is not built; the buffer's HD3 is -106 dBc or better (docs/cells/out_buf.md), so the model may carry it as a plain gain | not built yet (`model`) |
+| DR-10 | HD3 split with the wrong swing | R2 hd3 at every corner; the hd3 bench prints the cells' and the buffer's shares from their cubic fits at the macro's .op (hd3_cells_dbc, hd3_buffer_dbc) | fixed, run H1: cells -61.1 to -40.8 dBc, buffer -95.1 dBc or lower (docs/model.md) |
+| DR-11 | model has no excess phase | a second pole fitted to each cell's transadmittance (19.3 MHz at tt, -2.99 deg at 1 MHz, within 0.12 deg up to 3.2 MHz at every corner; docs/model.md) | fixed, run M1: model_fc -0.34 % at tt |
+| DR-12 | model misses the buffer's distortion | the buffer model carries its fitted gain (0.989) and cubic; its HD3 is -106 dBc or better (docs/cells/out_buf.md) | fixed, run M1 |
 
 ## Second review of the plan (cases from a reading, each run here)
 
@@ -66,13 +66,17 @@ The hd3 bench took 169 s of CPU at tt on the extracted cells (126 s of it the tr
 
 | ID | Failing case | Severity | Fix | Shown by | Status |
 |---|---|---|---|---|---|
-| MR-1 | a cubic's HD3 depends on its fit window: at tt, code 12, extracted (transistors -60.2 dBc) a cubic over +-50 mV reads -68.6 dBc, over +-200 mV -54.5, over +-120 mV (the input cell's peak at 200 mVppd) -59.3; G1 and G3 from the characterisation's 5th-order fit read -66.3 | model_hd3 missed | fit window set at the input cell's peak input and printed, with the residual | the `model` bench at tt | open until the model lands |
-| MR-2 | the cell swept with ideal DAC currents: G1 10.6 uS against 12.52 uS at the macro's own bias, model HD3 -49.9 against -54.9 dBc (schematic, code 7) | model_hd3 missed | bias pins and output common mode from the macro's operating point at the trimmed code, on the same netlist that was trimmed | the `model` bench prints the bias it used | open until the model lands |
-| MR-3 | a cubic fitted at 200 mVppd misses HD3 at 50 and 400 mVppd by +6.4 and -4.8 dB and HD5 by 25 dB | the long records wrong | an odd fifth-order term fitted over +-0.25 V for the long records | `make model-sweeps`, model against transistors at 50 and 400 mVppd at tt | open until the model lands |
-| MR-4 | the input cell sits at the pins' 0.9 V, the other three at the core common mode (0.76 V at ff_hot): G3/G1 4.35 against 5.24 V^-2; a one-CM cubic reads -43.3 against -41.8 dBc at ff_hot | fit row margin at ff_hot | the input cell's instance takes parameters from a sweep at its own common mode | the model's fit row at ff_hot | open until the model lands |
-| MR-5 | the trim search ends with the register on the last code tried, not the chosen one: R5 at tt loads 16, 8, 12, 10, 11, chooses 12 and leaves 11; 181 of 400 dies end one code away (up to 2.2 %, about 3.8 % with the supply) | cutoff missed on those dies | the tester writes the chosen code after the search and reads it back | the register's self-checking bench, with cases chosen 6 after 7 and chosen 8 after 7 and both out-of-range ends | open until the register lands |
-| MR-6 | an asynchronous reset driven from time 0 (`logic rst_n = 1'b0`) makes no edge, and a synchronous reset without a clock edge leaves the outputs x: `unknown_outputs` = 5 in Icarus 12 | logic_reset missed | asynchronous active-low reset to 16; the bench drives rst_n from 1 to 0 after time 0 with the clock stopped; rst_n gets an input delay in the SDC so recovery and removal are timed | the `logic` bench; the flow's slack | open until the register lands |
-| MR-7 | the register never drives the macro in any run, so a register wired MSB first to trim0..4 passes every bench while code 16 reaches the DAC as code 1 (-27 % at tt) | the whole circuit's logic unshown | one short ngspice run with the register (Icarus through d_cosim) driving the macro's trim pins, loading codes 1, 2, 4, 8 and 16 and checking the DAC current against the code table | the `logic` bench | open until the register lands |
+| MR-1 | a cubic's HD3 depends on its fit window: at tt, code 12, extracted (transistors -60.2 dBc) a cubic over +-50 mV reads -68.6 dBc, over +-200 mV -54.5, over +-120 mV (the input cell's peak at 200 mVppd) -59.3; G1 and G3 from the characterisation's 5th-order fit read -66.3 | model_hd3 missed | fit window set at the input cell's peak input and printed, with the residual | the `model` bench at tt | fixed: window +-101.5 mV at tt, printed with the residual (0.055 %); run M1 model_hd3 -0.34 dB |
+| MR-2 | the cell swept with ideal DAC currents: G1 10.6 uS against 12.52 uS at the macro's own bias, model HD3 -49.9 against -54.9 dBc (schematic, code 7) | model_hd3 missed | bias pins and output common mode from the macro's operating point at the trimmed code, on the same netlist that was trimmed | the `model` bench prints the bias it used | fixed, run M1 |
+| MR-3 | a cubic fitted at 200 mVppd misses HD3 at 50 and 400 mVppd by +6.4 and -4.8 dB and HD5 by 25 dB | the long records wrong | an odd fifth-order term fitted over +-0.25 V for the long records | `make model-sweeps`, model against transistors at 50 and 400 mVppd at tt | fixed otherwise: a fifth-order term over +-0.25 V still missed by 12 to 16 dB, so each long record refits G1, G3, G5 over its own peak input (docs/notes/model-fit-window.md); run M1S: -95.6 and -42.2 dBc against the transistors' -96.8 and -42.5 |
+| MR-4 | the input cell sits at the pins' 0.9 V, the other three at the core common mode (0.76 V at ff_hot): G3/G1 4.35 against 5.24 V^-2; a one-CM cubic reads -43.3 against -41.8 dBc at ff_hot | fit row margin at ff_hot | the input cell's instance takes parameters from a sweep at its own common mode | the model's fit row at ff_hot | fixed: each instance has its own card; at ff_hot G1's G3/G1 4.47 against 5.32 V^-2 (run M1) |
+| MR-5 | the trim search ends with the register on the last code tried, not the chosen one: R5 at tt loads 16, 8, 12, 10, 11, chooses 12 and leaves 11; 181 of 400 dies end one code away (up to 2.2 %, about 3.8 % with the supply) | cutoff missed on those dies | the tester writes the chosen code after the search and reads it back | the register's self-checking bench, with cases chosen 6 after 7 and chosen 8 after 7 and both out-of-range ends; tests/test_logic.py replays the review's 400 dies | fixed (`tester/trim.py` takes a `load` callback), run L1: 0 of 156 checks failed |
+| MR-6 | an asynchronous reset driven from time 0 (`logic rst_n = 1'b0`) makes no edge, and a synchronous reset without a clock edge leaves the outputs x: `unknown_outputs` = 5 in Icarus 12 | logic_reset missed | asynchronous active-low reset to 16; the bench drives rst_n from 1 to 0 after time 0 with the clock stopped; rst_n gets an input delay in the SDC so recovery and removal are timed | the `logic` bench; the flow's slack | fixed, run L1: unknown_outputs 0; run F1: rst_n removal 9.5 ns at the fast corner |
+| MR-7 | the register never drives the macro in any run, so a register wired MSB first to trim0..4 passes every bench while code 16 reaches the DAC as code 1 (-27 % at tt) | the whole circuit's logic unshown | one short ngspice run with the register (Icarus through d_cosim) driving the macro's trim pins, loading codes 1, 2, 4, 8 and 16 and checking the DAC current against the code table | the `logic` bench | fixed, run L1: 0 of 7 d_cosim checks failed (a copy with the word reversed failed 6 of 7) |
+
+Runs **L1** and **F1** are `signoff sim signoff/semlina.toml logic` and `flow` (docs/trim_reg.md);
+**M1**, **M1S** and **H1** are the model bench, `make model-sweeps` and the hd3 bench at the
+four corners (docs/model.md).
 
 Checked and found sound: one second pole carries the cell's excess phase (-2.99 deg at 1 MHz
 on the extracted cell at tt puts it at 19.2 MHz, within 0.15 deg up to 3.2 MHz); the buffer's
