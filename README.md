@@ -10,7 +10,8 @@ The whole filter is on transistors and is judged at every corner and under misma
 transconductor and the common-mode amplifier are drawn in Magic and signed off on their own,
 and every instance of them in the macro simulates its extracted netlist. A Verilog-A model of
 the filter, fitted from block sweeps at each corner, carries the long spectral records
-(docs/model.md).
+(docs/model.md), and a 5-bit trim register in SystemVerilog (docs/trim_reg.md) holds the
+trim word. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -38,15 +39,17 @@ the filter, fitted from block sweeps at each corner, carries the long spectral r
 
 ## Results
 
-Run **R5** is `signoff run signoff/semlina.toml -j 6` at commit a3a8efc (18.7 minutes on 8
-cores). Its `spec/table.md` is copied here unchanged, and the per-corner table below comes from
-the same run's `spec/values.csv`. In R5 every instance of gm_obccp and cmfb_amp is its
-**extracted** netlist (Magic, capacitance), while bias_sf, trim_dac and out_buf are their
-**schematics** with the estimated wire loads. signoff marks a row "on the schematic" when any
-block in it is a schematic, so every row below reads so. Every figure comes from this mixed
-netlist. Noise is a .noise estimate. R5 ended SIGNOFF FAIL only because `signoff/pending`
-still listed trim_step_mismatch, which R5 met; with that row taken out, every failure stands
-in `signoff/pending` and the same figures end SIGNOFF OPEN.
+Run **R6** is `signoff run signoff/semlina.toml -j 8` at commit ea728af (18 minutes on 8
+cores, 100 minutes of CPU). Its `spec/table.md` is copied here unchanged, and the per-corner
+table below comes from the same run's `spec/values.csv`. In R6 every instance of gm_obccp and
+cmfb_amp is its **extracted** netlist (Magic, capacitance), while bias_sf, trim_dac and
+out_buf are their **schematics** with the estimated wire loads. signoff marks a row "on the
+schematic" when any block in it is a schematic, so every analog row below reads so. Every
+figure comes from this mixed netlist, except the model rows, which compare the Verilog-A
+model with it, and the register's rows. Noise is a .noise estimate. R6 ended **SIGNOFF
+OPEN**: 23 of 24 rows met, the one failure (offset) in `signoff/pending`, and all three
+planted faults of this configuration caught. Its transistor figures are those of run R5
+(commit a3a8efc), since no circuit changed between them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,15 +69,16 @@ in `signoff/pending` and the same figures end SIGNOFF OPEN.
 | output common mode into the 1 pF samplers | at least 0.3 | 0.4097 | V | ff_hot | 0.4097 | 0.54685 | met on the schematic |
 | differential output offset, mean and 3 sigma | at least -12, at most 12 | 18.078 | mV | tt, 3sigma of 50 samples | -15.928 | 18.078 | missed on the schematic |
 | all supply current, the 10 uA bias included, times VDD | at most 0.75 | 0.41599 | mW | tt | 0.41599 | 0.41599 | met on the schematic |
-| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
-| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| failed checks of the trim register's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown (x or z) after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack of the routed register at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack of the routed register at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed register | at most 0 |  |  |  |  |  | not measured |
+| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.3372 | % | tt | -0.3372 | -0.3372 | met on the schematic |
+| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | -0.34266 | dB | tt | -0.34266 | -0.34266 | met on the schematic |
+| failed checks of the trim register's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst setup or hold slack of the routed register at the slow corner, 5 % derate | at least 0 | 1.7087 | ns | tt | 1.7087 | 1.7087 | met |
+| worst setup or hold slack of the routed register at the fast corner, 5 % derate | at least 0 | 0.3989 | ns | tt | 0.3989 | 0.3989 | met |
+| routing and DRC violations of the routed register | at most 0 | 0 |  | tt | 0 | 0 | met |
 | integrator common modes against vcm at the end of the supply ramp (worse of X and Y) | at least -50, at most 50 | 40.629 | mV | ff_hot | -9.274 | 40.629 | met on the schematic |
 | least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs | at least 0 | 7.2773 | % | tt | 7.2773 | 7.2773 | met on the schematic |
+| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.055389 | % | tt | 0.031442 | 0.055389 | met on the schematic |
 
 Offset (tt, 50 seeds, code 16): mean +1.08 mV, sigma 5.67 mV, so mean + 3 sigma = +18.1 mV and
 mean - 3 sigma = -15.9 mV against +-12 mV (pending, docs/notes/offset.md). Largest trim step over
@@ -82,7 +86,7 @@ mean - 3 sigma = -15.9 mV against +-12 mV (pending, docs/notes/offset.md). Large
 code 16: 0.416 mW. Untrimmed spread with res and cap at independent extremes (rc_spread):
 every die brackets 1.00 MHz, least margin 7.3 %.
 
-Per corner (R5, drawn cells extracted):
+Per corner (R6, drawn cells extracted):
 
 | Figure (row) | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -100,6 +104,9 @@ Per corner (R5, drawn cells extracted):
 | CM settling after the supply ramp (cm_settle), us | 1.36 | 2.53 | 3.59 | 1.65 | <= 20 |
 | output common mode (out_cm), V | 0.483 | 0.547 | 0.433 | 0.410 | >= 0.3 |
 | integrator CM against vcm (core_cm, own row), mV | +9.5 | -9.3 | +25.2 | +40.6 | +-50 |
+| model's cubic fit residual (model_fit, own row), % | 0.055 | 0.031 | 0.035 | 0.040 | <= 0.15 |
+| cells' share of HD3, from their cubic fits (hd3 bench, run H1), dBc | -61.1 | -69.1 | -52.4 | -40.8 | |
+| buffer's share of HD3 (hd3 bench, run H1), dBc | -111.4 | -120.1 | -97.0 | -95.1 | |
 | trimmed code (trim procedure at the process, 1.8 V, 27 C) | 12 | 19 | 19 | 5 | |
 
 The drawn cells, each on its own (runs at commit b1c9789, both SIGNOFF PASS):
@@ -112,12 +119,10 @@ The drawn cells, each on its own (runs at commit b1c9789, both SIGNOFF PASS):
 At the crossings of the specification's ranges (run X2, docs/crossings.md) every block's
 shortest bench meets its row.
 
-The model rows come from run M1 (docs/model.md), the model bench at the four corners on the
-circuits of commit ce6fc5e with the model's files added, drawn cells extracted: model_fc
--0.34 % and model_hd3 -0.34 dB at tt (limits +-2 % and +-3 dB), and the project's row
-model_fit (the largest residual of the model's cubic fits, at most 0.15 %) 0.031 to
-0.055 % over the four corners. The model's long records (HD3 and HD5 against amplitude and tone, run M1S) are in
-the same page.
+In R6 the model rows read model_fc -0.34 % and model_hd3 -0.34 dB at tt (limits +-2 % and
++-3 dB), the same as the model's own run M1 (docs/model.md). The model's long records (HD3 and
+HD5 against amplitude and tone, run M1S) are in the same page, and the datasheet
+(`docs/datasheet.md`) gathers every row by corner with the plots.
 
 ## Running it
 
@@ -130,8 +135,9 @@ make test       # the tests of the trim procedure and its measurement code (pyte
 
 `bash .ci/run` does both on a fresh machine (it installs make, patch, numpy and pytest) and
 prints `signoff/pending`. The project needs these tools, which this kind of machine carries:
-ngspice (45), xschem, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A),
-Python 3 with numpy, and **`signoff`**, the project's sign-off tool. The last line of
+ngspice (45), OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD
+with the stock flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3
+with numpy, and **`signoff`**, the project's sign-off tool. The last line of
 `signoff run` is its verdict, and only **SIGNOFF PASS** is signed off. Today gm_obccp and
 cmfb_amp end SIGNOFF PASS and the macro ends **SIGNOFF OPEN**: every failure stands in
 `signoff/pending`, with its figure and corner.
@@ -139,7 +145,8 @@ cmfb_amp end SIGNOFF PASS and the macro ends **SIGNOFF OPEN**: every failure sta
 Other targets: `make layout` (the drawn cells into `build/gds/`), `make layout-png` (the
 pictures in `docs/layout/`), `make crossings` (each block's shortest bench at the crossings,
 outside CI), `make model-sweeps` (the model's long records at the four corners, outside CI,
-into `build/model-sweeps/`). A bench at one corner, while designing: `signoff sim signoff/semlina.toml BENCH
+into `build/model-sweeps/`), `make logic` and `make flow` (the trim register's benches alone),
+`make plots` (the datasheet's plots in `docs/plots/`, outside CI; it installs matplotlib). A bench at one corner, while designing: `signoff sim signoff/semlina.toml BENCH
 --corner tt`. Cell characterisation: `python3 benches/cells/gm_obccp_char.py` (with
 `--offset` for the offset split), `python3 benches/cells/macro_op.py`, and the plain decks
 `benches/cells/*.sp` (headers say how).
@@ -151,7 +158,7 @@ never edited here). Three configurations stand in `signoff/`:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/semlina.toml` | models | the macro on every locked row, with gm_obccp and cmfb_amp extracted; two rows of the project's own, `core_cm` (the integrators' common modes end within 50 mV of vcm after the supply ramp) and `rc_spread` (every die brackets 1.00 MHz with poly R and MIM C at independent extremes) |
+| `signoff/semlina.toml` | models | the macro on every locked row, with gm_obccp and cmfb_amp extracted, the model's agreement and the trim register's bench and flow; three rows of the project's own, `core_cm` (the integrators' common modes end within 50 mV of vcm after the supply ramp), `rc_spread` (every die brackets 1.00 MHz with poly R and MIM C at independent extremes) and `model_fit` (the model's cubic fits hold the swept cells within 0.15 % at every corner) |
 | `signoff/gm_obccp.toml` | analog | the drawn transconductor: DRC, LVS, extraction, and G at code 16's shifter bias |
 | `signoff/cmfb_amp.toml` | analog | the drawn common-mode amplifier: DRC, LVS, extraction, and the bandwidth of its vcmc node |
 
@@ -189,18 +196,19 @@ The trim procedure (`tester/`) works as a production tester would: gain at 1 kHz
 
 Built: the five leaf cells and the macro on transistors, gm_obccp and cmfb_amp drawn, LVS-clean
 and extracted into every instance, every transistor row's bench at every corner, the crossings,
-the trim procedure and its tests, the Verilog-A model and its rows. Open (each stands in
-`signoff/pending`): the offset row (18.1 mV against 12 mV).
-The trim register `rtl/trim_reg.sv` meets its five rows (runs L1 and F1 in `docs/trim_reg.md`). The trim DAC departs from a plain binary-weighted DAC: its upper three bits are
+the trim procedure and its tests, the Verilog-A model and its rows, and the trim register
+`rtl/trim_reg.sv` with its bench and routed flow (docs/trim_reg.md). Open, in
+`signoff/pending`: the offset row (18.1 mV against 12 mV, docs/notes/offset.md) and two
+stretch rows. bias_sf, trim_dac and out_buf are not drawn yet. The trim DAC departs from a plain binary-weighted DAC: its upper three bits are
 thermometer segments with the same binary code law, so that the 15-to-16 carry swaps 7 units
 instead of 31. Design failures met on the way, with their causes and fixes: `docs/notes/`.
-The project's review of the plan's faults and of run R2: `docs/review.md`. Per-cell notes:
+The project's reviews (the plan's faults, run R2, the model and register plan): `docs/review.md`. Per-cell notes:
 `docs/cells/`. The floorplan sketch behind the wire loads: `docs/floorplan.md`.
 
 ## Folders
 
     xschem/   leaf cells          spice/    the macro          benches/  benches, cell decks, crossings
     layout/   Magic scripts       tester/   trim procedure     tests/    pytest, cases/, faults/
-    model/    Verilog-A model
-    signoff/  configurations, pending                           tools/    schematic drafting, probes, pictures
-    docs/     cell notes, review, design notes, crossings, floorplan, layout pictures
+    model/    Verilog-A model     rtl/      trim register      flow/     its OpenROAD flow
+    signoff/  configurations, pending                           tools/    DAC schematic generator, probes, plots
+    docs/     datasheet, cell notes, model, review, design notes, crossings, floorplan, plots, layout pictures
