@@ -43,7 +43,6 @@ floor_dbc, hd3_cells_dbc and hd3_buffer_dbc.  Exits 1 with no figure when the
 trim, any simulation or a fit fails.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -52,7 +51,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tester.bench import ac_response, deck, fixture, run_main, trim_code  # noqa: E402
 from tester.fit import biquad_hd3  # noqa: E402
 from tester.measure import F_REF, check_filter, f3db, gain_at, harmonics  # noqa: E402
-from tester.model import CELLS, characterise, fit_model, operating_point  # noqa: E402
+from tester.model import CELLS, characterise, fit_model, operating_point, reference  # noqa: E402
 from tester.raw import find_plot, read_raw  # noqa: E402
 
 F0 = 100e3          # tone, Hz
@@ -60,23 +59,7 @@ VPP = 0.2           # differential output, Vpp
 STEP = 5e-9         # fixed transient step, s
 SETTLE = 20e-6      # settling before the record, s
 PERIODS = 10        # whole periods in the record
-C1, C2 = 1.414e-12, 2.828e-12
 OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear maxord=2"
-
-
-def reference(fc, gain):
-    """Linear gm-C Butterworth of cutoff fc, gain `gain`, on the same sources."""
-    g = 2 * math.pi * fc * math.sqrt(C1 * C2)
-    return [
-        "* linear reference: ideal gm-C Butterworth biquad of the measured cutoff",
-        f"gref1 0 rx inp_s inn_s {g:.9g}",
-        f"gref2 rx 0 ry 0 {g:.9g}",
-        f"gref4 rx 0 rx 0 {g:.9g}",
-        f"gref3 0 ry rx 0 {g:.9g}",
-        f"cref1 rx 0 {C1:.9g}",
-        f"cref2 ry 0 {C2:.9g}",
-        f"eref ro 0 ry 0 {gain:.9g}",
-    ]
 
 
 def transient(bench, run, code, ap, fc, gain, n):

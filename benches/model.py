@@ -27,7 +27,6 @@ fc_model_khz, fc_err_pct, hd3_model_dbc, floor_dbc; at tt also hd3_dbc
 when the trim, a simulation or a fit fails.
 """
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -36,19 +35,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tester.bench import run_main, trim_code  # noqa: E402
 from tester.measure import F_REF, check_filter, f3db, gain_at  # noqa: E402
 from tester.model import (compile_models, characterise, fit_model, model_ac,  # noqa: E402
-                          model_cards, model_tran, operating_point)
+                          hd3_bench, model_cards, model_tran, operating_point)
 
 F0 = 100e3
 VPP = 0.2
 COMPARE = ("tt",)      # corners with the transistor transient
-
-
-def hd3_bench():
-    path = Path(__file__).resolve().parent / "hd3.py"
-    spec = importlib.util.spec_from_file_location("hd3_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def model_hd3(bench, run, osdi, cards, code, fc, gain, g_f0):

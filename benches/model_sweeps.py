@@ -17,7 +17,6 @@ gap between a harmonic and its floor.
 """
 
 import csv
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -26,7 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tester.bench import ROOT, run_main, trim_code  # noqa: E402
 from tester.measure import F_REF, MeasureError, check_filter, f3db, gain_at  # noqa: E402
 from tester.model import (TranSettings, characterise, compile_models, fit_model,  # noqa: E402
-                          model_ac, model_cards, model_tran, operating_point, refit)
+                          hd3_bench, model_ac, model_cards, model_tran, operating_point, refit)
 from tester.ngspice import NgspiceError  # noqa: E402
 from tester.raw import RawFileError  # noqa: E402
 
@@ -50,14 +49,6 @@ def periods_for(f0, step=STEP, least=10, most=30, steps=100_000):
         raise MeasureError(f"no record of whole {step:g} s steps holds whole periods of {f0:g} Hz")
     enough = [k for k in fits if k >= least]
     return min(enough) if enough else max(fits)
-
-
-def load_hd3():
-    path = Path(__file__).resolve().parent / "hd3.py"
-    spec = importlib.util.spec_from_file_location("hd3_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def record(bench, run, osdi, cards, code, f0, vpp, mfreq, mh):
@@ -114,7 +105,7 @@ def body(bench, run):
             rows.append(row)
 
     if bench.corner in COMPARE:
-        hd3 = load_hd3()
+        hd3 = hd3_bench()
         fc, gain = f3db(freq, h), abs(gain_at(freq, h, F_REF))
         for vpp in COMPARE[bench.corner]:
             row = {"corner": bench.corner, "code": code, "sweep": "amplitude",

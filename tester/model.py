@@ -12,6 +12,7 @@ model/semlina_model.spice.
 
 from __future__ import annotations
 
+import importlib.util
 import math
 import subprocess
 from dataclasses import dataclass, field
@@ -286,11 +287,20 @@ class TranSettings:
     options: str = ".options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear maxord=2"
 
 
+def hd3_bench():
+    """benches/hd3.py as a module, for its transistor transient."""
+    path = ROOT / "benches" / "hd3.py"
+    spec = importlib.util.spec_from_file_location("hd3_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def reference(fc, gain):
     """Linear gm-C Butterworth of cutoff fc and gain `gain` on the same sources: the floor."""
     g = 2 * math.pi * fc * math.sqrt(C1 * C2)
     return [
-        "* linear reference: ideal gm-C Butterworth biquad of the model's cutoff",
+        "* linear reference: ideal gm-C Butterworth biquad of the measured cutoff",
         f"gref1 0 rx inp_s inn_s {g:.9g}",
         f"gref2 rx 0 ry 0 {g:.9g}",
         f"gref4 rx 0 rx 0 {g:.9g}",

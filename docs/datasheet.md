@@ -206,3 +206,13 @@ off on their own, DRC-clean in the kit's KLayout deck and in Magic's full rules 
 
 The rest of the macro (bias_sf, trim_dac, out_buf, C1, C2) is not drawn yet. Its nets carry
 wire loads estimated from the floorplan sketch in docs/floorplan.md.
+
+## Runs
+
+| Run | What was run | Tree |
+|---|---|---|
+| R6 | `signoff run signoff/semlina.toml -j 8`: every row at every corner, the planted faults | commit ea728af |
+| P1 | `signoff sim signoff/semlina.toml noise offset --corner tt`, then `tools/plots.py` (the AC response at codes 0, 16 and 31 from that run's header and cells) | commit 113c669, whose circuits are those of ea728af |
+| M1, M1S | the model bench at the four corners, and `make model-sweeps` (docs/model.md) | the circuits of commit ce6fc5e (unchanged since) with the model's files of ea728af |
+| L1, F1 | `signoff sim signoff/semlina.toml logic` and `flow` (docs/trim_reg.md) | the register of commit ce6fc5e |
+| G2, L2 | `signoff run signoff/gm_obccp.toml` and `signoff run signoff/cmfb_amp.toml` | commit b1c9789, whose layouts are those of ea728af |
