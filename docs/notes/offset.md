@@ -49,3 +49,18 @@ enough alone: with the loads' share taken out entirely, the linear split leaves 
 sigma, about 14.8 mV at 3 sigma before the mean, so the shifter sources and the followers
 must shrink too. The shifter sources
 need the DAC's vshp diode redrawn at the same larger size.
+
+**What a redesign of the cell would reach.** The linear split above lets us price each lever
+before drawing it, taking a group's sigma as falling with the square root of its gate area.
+A split load, with a W=3.4 L=8 PMOS on vbp carrying 0.85 I0 and a small device on vcmc
+carrying the rest, would bring the loads from 4.71 to about 2.2 mV (its gm/Id stays near 8
+at L=8 and 0.85 uA). Shifter sources at four times the area (with the DAC's vshp diode and
+its copies redrawn to match) bring theirs from 2.76 to 1.38 mV. Followers at twice the area
+bring theirs from 2.69 to 1.90 mV, but need the flipped-follower loop compensated again.
+With all three the linear sigma is 4.50 mV, or 13.5 mV at 3 sigma before the mean. Even with
+the loads' share taken out entirely it is 3.92 mV, 11.8 mV before the mean, and the mean
+was +1.1 mV in runs R5 and R6. The controlled pair's 2.29 mV is held by the pole on g1.
+So the 12 mV row is out of reach of this transconductor's sizing and of the split load
+together, and needs either an offset trim or a transconductor whose input devices carry the
+matching area without a pole on a signal node. The row stays pending with its best figure
+(18.1 mV, runs R5 and R6).
