@@ -50,33 +50,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester.bench import ac_response, deck, fixture, run_main, trim_code  # noqa: E402
 from tester.fit import biquad_hd3  # noqa: E402
-from tester.measure import F_REF, check_filter, f3db, gain_at, harmonics  # noqa: E402
-from tester.model import CELLS, characterise, fit_model, operating_point, reference  # noqa: E402
+from tester.measure import F_REF, check_filter, f3db, gain_at  # noqa: E402
+from tester.model import (CELLS, TranSettings, at_output, characterise, fit_model,  # noqa: E402
+                          operating_point, reference, tran_harmonics, tran_lines)
 from tester.raw import find_plot, read_raw  # noqa: E402
 
 F0 = 100e3          # tone, Hz
 VPP = 0.2           # differential output, Vpp
-STEP = 5e-9         # fixed transient step, s
-SETTLE = 20e-6      # settling before the record, s
-PERIODS = 10        # whole periods in the record
-OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear maxord=2"
+RECORD = TranSettings(f0=F0)   # 5 ns fixed step, 20 us settling, 10 periods, Gear-2
 
 
 def transient(bench, run, code, ap, fc, gain, n):
-    tstop = SETTLE + PERIODS / F0 + 10 * STEP
-    lines = fixture(code, {"f": F0, "ap": ap}) + reference(fc, gain) + [
-        OPTIONS,
-        ".save v(outp) v(outn) v(ro)",
-        f".tran {STEP:g} {tstop:.9g} {SETTLE:g} {STEP:g}",
-    ]
+    lines = fixture(code, {"f": F0, "ap": ap}) + reference(fc, gain) + tran_lines(RECORD)
     text = deck(f"semlina hd3: transient {n} at code {code}", bench.header, bench.netlist, lines,
                 bench.macro)
     raw = run(text, bench.dir, f"tran{n}_code{code}")
-    plot = find_plot(read_raw(raw), "Transient Analysis")
-    t = plot.scale
-    dut = harmonics(t, plot["v(outp)"] - plot["v(outn)"], F0, SETTLE, PERIODS)
-    ref = harmonics(t, plot["v(ro)"], F0, SETTLE, PERIODS)
-    return dut, ref
+    return tran_harmonics(find_plot(read_raw(raw), "Transient Analysis"), RECORD)
 
 
 def shares(bench, run, code, vin, fc):
@@ -96,18 +85,13 @@ def body(bench, run):
     check_filter(g_ref)
     g_f0 = abs(gain_at(freq, h, F0))
     fc = f3db(freq, h)
-    ap = VPP / g_f0 / 4.0          # per side: differential peak 2 ap = VPP / 2 / |H|
-    dut, ref = transient(bench, run, code, ap, fc, abs(g_ref), 1)
-    runs = 1
-    if abs(dut["vpp"] / VPP - 1.0) > 0.01:
-        ap *= VPP / dut["vpp"]
-        dut, ref = transient(bench, run, code, ap, fc, abs(g_ref), 2)
-        runs = 2
+    dut, ref, ap, runs = at_output(
+        lambda ap, n: transient(bench, run, code, ap, fc, abs(g_ref), n), VPP, g_f0)
     notes = [f"trim at process {bench.process}, 1.8 V, 27 C: code {code}, log trim.log",
              f"hd3 at corner {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C; "
              f"|H(100 kHz)| = {g_f0:.4f}, fc = {fc / 1e3:.1f} kHz; input {4 * ap * 1e3:.2f} mVppd; "
-             f"{runs} transient(s), step {STEP * 1e9:g} ns, {SETTLE * 1e6:g} us settling, "
-             f"{PERIODS} periods"]
+             f"{runs} transient(s), step {RECORD.step * 1e9:g} ns, {RECORD.settle * 1e6:g} us "
+             f"settling, {RECORD.periods} periods"]
     if ref["hd3_dbc"] > dut["hd3_dbc"] - 20:
         notes.append(f"floor {ref['hd3_dbc']:.1f} dBc is less than 20 dB under the figure")
     cells, buffer = shares(bench, run, code, 2 * ap, fc)

@@ -34,8 +34,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester.bench import run_main, trim_code  # noqa: E402
 from tester.measure import F_REF, check_filter, f3db, gain_at  # noqa: E402
-from tester.model import (compile_models, characterise, fit_model, model_ac,  # noqa: E402
-                          hd3_bench, model_cards, model_tran, operating_point)
+from tester.model import (at_output, compile_models, characterise, fit_model,  # noqa: E402
+                          hd3_bench, model_ac, model_cards, model_tran, operating_point)
 
 F0 = 100e3
 VPP = 0.2
@@ -44,21 +44,16 @@ COMPARE = ("tt",)      # corners with the transistor transient
 
 def model_hd3(bench, run, osdi, cards, code, fc, gain, g_f0):
     """Model transient at 200 mVppd out; rescaled once when more than 1 % off."""
-    ap = VPP / g_f0 / 4.0
-    dut, ref = model_tran(bench, run, bench.header, osdi, cards, code, ap, fc, gain, "1")
-    if abs(dut["vpp"] / VPP - 1.0) > 0.01:
-        ap *= VPP / dut["vpp"]
-        dut, ref = model_tran(bench, run, bench.header, osdi, cards, code, ap, fc, gain, "2")
+    dut, ref, ap, _ = at_output(
+        lambda ap, n: model_tran(bench, run, bench.header, osdi, cards, code, ap, fc, gain, str(n)),
+        VPP, g_f0)
     return dut, ref, ap
 
 
 def transistor_hd3(bench, run, code, fc, gain, g_f0):
     hd3 = hd3_bench()
-    ap = VPP / g_f0 / 4.0
-    dut, ref = hd3.transient(bench, run, code, ap, fc, gain, 1)
-    if abs(dut["vpp"] / VPP - 1.0) > 0.01:
-        ap *= VPP / dut["vpp"]
-        dut, ref = hd3.transient(bench, run, code, ap, fc, gain, 2)
+    dut, ref, _, _ = at_output(lambda ap, n: hd3.transient(bench, run, code, ap, fc, gain, n),
+                               VPP, g_f0)
     return dut, ref
 
 

@@ -24,8 +24,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester.bench import ROOT, run_main, trim_code  # noqa: E402
 from tester.measure import F_REF, MeasureError, check_filter, f3db, gain_at  # noqa: E402
-from tester.model import (TranSettings, characterise, compile_models, fit_model,  # noqa: E402
-                          hd3_bench, model_ac, model_cards, model_tran, operating_point, refit)
+from tester.model import (TranSettings, at_output, characterise, compile_models,  # noqa: E402
+                          fit_model, hd3_bench, model_ac, model_cards, model_tran,
+                          operating_point, refit)
 from tester.ngspice import NgspiceError  # noqa: E402
 from tester.raw import RawFileError  # noqa: E402
 
@@ -56,13 +57,10 @@ def record(bench, run, osdi, cards, code, f0, vpp, mfreq, mh):
     settings = TranSettings(f0=f0, step=STEP, periods=periods_for(f0))
     fc = f3db(mfreq, mh)
     gain = abs(gain_at(mfreq, mh, F_REF))
-    ap = vpp / abs(gain_at(mfreq, mh, f0)) / 4.0
     tag = f"{f0 / 1e3:g}k_{vpp * 1e3:g}m"
-    dut, ref = model_tran(bench, run, bench.header, osdi, cards, code, ap, fc, gain, tag, settings)
-    if abs(dut["vpp"] / vpp - 1.0) > 0.01:
-        ap *= vpp / dut["vpp"]
-        dut, ref = model_tran(bench, run, bench.header, osdi, cards, code, ap, fc, gain, tag,
-                              settings)
+    dut, ref, _, _ = at_output(
+        lambda ap, n: model_tran(bench, run, bench.header, osdi, cards, code, ap, fc, gain, tag,
+                                 settings), vpp, abs(gain_at(mfreq, mh, f0)))
     return dut, ref
 
 
@@ -110,12 +108,12 @@ def body(bench, run):
         for vpp in COMPARE[bench.corner]:
             row = {"corner": bench.corner, "code": code, "sweep": "amplitude",
                    "form": "transistors", "f0_khz": F0 / 1e3, "vout_mvpp": vpp * 1e3}
-            ap = vpp / abs(gain_at(freq, h, F0)) / 4.0
+            tag = f"{vpp * 1e3:g}m"
             try:
-                dut, ref = hd3.transient(bench, run, code, ap, fc, gain, f"{vpp * 1e3:g}m")
-                if abs(dut["vpp"] / vpp - 1.0) > 0.01:
-                    ap *= vpp / dut["vpp"]
-                    dut, ref = hd3.transient(bench, run, code, ap, fc, gain, f"{vpp * 1e3:g}m_2")
+                dut, ref, _, _ = at_output(
+                    lambda ap, n: hd3.transient(bench, run, code, ap, fc, gain,
+                                                tag if n == 1 else f"{tag}_2"),
+                    vpp, abs(gain_at(freq, h, F0)))
             except (MeasureError, RawFileError, NgspiceError) as exc:
                 failed += 1
                 row["note"] = f"failed: {type(exc).__name__}: {exc}"[:300]

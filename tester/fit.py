@@ -13,6 +13,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .measure import MeasureError, gain_at
+from .measure import _finite as measure_finite
 
 __all__ = ["FitError", "OddFit", "odd_part", "fit_odd", "poly_harmonics", "curve_harmonics",
            "PoleFit", "fit_pole", "admittance", "hd_dbc", "biquad_hd3"]
@@ -23,9 +24,7 @@ class FitError(MeasureError):
 
 
 def _finite(name, *arrays):
-    for a in arrays:
-        if not np.all(np.isfinite(np.asarray(a))):
-            raise FitError(f"{name}: data holds NaN or infinite values")
+    measure_finite(name, *arrays, error=FitError)
 
 
 def odd_part(v, y):

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from .measure import _trapezoid
+
 __all__ = ["LogicError", "read_figures", "read_bench", "read_reset", "Load", "load_plan",
            "pwl", "UNIT_NA", "PEDESTAL", "UNIT_TOLERANCE", "SCALE_TOLERANCE",
            "check_dac", "DacCheck"]
@@ -152,6 +154,5 @@ def check_dac(windows, time_s, current_a):
         if np.count_nonzero(inside) < 2:
             raise LogicError(f"no points in the window {window.start_us} to {window.end_us} us")
         t, i = time_s[inside], current_a[inside]
-        area = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
-        averages.append(float(area / (t[-1] - t[0])) * 1e9)
+        averages.append(_trapezoid(i, t) / (t[-1] - t[0]) * 1e9)
     return DacCheck(windows, averages)

@@ -47,10 +47,10 @@ def db(x) -> np.ndarray | float:
         return 20.0 * np.log10(np.abs(x))
 
 
-def _finite(name, *arrays):
+def _finite(name, *arrays, error=MeasureError):
     for a in arrays:
         if not np.all(np.isfinite(np.asarray(a))):
-            raise MeasureError(f"{name}: data holds NaN or infinite values")
+            raise error(f"{name}: data holds NaN or infinite values")
 
 
 def diff_gain(plot, outp="outp", outn="outn", inp="inp_s", inn="inn_s"):

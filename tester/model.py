@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import ROOT, deck, fixture
+from .bench import ROOT, SAVE_AC, deck, fixture
 from .fit import admittance, fit_odd, fit_pole
 from .measure import MeasureError, diff_gain, harmonics
 from .raw import find_plot, read_raw
@@ -28,7 +28,8 @@ from .raw import find_plot, read_raw
 __all__ = ["MODEL_DIR", "MODEL_NETLIST", "CELLS", "OP_NODES", "SWEEP_V", "SWEEP_STEP",
            "LOAD_C", "OperatingPoint", "ModelFit", "compile_models", "operating_point",
            "characterise", "fit_model", "refit", "model_cards", "model_deck", "model_ac",
-           "model_tran", "TranSettings", "reference"]
+           "model_tran", "TranSettings", "reference", "tran_lines", "tran_harmonics", "at_output",
+           "hd3_bench"]
 
 MODEL_DIR = ROOT / "model"
 MODEL_NETLIST = MODEL_DIR / "semlina_model.spice"
@@ -272,7 +273,7 @@ def model_deck(title, header, osdi, cards, body):
 
 def model_ac(bench, run, header, osdi, cards, code, tag, sweep=".ac dec 200 1k 10meg"):
     """(freq, H) of the model macro."""
-    body = fixture(code, top="semlina_model") + [".save v(outp) v(outn) v(inp_s) v(inn_s)", sweep]
+    body = fixture(code, top="semlina_model") + [SAVE_AC, sweep]
     text = model_deck(f"semlina {bench.name}: model AC ({tag})", header, osdi, cards, body)
     return diff_gain(find_plot(read_raw(run(text, bench.dir, f"model_ac_{tag}")), "AC Analysis"))
 
@@ -311,19 +312,40 @@ def reference(fc, gain):
     ]
 
 
-def model_tran(bench, run, header, osdi, cards, code, ap, fc, gain, tag, settings=None,
-               orders=(2, 3, 5)):
-    """Harmonics of the model's differential output and of the linear reference."""
-    s = settings or TranSettings()
+def tran_lines(s):
+    """Options, saves and the fixed-step .tran of a harmonic record."""
     tstop = s.settle + s.periods / s.f0 + 10 * s.step
-    body = fixture(code, {"f": s.f0, "ap": ap}, top="semlina_model") + reference(fc, gain) + [
-        s.options,
-        ".save v(outp) v(outn) v(ro)",
-        f".tran {s.step:g} {tstop:.9g} {s.settle:g} {s.step:g}",
-    ]
-    text = model_deck(f"semlina {bench.name}: model transient ({tag})", header, osdi, cards, body)
-    plot = find_plot(read_raw(run(text, bench.dir, f"model_tran_{tag}")), "Transient Analysis")
+    return [s.options, ".save v(outp) v(outn) v(ro)",
+            f".tran {s.step:g} {tstop:.9g} {s.settle:g} {s.step:g}"]
+
+
+def tran_harmonics(plot, s, orders=(2, 3)):
+    """Harmonics of the differential output and of the linear reference in a record."""
     t = plot.scale
     dut = harmonics(t, plot["v(outp)"] - plot["v(outn)"], s.f0, s.settle, s.periods, orders)
     ref = harmonics(t, plot["v(ro)"], s.f0, s.settle, s.periods, orders)
     return dut, ref
+
+
+def at_output(transient, vpp, g_f0):
+    """Run transient(ap, n) -> (dut, ref) at the per-side input peak that gives vpp
+    differential at the output, ap = vpp / |H(f0)| / 4, and once more, rescaled, when
+    the output is more than 1 % off.  Returns (dut, ref, ap, runs)."""
+    ap = vpp / g_f0 / 4.0
+    dut, ref = transient(ap, 1)
+    if abs(dut["vpp"] / vpp - 1.0) <= 0.01:
+        return dut, ref, ap, 1
+    ap *= vpp / dut["vpp"]
+    dut, ref = transient(ap, 2)
+    return dut, ref, ap, 2
+
+
+def model_tran(bench, run, header, osdi, cards, code, ap, fc, gain, tag, settings=None,
+               orders=(2, 3, 5)):
+    """Harmonics of the model's differential output and of the linear reference."""
+    s = settings or TranSettings()
+    body = fixture(code, {"f": s.f0, "ap": ap}, top="semlina_model") + reference(fc, gain)
+    text = model_deck(f"semlina {bench.name}: model transient ({tag})", header, osdi, cards,
+                      body + tran_lines(s))
+    plot = find_plot(read_raw(run(text, bench.dir, f"model_tran_{tag}")), "Transient Analysis")
+    return tran_harmonics(plot, s, orders)
