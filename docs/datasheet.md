@@ -105,8 +105,9 @@ row is measured at the corner's supply and temperature.
 
 The model's cutoff error at ss_cold, ss_hot and ff_hot is printed by the model bench (run
 M1); the locked model rows are judged at tt. The output offset misses its limit: the cells'
-PMOS loads carry almost half of its variance, and the way out is a change of the load's
-topology (docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
+PMOS loads carry almost half of its variance, and the controlled pair and the followers alone
+use nearly all of the sigma that the limit allows, so meeting it takes a new transconductor
+(docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
 missed because the DAC reference is CTAT (docs/notes/drift.md), so an application that
 needs the cutoff held over temperature must retrim or follow the die temperature.
 

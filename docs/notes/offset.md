@@ -45,22 +45,61 @@ of four times the area, but CCP and CCN already give X 0.5 pF of its 1.414 pF, s
 C1 would have to grow with G and the cells' current. The other way out is a split load where a long-channel PMOS on a
 replica of I0 (bias_sf already makes 1.5 I0) carries most of the current and a small device
 on vcmc trims it. The split load changes the cell's topology and ports, and it is not
-enough alone: with the loads' share taken out entirely, the linear split leaves 4.93 mV of
-sigma, about 14.8 mV at 3 sigma before the mean, so the shifter sources and the followers
+enough alone: with the loads' share taken out entirely, the linear split leaves 4.97 mV of
+sigma, about 14.9 mV at 3 sigma before the mean, so the shifter sources and the followers
 must shrink too. The shifter sources
 need the DAC's vshp diode redrawn at the same larger size.
 
-**What a redesign of the cell would reach.** The linear split above lets us price each lever
-before drawing it, taking a group's sigma as falling with the square root of its gate area.
-A split load, with a W=3.4 L=8 PMOS on vbp carrying 0.85 I0 and a small device on vcmc
-carrying the rest, would bring the loads from 4.71 to about 2.2 mV (its gm/Id stays near 8
-at L=8 and 0.85 uA). Shifter sources at four times the area (with the DAC's vshp diode and
-its copies redrawn to match) bring theirs from 2.76 to 1.38 mV. Followers at twice the area
-bring theirs from 2.69 to 1.90 mV, but need the flipped-follower loop compensated again.
-With all three the linear sigma is 4.50 mV, or 13.5 mV at 3 sigma before the mean. Even with
-the loads' share taken out entirely it is 3.92 mV, 11.8 mV before the mean, and the mean
-was +1.1 mV in runs R5 and R6. The controlled pair's 2.29 mV is held by the pole on g1.
-So the 12 mV row is out of reach of this transconductor's sizing and of the split load
-together, and needs either an offset trim or a transconductor whose input devices carry the
-matching area without a pole on a signal node. The row stays pending with its best figure
-(18.1 mV, runs R5 and R6).
+**What the row needs.** The row holds |mean| + 3 sigma to 12 mV, and with the mean at +1.08 mV
+(run R6) sigma must stay under 3.64 mV. In the split at the present sizes (run S1 below) the
+two input groups alone, the controlled pair at 2.29 mV and the followers at 2.69 mV, already
+give 3.53 mV. The input devices, the loads and the shifter sources must therefore all shrink
+together, and the kit's threshold matching decides which of them can:
+
+| device | A_VT (mV um) | where it can go here |
+|---|---|---|
+| nfet_01v8_lvt | 5.46 | followers, ME and MD now |
+| nfet_01v8 | 3.36 | ME and MD (g1 rises by about 0.17 V); not the followers, whose sources would fall from 0.32 V to about 0.16 V at tt |
+| pfet_01v8_lvt | 10.89 | every PMOS now |
+| pfet_01v8, pfet_01v8_hvt | 5.86, 5.50 | none: their threshold is 1.0 to 1.1 V at ss, -40 C (docs/notes/pmos-vth-ss-cold.md) |
+
+The A_VT values are the kit's global mismatch parameters (sw_mm_vth0). We priced the levers
+with the split on a scratch copy of the netlists at commit b20fcbe (schematic, tt, code 16,
+`python3 benches/cells/gm_obccp_char.py --offset`); none of these variants was kept:
+
+| run | change against the present cell | sigma (mV) | loads (mV) | the rest (mV) |
+|---|---|---|---|---|
+| S1 | none | 6.85 | 4.71 | 4.97 |
+| S2 | ME1, ME2, MD1, MD2 as nfet_01v8 at the same sizes (ME 2.29 to 1.37 mV, MD 1.01 to 0.60 mV) | 6.39 | 4.54 | 4.49 |
+| S3 | S2, followers W=16 L=2 (1.91 mV), MS1P, MS2P and the vshp diodes they copy (trim_dac's MDP and MPC, bias_sf's MRS) at W=16 L=16 (1.35 mV) | 5.64 | 4.55 | 3.33 |
+
+The cell bench on the S3 netlists (run S4, `python3 benches/cells/gm_obccp_char.py` in the
+same copy) works at tt and ss_cold, and its HD3 at 0.118 V peak at ff_hot improves from
+-55.3 to -61.6 dBc. At ss_hot, though, g1 sits at 1.12 V and the shifter sources leave
+saturation at the high codes: the upward span falls to +20.3 % against the 25 % row, and G
+moves by +4.1 % from 1.62 to 1.98 V. Wider shifter sources, with the diode they copy, would
+have to follow.
+
+With S3's rest at 3.33 mV the loads may keep at most 1.47 mV, under a third of their present
+4.71 mV, and 1.80 mV if R1 and R2 also take four times the area (1.20 to about 0.60 mV,
+estimated). Area on vcmc is held by the CM loop's second pole (attempt 2), a lower W/L by
+vcmc's range (attempt 1), and pfet_01v8 by its threshold. A split load gets there only in
+one shape, by estimate: a fixed part of about 128 um2 at gm/Id near 5 carrying 0.9 I0, and a
+part on vcmc carrying 0.1 I0, together about 1.2 mV. The fixed part's gate must then come
+from a replica of I0 that follows it over the codes and corners within about 8 %, so that the
+vcmc part never runs dry. With the vcmc part at 0.2 I0 the loads stay near 2.3 mV and the row
+misses at about 12.9 mV. The replica that bias_sf has (MRE, 1.5 times ME, drain current read
+against ME1's in G1 in the macro by operating point, run S5) gives 1.009 to 1.151 times 1.5 I0
+over the four corners at codes 0, 16 and 31. Within a corner it moves by 2 % over the codes,
+but across corners by 14 %, so the vcmc part would swing from about 0.03 I0 (ff_hot) to 0.15
+I0 (ss_cold). Its gm sets the CM loop's gain, which would fall 4 to 14 times against the
+present loads, and cm_settle (3.6 us now, limit 20 us) would grow with it (estimate).
+
+With every lever at once (S3, the larger resistors, that split load) sigma comes to about
+3.4 mV and mean + 3 sigma to about 11.3 mV. That is 0.7 mV under the limit, less than the
+spread of a 50-sample sigma (10 %, about 1 mV). It takes a new transconductor: other devices
+for ME and MD, larger followers with the flipped-follower loop checked again (it rang at W=16
+L=4), larger shifter sources with the DAC's diode and bias_sf's copy, a new replica output
+of bias_sf for the loads, the CM loop re-closed at every corner and code, and gm_obccp redrawn.
+That is the scope of a new design rather than a repair of this one, so the row stays pending
+with its best figure (18.1 mV, runs R5 and R6).
