@@ -3,6 +3,7 @@
 
 Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
        python3 benches/cells/gm_obccp_char.py --offset   (output offset shares at tt)
+       python3 benches/cells/gm_obccp_char.py --fvf [NETLIST]   (input follower loop, four corners)
 
 The cell is driven as in the macro: bias diodes like those of bias_sf and trim_dac (vbp
 from 4 uA in a pfet_01v8_lvt W=16 L=8, vshp from I_DAC in a pfet_01v8_lvt W=8 L=8, vshn
@@ -20,6 +21,13 @@ with its body, and `tf` gives the output's sensitivity to each source at the off
 bench's operating point (tt, code 16, inputs at 0.9 V through 1 kOhm). A group's share is
 the root sum of squares of sensitivity times sigma over its devices in all four cells.
 bias_sf and trim_dac feed the four cells alike and are not split.
+
+--fvf reads the flipped-voltage-follower loop (MA1, MA2 with MFA; MB1, MB2 with MFB) from
+its closed-loop response: |v(sa) / v(inp)| from 100 kHz to 5 GHz with the inputs driven by
+ideal sources. A peak over the low-frequency value, and the peak of fa, say how well the
+loop is damped (for a two-pole loop, no peak means about 65 deg of phase margin, +2.3 dB
+about 45 deg and +5.7 dB about 30 deg). NETLIST, when given, replaces build/netlist/gm_obccp.spice (for an
+extracted cell from `signoff extract`).
 """
 import os
 import re
@@ -109,6 +117,34 @@ let ph_1m = ph[3]
 let excess_deg = ph_1m - ph_1k
 print ph_1k ph_1m excess_deg"""
     return values(run(bench(corner, body=body), scratch("ac")))["excess_deg"]
+
+
+def fvf(corner, netlist=None):
+    """Closed-loop response of the inp follower: (gain at 100 kHz, peak in dB, its frequency,
+    -3 dB frequency or None above 5 GHz, peak of |v(fa)/v(inp)|)."""
+    body = """ac dec 40 100k 5g
+let h = v(x1.sa)/v(inp)
+let hf = v(x1.fa)/v(inp)
+wrdata out.txt h hf"""
+    deck = bench(corner, body=body)
+    if netlist:
+        deck = deck.replace(f".include {NETLIST}/gm_obccp.spice", f".include {Path(netlist).resolve()}")
+    folder = scratch("fvf")
+    run(deck, folder)
+    d = np.loadtxt(folder / "out.txt")
+    f, h, hf = d[:, 0], np.hypot(d[:, 1], d[:, 2]), np.hypot(d[:, 4], d[:, 5])
+    low = np.nonzero(h < h[0] / np.sqrt(2))[0]
+    return h[0], 20 * np.log10(h.max() / h[0]), f[h.argmax()], (f[low[0]] if len(low) else None), hf.max()
+
+
+def fvf_table(netlist=None):
+    out = ["| corner | v(sa)/v(inp) at 100 kHz | peak (dB) | at (MHz) | -3 dB (MHz) | peak of v(fa)/v(inp) |",
+           "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        h0, pk, fpk, f3, hf = fvf(corner, netlist)
+        f3_text = f"{f3 / 1e6:.0f}" if f3 else "above 5000"
+        out.append(f"| {corner} | {h0:.3f} | {pk:+.2f} | {fpk / 1e6:.0f} | {f3_text} | {hf:.2f} |")
+    return "\n".join(out)
 
 
 def report(corner):
@@ -263,6 +299,9 @@ print xcm_err
 if __name__ == "__main__":
     if sys.argv[1:] == ["--offset"]:
         print(offset_shares())
+        sys.exit()
+    if sys.argv[1:2] == ["--fvf"] and len(sys.argv) <= 3:
+        print(fvf_table(sys.argv[2] if len(sys.argv) == 3 else None))
         sys.exit()
     names = sys.argv[1:] or list(CORNERS)
     with ThreadPoolExecutor(2) as pool:

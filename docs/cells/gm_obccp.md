@@ -106,6 +106,38 @@ inversion) times a 3.7 mV threshold sigma, referred to the input through 2G. The
 bound by the CMFB's phase margin and their W/L by the headroom of vcmc, so the row stays
 open (docs/notes/offset.md).
 
+## Follower loop
+
+`python3 benches/cells/gm_obccp_char.py --fvf` drives inp and inn from ideal sources and
+reads the follower's closed-loop response v(sa)/v(inp). Its peak over the low-frequency
+value tells how well the flipped-follower loop is damped. For a two-pole loop, no peak means
+about 65 deg of phase margin, +2.3 dB about 45 deg and +5.7 dB about 30 deg.
+
+Schematic at commit 22b373f (run K1):
+
+| corner | v(sa)/v(inp) at 100 kHz | peak (dB) | at (MHz) | -3 dB (MHz) | peak of v(fa)/v(inp) |
+|---|---|---|---|---|---|
+| tt | 0.850 | +8.74 | 220 | 277 | 6.56 |
+| ss_cold | 0.850 | +12.27 | 261 | 330 | 9.47 |
+| ss_hot | 0.843 | +4.67 | 165 | 207 | 3.47 |
+| ff_hot | 0.817 | +0.87 | 104 | 165 | 1.49 |
+
+Drawn and extracted (run K2: `signoff extract signoff/semlina.toml gm_obccp --to DIR`, then
+`--fvf DIR/gm_obccp.spice`):
+
+| corner | v(sa)/v(inp) at 100 kHz | peak (dB) | at (MHz) | -3 dB (MHz) | peak of v(fa)/v(inp) |
+|---|---|---|---|---|---|
+| tt | 0.850 | +5.94 | 155 | 207 | 3.86 |
+| ss_cold | 0.849 | +7.18 | 185 | 247 | 4.58 |
+| ss_hot | 0.845 | +4.27 | 123 | 165 | 2.89 |
+| ff_hot | 0.821 | +1.22 | 87 | 138 | 1.42 |
+
+The loop has about 25 to 30 deg of margin at tt and ss_cold as drawn. The signal band
+(1 MHz) lies two decades under the peak, so the cell's G, excess phase and HD3 do not see
+it, but a larger follower does. A 200 fF capacitor from fa to vss brought it to +0.4 dB
+with larger followers in offset attempt 5 (docs/notes/follower-loop-ring.md). That change is
+not in the cell.
+
 ## Differences from the plan (also in the schematic's header)
 
 - No weighted sums (3/4, 1/4): in weak and moderate inversion the shared-source pairs were

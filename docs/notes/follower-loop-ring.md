@@ -16,3 +16,15 @@ and the layout followed. With the drawn cells extracted, fa then moves by 6 uV o
 20 us of the same rest transient at tt (`ngspice` on the power bench's deck, run by hand),
 and an offset sample takes about 10 s again. The followers' share of the offset (16 % of the
 variance) stays where it is.
+
+**Later (offset attempt 5, docs/notes/offset.md).** `python3 benches/cells/gm_obccp_char.py
+--fvf` now reads the loop from the follower's closed-loop response |v(sa)/v(inp)|. The present
+cell peaks by +8.7 dB at tt and +12.3 dB at ss_cold on the schematic (run K1), and by +5.9
+and +7.2 dB drawn and extracted (run K2, the extraction of `signoff extract` at commit
+22b373f). For a two-pole loop that is about 25 to 30 deg of phase margin, little room for
+a larger follower. A 200 fF capacitor from fa to vss damps it to +0.4 dB or less with the
+followers at W=16 L=2 (run S8), and the macro's offset samples then end in seconds. At W=16
+L=4, though, the macro still oscillates near 70 MHz with 400 fF on fa (run S10), with
+vcmx and vcmy swinging 17 and 32 mVpp and fa under 1 mV. So the cause given above is not
+the whole of it at that size. The cause is not found, and the followers stay at W=8 L=2.
+

@@ -38,6 +38,7 @@ docs/cells/gm_obccp.md beside it):
 | 2 | loads 3/4, 2.4/5, 3/6 (diode following) | not kept | cmloop at ff_hot 52, 47, 39 deg |
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
 | 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
+| 5 (not kept) | the levers of runs S1 to S4 together, loads at eight times the area with cmfb_amp's currents eight times, a 200 fF capacitor on fa and fb (runs S6 to S10 below, schematic) | 12.6 mV (run S8, sigma 3.94 mV; linear sigma 3.36 mV) | 0.58 mW at tt against 0.42 mW; larger followers than W=16 L=2 set off a 70 MHz common-mode oscillation in the macro |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
@@ -103,3 +104,67 @@ L=4), larger shifter sources with the DAC's diode and bias_sf's copy, a new repl
 of bias_sf for the loads, the CM loop re-closed at every corner and code, and gm_obccp redrawn.
 That is the scope of a new design rather than a repair of this one, so the row stays pending
 with its best figure (18.1 mV, runs R5 and R6).
+
+## Attempt 5: the levers together (runs S6 to S10)
+
+Run on scratch copies of the netlists at commit 22b373f (schematic only, nothing drawn); none
+of it is kept in the cells. Each run changes the one before it:
+
+- **S6.** The levers of S3 (ME1, ME2, MD1, MD2 as nfet_01v8, ME at L=6; followers W=16 L=2
+  each half, with bias_sf's MRF1, MRF2; MS1P, MS2P and the vshp diodes they copy, trim_dac's
+  MDP and MPC and bias_sf's MRS, at W=64 L=20; R1 and R2 each as two L=61 segments in
+  parallel, with bias_sf's RR; MF1, MF2 and bias_sf's MRI at W=8 L=16), and the loads at
+  eight times the area at the same W/L (W=8.4 L=5.6) with everything in cmfb_amp eight
+  times (M1 to M4 W=32, M5 to M8 W=8, MD1 and MD2 W=23.2), so that vcmc's pole and the CM
+  loop's gain stay where they were. The split gives sigma 3.40 mV (loads 1.79 mV). At ss_hot
+  g1 sits at 1.11 V, and the wider shifter sources keep the upward span at +26.7 %, where S4
+  fell to +20.3 %. G at code 16 fell to 11.62 uS at tt (12.71 uS in the present cell).
+- **S7.** The offset bench on S6: 48 of 50 samples ended (mean -0.89 mV, sigma 2.88 mV over
+  the 48). Samples 5 and 31 were still running after eight minutes and were stopped. A 3 us
+  rerun of sample 5's deck showed fa of G1 swinging from 0.47 to 0.78 V: the
+  flipped-follower loop was oscillating. `gm_obccp_char.py --fvf` on the S6 netlists gives a
+  peak of +21.5 dB at 174 MHz at tt (docs/notes/follower-loop-ring.md).
+- **S8.** S6 with ME at W=2.4 (G at code 16 back at 12.78 uS at tt), bias_sf's MRE at
+  W=3.6, and a 200 fF MIM capacitor (10 x 10 um) from fa to vss and from fb to vss. The
+  follower loop then peaks by at most +0.4 dB at every corner. Cell bench: spans 26.5 % or
+  more, steps 1.66 to 1.89 %, HD3 at 0.118 V peak -55.1 dBc or lower, excess phase at 1 MHz
+  -3.6 to -4.9 deg (-2.3 to -3.0 deg in the present cell). Split: sigma 3.36 mV (followers
+  1.91, loads 1.73, ME 1.21, shifter sources 0.94, shifter sinks 0.81, out_buf 0.64 mV).
+  **Offset bench, 50 seeds: mean +0.75 mV, sigma 3.94 mV, mean + 3 sigma 12.6 mV**, a miss
+  by 0.6 mV. The 50 draws give 17 % more sigma than the split. Adding devices reorders the
+  draws, so each variant meets other draws. Other rows at one corner each, all met: power
+  0.577 mW at tt (0.416 mW now; cmfb_amp's eightfold currents cost most of it), cmfb_pm
+  63.0 deg at ff_hot, cm_settle 8.2 us, core_cm 8.0 mV and out_cm 0.563 V at ss_cold,
+  spans 26.6 / 26.2 % and trim_step 1.76 % at ss_hot, trim_step_mismatch 1.87 % (ss_hot, 20
+  seeds). rc_spread on the schematic reads -0.7 %, against +1.0 % for the present cells on
+  the schematic (7.3 % extracted, run R6): the larger excess phase lifts the cutoff at code 16.
+  Not run on S8: cutoff, hd3, noise, drift, dacloop and the model's rows, and no other
+  corner of the rows above.
+- **S9.** S8 with the followers at W=32 L=2 each half: the split gives 3.07 mV, but at
+  ff_hot sa rises to 0.447 V, the followers leave saturation and the cell's HD3 at 0.118 V
+  peak reads -42.2 dBc.
+- **S10.** S8 with the followers at W=16 L=4 each half (bias_sf's replicas with them): split
+  3.11 mV, cell HD3 at ff_hot -72.0 dBc, follower loop +1.05 dB. In the macro, though, the
+  first eight offset samples were all still running after six minutes and were stopped. A
+  20 us transient of seed 1 shows an oscillation near 70 MHz that grows from about 1 us to
+  17 mVpp on vcmx and 32 mVpp on vcmy, with fa moving 0.8 mV. It is the same with 400 fF on
+  fa and fb, where the follower loop peaks only +0.15 dB. With bias_sf's replica followers
+  back at L=2 it runs at 1.3 / 2.7 mVpp from the start. An AC scan of the common-mode
+  impedance at yp at the sample's operating point shows no peak near 70 MHz. The cause is
+  not found.
+
+What this leaves: the S8 set is one lever short. Its linear sigma of 3.36 mV is under the
+3.64 mV allowed, but by less than the spread of 50 draws. The levers not yet taken, with
+their costs:
+
+- the shifter sinks MS1N, MS2N at four times the area (0.81 to about 0.4 mV), with the DAC's
+  vshn diode, its copy loop (MDN, MNC) and bias_sf's MRN, which moves dac_loop_pm;
+- the follower sources MPA, MPB at four times the area (0.60 to about 0.3 mV);
+- loads at twelve times the area (1.73 to about 1.41 mV), about 0.66 mW at tt by estimate;
+- larger followers, only once the 70 MHz oscillation of S10 is understood.
+
+With the first three, the split estimates sigma near 3.1 mV and mean + 3 sigma near 10.3 mV.
+Before drawing, each must be run at every corner and on the 50 seeds. The cells would then
+be redrawn: the larger shifter sources and loads, the parallel resistors and the two
+capacitors in gm_obccp, and cmfb_amp at eight or twelve times.
+
