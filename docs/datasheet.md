@@ -106,9 +106,9 @@ row is measured at the corner's supply and temperature.
 The model's cutoff error at ss_cold, ss_hot and ff_hot is printed by the model bench (run
 M1); the locked model rows are judged at tt. The output offset misses its limit: the cells'
 PMOS loads carry almost half of its variance, and the controlled pair and the followers alone
-use nearly all of the sigma that the limit allows. All the levers together on the schematic
-(run S8) reach 12.6 mV over the 50 seeds at 0.58 mW, still a miss, so meeting it takes a
-new transconductor (docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
+use nearly all of the sigma that the limit allows. With every lever together on the schematic
+(run S11), the 50 seeds give 11.3 mV. That costs the DAC loop's phase margin, HD3 at ff_hot
+(-40.35 dBc) and 0.667 mW, so meeting it takes a new transconductor (docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
 missed because the DAC reference is CTAT (docs/notes/drift.md), so an application that
 needs the cutoff held over temperature must retrim or follow the die temperature.
 
@@ -218,4 +218,4 @@ wire loads estimated from the floorplan sketch in docs/floorplan.md.
 | M1, M1S | the model bench at the four corners, and `make model-sweeps` (docs/model.md) | the circuits of commit ce6fc5e (unchanged since) with the model's files of ea728af |
 | L1, F1 | `signoff sim signoff/semlina.toml logic` and `flow` (docs/trim_reg.md) | the register of commit ce6fc5e |
 | G2, L2 | `signoff run signoff/gm_obccp.toml` and `signoff run signoff/cmfb_amp.toml` | commit b1c9789, whose layouts are those of ea728af |
-| S8 | offset attempt 5: the offset bench (50 seeds, tt), power at tt, cmloop at ff_hot, supply at ss_cold, trimscan at ss_hot and spread, `--schematic`, on changed netlists (docs/notes/offset.md) | scratch copies of the netlists of commit 22b373f, changed as that note lists; not kept |
+| S8, S11 | offset attempt 5: on S8 the offset bench (50 seeds, tt), power at tt, cmloop at ff_hot, supply at ss_cold, trimscan at ss_hot and spread; on S11 the offset bench, power at tt, cmloop at ff_hot, dacloop at ss_hot, hd3 at ff_hot, cutoff and noise at ss_hot; all `--schematic`, on changed netlists (docs/notes/offset.md) | scratch copies of the netlists of commit 22b373f, changed as that note lists; not kept |

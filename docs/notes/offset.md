@@ -38,7 +38,7 @@ docs/cells/gm_obccp.md beside it):
 | 2 | loads 3/4, 2.4/5, 3/6 (diode following) | not kept | cmloop at ff_hot 52, 47, 39 deg |
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
 | 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
-| 5 (not kept) | the levers of runs S1 to S4 together, loads at eight times the area with cmfb_amp's currents eight times, a 200 fF capacitor on fa and fb (runs S6 to S10 below, schematic) | 12.6 mV (run S8, sigma 3.94 mV; linear sigma 3.36 mV) | 0.58 mW at tt against 0.42 mW; larger followers than W=16 L=2 set off a 70 MHz common-mode oscillation in the macro |
+| 5 (not kept) | the levers of runs S1 to S4 together, loads at eight or twelve times the area with cmfb_amp's currents as much, a 200 fF capacitor on fa and fb, larger shifter sinks (runs S6 to S12 below, schematic) | 12.6 mV (run S8, sigma 3.94 mV); 11.3 mV with every lever (run S11, sigma 3.56 mV) | at S11: dac_loop_pm 48.5 deg, hd3 -40.35 dBc at ff_hot, 0.667 mW at tt; common-mode oscillations near 70 and 186 MHz in some sizes and samples |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
@@ -105,7 +105,7 @@ of bias_sf for the loads, the CM loop re-closed at every corner and code, and gm
 That is the scope of a new design rather than a repair of this one, so the row stays pending
 with its best figure (18.1 mV, runs R5 and R6).
 
-## Attempt 5: the levers together (runs S6 to S10)
+## Attempt 5: the levers together (runs S6 to S12)
 
 Run on scratch copies of the netlists at commit 22b373f (schematic only, nothing drawn); none
 of it is kept in the cells. Each run changes the one before it:
@@ -152,19 +152,27 @@ of it is kept in the cells. Each run changes the one before it:
   back at L=2 it runs at 1.3 / 2.7 mVpp from the start. An AC scan of the common-mode
   impedance at yp at the sample's operating point shows no peak near 70 MHz. The cause is
   not found.
+- **S11.** S8 with the shifter sinks MS1N, MS2N at W=2 L=16 (with trim_dac's vshn diode
+  MDN, its copy MNC and bias_sf's MRN), and the loads at twelve times the area (W=10.4
+  L=6.9) with cmfb_amp twelve times (M1 to M4 W=48, M5 to M8 W=12, MD1 and MD2 W=34.8).
+  Split: sigma 3.12 mV (loads 1.40, shifter sinks 0.42 mV). **Offset bench, 50 seeds: sigma
+  3.56 mV, mean + 3 sigma 11.3 mV, met on the schematic** by 0.7 mV. But three other rows
+  suffer. dac_loop_pm reads 48.5 deg at ss_hot against 55: vshn now carries four times the
+  gate area. hd3 at ff_hot reads -40.35 dBc against -40, where the present cells give -41.8
+  drawn (run R6). Power is 0.667 mW at tt of the 0.75 allowed. cmfb_pm is 59.9 deg at
+  ff_hot, cutoff -1.52 % at ss_hot and 1.62 V, noise 157 uVrms at ss_hot, and the cell bench
+  at the four corners keeps spans of 26.5 % or more.
+- **S12.** S11 with the shifter sinks back at W=1 L=8 (so the DAC loop is as now): two of the
+  50 offset samples (21 and 42) were still running after five minutes and were stopped. A
+  12 us rerun of sample 21 shows vcmx and vcmy oscillating near 186 MHz at 1.1 and 2.3 mVpp
+  from the start. The 48 samples that ended give sigma 3.84 mV and |mean| + 3 sigma 12.3 mV.
 
-What this leaves: the S8 set is one lever short. Its linear sigma of 3.36 mV is under the
-3.64 mV allowed, but by less than the spread of 50 draws. The levers not yet taken, with
-their costs:
-
-- the shifter sinks MS1N, MS2N at four times the area (0.81 to about 0.4 mV), with the DAC's
-  vshn diode, its copy loop (MDN, MNC) and bias_sf's MRN, which moves dac_loop_pm;
-- the follower sources MPA, MPB at four times the area (0.60 to about 0.3 mV);
-- loads at twelve times the area (1.73 to about 1.41 mV), about 0.66 mW at tt by estimate;
-- larger followers, only once the 70 MHz oscillation of S10 is understood.
-
-With the first three, the split estimates sigma near 3.1 mV and mean + 3 sigma near 10.3 mV.
-Before drawing, each must be run at every corner and on the 50 seeds. The cells would then
-be redrawn: the larger shifter sources and loads, the parallel resistors and the two
-capacitors in gm_obccp, and cmfb_amp at eight or twelve times.
-
+What this leaves: on this transconductor the row is met on the schematic only at S11's
+cost, with dac_loop_pm missed, hd3 at ff_hot 0.35 dB from its limit before extraction, 89 %
+of the power limit, and high-frequency common-mode oscillations that come and go with the
+sizes (S10, S12). The margin is 0.7 mV, inside the spread of 50 draws. Drawing S11 would
+still need the DAC loop re-compensated (a larger MCX), HD3 at ff_hot recovered and the
+oscillations understood. Most of the offset comes from devices that this topology puts in
+the signal path of all four cells: the loads, the input followers and the controlled pair.
+So the row needs a new transconductor. A cell that shares one front end between G3 and G4
+(both take X) removes those two front ends' offset, since it is common to G3 and G4.
