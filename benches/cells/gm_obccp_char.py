@@ -26,8 +26,8 @@ bias_sf and trim_dac feed the four cells alike and are not split.
 its closed-loop response: |v(sa) / v(inp)| from 100 kHz to 5 GHz with the inputs driven by
 ideal sources. A peak over the low-frequency value, and the peak of fa, say how well the
 loop is damped (for a two-pole loop, no peak means about 65 deg of phase margin, +2.3 dB
-about 45 deg and +5.7 dB about 30 deg). NETLIST, when given, replaces build/netlist/gm_obccp.spice (for an
-extracted cell from `signoff extract`).
+about 45 deg and +5.7 dB about 30 deg). NETLIST, when given, replaces
+build/netlist/gm_obccp.spice (for an extracted cell from `signoff extract`).
 """
 import os
 import re
@@ -41,13 +41,13 @@ from kit import models, run, values, scratch, CORNERS, NETLIST, ROOT
 IU = 75e-9
 
 
-def bench(corner, vdd=None, body=""):
+def bench(corner, vdd=None, body="", cell=None):
     process, cvdd, temp, res, cap = CORNERS[corner]
     vdd = cvdd if vdd is None else vdd
     return f"""* gm_obccp characterisation at {corner}
 {models(process, res, cap)}
 .temp {temp}
-.include {NETLIST}/gm_obccp.spice
+.include {cell or NETLIST / 'gm_obccp.spice'}
 vdd vdd 0 {vdd}
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 ibp vbp 0 4u
@@ -126,11 +126,8 @@ def fvf(corner, netlist=None):
 let h = v(x1.sa)/v(inp)
 let hf = v(x1.fa)/v(inp)
 wrdata out.txt h hf"""
-    deck = bench(corner, body=body)
-    if netlist:
-        deck = deck.replace(f".include {NETLIST}/gm_obccp.spice", f".include {Path(netlist).resolve()}")
     folder = scratch("fvf")
-    run(deck, folder)
+    run(bench(corner, body=body, cell=netlist and Path(netlist).resolve()), folder)
     d = np.loadtxt(folder / "out.txt")
     f, h, hf = d[:, 0], np.hypot(d[:, 1], d[:, 2]), np.hypot(d[:, 4], d[:, 5])
     low = np.nonzero(h < h[0] / np.sqrt(2))[0]
@@ -300,7 +297,9 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["--offset"]:
         print(offset_shares())
         sys.exit()
-    if sys.argv[1:2] == ["--fvf"] and len(sys.argv) <= 3:
+    if sys.argv[1:2] == ["--fvf"]:
+        if len(sys.argv) > 3:
+            sys.exit("usage: gm_obccp_char.py --fvf [NETLIST]")
         print(fvf_table(sys.argv[2] if len(sys.argv) == 3 else None))
         sys.exit()
     names = sys.argv[1:] or list(CORNERS)
