@@ -39,6 +39,7 @@ docs/cells/gm_obccp.md beside it):
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
 | 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
 | 5 (not kept) | the levers of runs S1 to S4 together, loads at eight or twelve times the area with cmfb_amp's currents as much, a 200 fF capacitor on fa and fb, larger shifter sinks (runs S6 to S12 below, schematic) | 12.6 mV (run S8, sigma 3.94 mV); 11.3 mV with every lever (run S11, sigma 3.56 mV) | at S11: dac_loop_pm 48.5 deg, hd3 -40.35 dBc at ff_hot, 0.667 mW at tt; common-mode oscillations near 70 and 186 MHz in some sizes and samples |
+| 6 (not kept) | G3 and G4 on one front end (gm_dual) with the S8 sizes (runs D1 to D3 below, schematic) | 8.3 mV (run D1, sigma 2.78 mV; linear sigma 2.84 mV) | hd3 -40.85 dBc at ff_hot with C1, C2 re-centred; 0.519 mW at tt; a new cell to draw |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
@@ -169,10 +170,50 @@ of it is kept in the cells. Each run changes the one before it:
 
 What this leaves: on this transconductor the row is met on the schematic only at S11's
 cost, with dac_loop_pm missed, hd3 at ff_hot 0.35 dB from its limit before extraction, 89 %
-of the power limit, and high-frequency common-mode oscillations that come and go with the
-sizes (S10, S12). The margin is 0.7 mV, inside the spread of 50 draws. Drawing S11 would
-still need the DAC loop re-compensated (a larger MCX), HD3 at ff_hot recovered and the
-oscillations understood. Most of the offset comes from devices that this topology puts in
-the signal path of all four cells: the loads, the input followers and the controlled pair.
-So the row needs a new transconductor. A cell that shares one front end between G3 and G4
-(both take X) removes those two front ends' offset, since it is common to G3 and G4.
+of the power limit, and the common-mode ringing of S10 and S12 that comes and goes with the
+sizes. The margin is 0.7 mV, inside the spread of 50 draws. Most of the offset comes from
+devices that this topology puts in the signal path of all four cells: the loads, the input
+followers and the controlled pair.
+
+## Attempt 6: G3 and G4 on one front end (runs D1 to D3)
+
+G3 and G4 both take X as their input. One cell, gm_dual, can serve both with a single pair
+of followers and shifters and two controlled pairs: ME1 (g1, sb) and ME2 (g2, sa) drive Y as
+G3 did, ME3 (g2, sa) drives xn and ME4 (g1, sb) drives xp as G4 did, with loads on vcmy and
+vcmx. The offset of that front end is then common to G3 and G4 and leaves the output at DC.
+In the macro, `xg34 xp xn yp yn xp xn vshp vshn vcmy vcmx ibias vbp vdd vss gm_dual` takes
+the place of xg3 and xg4. This was run on scratch netlists at commit c568033 (schematic,
+the S8 sizes in both cells, the S8 cmfb_amp at eight times), with the split extended to
+the new cell:
+
+- **D1.** Split: sigma 2.84 mV (loads 1.73, followers 1.35, controlled pairs 1.21 mV).
+  **Offset bench, 50 seeds: sigma 2.78 mV, mean + 3 sigma 8.3 mV, met with 3.7 mV to
+  spare**, under the 9.5 mV that the issue asked for. Power 0.519 mW at tt, cmfb_pm
+  60.7 deg at ff_hot. With one front end fewer on X the cutoff at code 16 rises by 3 % (1.235
+  MHz at tt against 1.200 MHz for S8, on the schematic), and at ff the trim refused to start
+  (its first estimate, 1.52 MHz, lies over the 1.5 MHz it accepts).
+- **D2.** D1 with C1 and C2 at 4 % more area to re-centre on the schematic (1.192 MHz at
+  code 16, tt). hd3 at ff_hot -40.85 dBc, at trim code 2 with the cutoff at 588 kHz at
+  125 C, so the cells run at their lowest Vb, as in docs/notes/hd3-hot.md. cutoff -1.87 %
+  at ss_hot and 1.62 V, noise 140 uVrms at ss_hot, trimscan at ss_hot spans 27.0 / 26.8 %,
+  step 1.80 %, trim_step_mismatch 1.90 %, dac_loop_pm 73.1 deg at ss_hot, and at ss_cold
+  cm_settle 7.1 us, core_cm 8.0 mV, out_cm 0.563 V. Not run: the other corners of these
+  rows, drift's own figure, spread and the model rows.
+- **D3.** The supply run of D2 at ss_cold took about five minutes, where S8's took under
+  two. A rerun of its deck shows vcmx and vcmy ringing at 220 MHz at 1.5 and 3.2 mVpp with
+  a constant amplitude, from about 33 us (from the start with the step held under 2 ns).
+  With `.option method=gear` the same deck settles and stays quiet, and an AC scan of the
+  common-mode impedance at yp, vcmx and vcmy from 100 to 400 MHz at the operating point
+  (tt and ss_cold) shows no peak. Neither a stiffer vcm (2 pF) nor 10 kOhm in series with
+  every load gate removes it. The present cells' supply run at ss_cold on the schematic
+  also takes 7.7 minutes. So this ringing looks like the trapezoidal method's own rather
+  than the circuit's, but that is not proven. The ringing in S10 and S12 was not rerun
+  with gear.
+
+So the dual cell with the S8 sizes meets the row on the schematic with room, at lower power
+than S8 and without S11's costs. Still open before it can land: hd3 at ff_hot (0.85 dB of
+margin on the schematic), the cutoff's centring once drawn (C1 and C2 follow extraction),
+the 220 MHz ringing, and every row at every corner. Then come gm_dual's schematic and
+layout, the resized gm_obccp and cmfb_amp drawn again, bias_sf and trim_dac resized, the
+model bench's sweeps of G3 and G4 taken from the dual cell, and the offset split extended
+to it.
