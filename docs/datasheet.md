@@ -109,7 +109,8 @@ PMOS loads carry almost half of its variance, and the controlled pair and the fo
 use nearly all of the sigma that the limit allows. With every lever together on the schematic
 (run S11), the 50 seeds give 11.3 mV. That costs the DAC loop's phase margin, HD3 at ff_hot
 (-40.35 dBc) and 0.667 mW. A new cell that serves G3 and G4 from one front end gives
-8.3 mV on the schematic (run D1). It is not drawn yet (docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
+8.3 mV on the schematic (run D1), but misses three other rows there (run D4). It is not
+drawn yet (docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
 missed because the DAC reference is CTAT (docs/notes/drift.md), so an application that
 needs the cutoff held over temperature must retrim or follow the die temperature.
 
@@ -221,3 +222,4 @@ wire loads estimated from the floorplan sketch in docs/floorplan.md.
 | G2, L2 | `signoff run signoff/gm_obccp.toml` and `signoff run signoff/cmfb_amp.toml` | commit b1c9789, whose layouts are those of ea728af |
 | S8, S11 | offset attempt 5: on S8 the offset bench (50 seeds, tt), power at tt, cmloop at ff_hot, supply at ss_cold, trimscan at ss_hot and spread; on S11 the offset bench, power at tt, cmloop at ff_hot, dacloop at ss_hot, hd3 at ff_hot, cutoff and noise at ss_hot; all `--schematic`, on changed netlists (docs/notes/offset.md) | scratch copies of the netlists of commit 22b373f, changed as that note lists; not kept |
 | D1 | offset attempt 6 (gm_dual): the offset bench (50 seeds, tt), power at tt and cmloop at ff_hot, `--schematic` (docs/notes/offset.md) | scratch netlists from commit c568033, changed as that note lists; not kept |
+| D4 | the same netlists with C1 and C2 re-centred: every bench but offset and the model's at the four corners, `--schematic` (docs/notes/offset.md) | as D1 |

@@ -39,7 +39,7 @@ docs/cells/gm_obccp.md beside it):
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
 | 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
 | 5 (not kept) | the levers of runs S1 to S4 together, loads at eight or twelve times the area with cmfb_amp's currents as much, a 200 fF capacitor on fa and fb, larger shifter sinks (runs S6 to S12 below, schematic) | 12.6 mV (run S8, sigma 3.94 mV); 11.3 mV with every lever (run S11, sigma 3.56 mV) | at S11: dac_loop_pm 48.5 deg, hd3 -40.35 dBc at ff_hot, 0.667 mW at tt; common-mode oscillations near 70 and 186 MHz in some sizes and samples |
-| 6 (not kept) | G3 and G4 on one front end (gm_dual) with the S8 sizes (runs D1 to D3 below, schematic) | 8.3 mV (run D1, sigma 2.78 mV; linear sigma 2.84 mV) | hd3 -40.85 dBc at ff_hot with C1, C2 re-centred; 0.519 mW at tt; a new cell to draw |
+| 6 (not kept) | G3 and G4 on one front end (gm_dual) with the S8 sizes (runs D1 to D4 below, schematic) | 8.3 mV (run D1, sigma 2.78 mV; linear sigma 2.84 mV) | hd3 -40.85 dBc at ff_hot with C1, C2 re-centred; 0.519 mW at tt; a new cell to draw |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
@@ -175,7 +175,7 @@ sizes. The margin is 0.7 mV, inside the spread of 50 draws. Most of the offset c
 devices that this topology puts in the signal path of all four cells: the loads, the input
 followers and the controlled pair.
 
-## Attempt 6: G3 and G4 on one front end (runs D1 to D3)
+## Attempt 6: G3 and G4 on one front end (runs D1 to D4)
 
 G3 and G4 both take X as their input. One cell, gm_dual, can serve both with a single pair
 of followers and shifters and two controlled pairs: ME1 (g1, sb) and ME2 (g2, sa) drive Y as
@@ -206,14 +206,25 @@ the new cell:
   common-mode impedance at yp, vcmx and vcmy from 100 to 400 MHz at the operating point
   (tt and ss_cold) shows no peak. Neither a stiffer vcm (2 pF) nor 10 kOhm in series with
   every load gate removes it. The present cells' supply run at ss_cold on the schematic
-  also takes 7.7 minutes. So this ringing looks like the trapezoidal method's own rather
-  than the circuit's, but that is not proven. The ringing in S10 and S12 was not rerun
-  with gear.
+  takes 7.7 minutes, and its deck rings the same way (vcmx 1.2 mVpp near 260 MHz from
+  about 34 us, then under 0.1 mVpp), and is quiet with gear too. So this ringing looks like
+  the trapezoidal method's own rather than the circuit's, but that is not proven. The
+  ringing in S10 and S12 was not rerun with gear.
+- **D4.** D2 on every bench but offset and the model's, at all four corners (`signoff sim
+  ... --schematic`, 28 minutes). Three rows are missed on the schematic. trim_span_up reads
+  24.4 % at ss_cold (the present cells give 26.4 % or more). trim_step_mismatch reads 2.05 %
+  at tt over its 20 seeds (1.96 % now, run R6). cmfb_pm reads 53.6 deg at ss_cold and code
+  31, where the X loop crosses at 10.5 MHz. Met: hd3 -40.85 dBc at ff_hot (worst), cutoff
+  -1.87 to +2.07 %, cutoff_tt +0.56 %, noise 144.7 uVrms at ff_hot (worst), trim_span_down
+  26.0 % or more, trim_step 1.80 % or less, dac_loop_pm 71.5 deg or more, cm_settle 9.7 us
+  or less, out_cm 0.391 V or more, core_cm 26.8 mV or less, power 0.519 mW, rc_spread
+  +0.24 %. drift stays missed as now (+56.3 % at -40 C).
 
 So the dual cell with the S8 sizes meets the row on the schematic with room, at lower power
-than S8 and without S11's costs. Still open before it can land: hd3 at ff_hot (0.85 dB of
-margin on the schematic), the cutoff's centring once drawn (C1 and C2 follow extraction),
-the 220 MHz ringing, and every row at every corner. Then come gm_dual's schematic and
+than S8 and without S11's costs. Still open before it can land: the three rows that D4
+misses (the upward span at ss_cold, the step over the seeds, the X loop's margin at
+ss_cold), hd3 at ff_hot (0.85 dB of margin on the schematic), the cutoff's centring once
+drawn (C1 and C2 follow extraction) and the 220 MHz ringing. Then come gm_dual's schematic and
 layout, the resized gm_obccp and cmfb_amp drawn again, bias_sf and trim_dac resized, the
 model bench's sweeps of G3 and G4 taken from the dual cell, and the offset split extended
 to it.
