@@ -44,7 +44,7 @@ b1c9789. **X2** is `make crossings` at commit a3a8efc (docs/crossings.md).
 
 | ID | Failing case | Severity | Fix | Shown by | Status |
 |---|---|---|---|---|---|
-| BR-1 | offset 20.2 mV at 3 sigma against 12 mV (R2) | binding row missed | a linear split by device group (`gm_obccp_char.py --offset`, docs/cells/gm_obccp.md): loads 47 %, followers and shifter sources 16 % each, controlled pair 11 %. ME went to 2.2/5. Larger loads cost the CM loop's second pole and smaller W/L its headroom, and six attempts are recorded in docs/notes/offset.md. The controlled pair and the followers alone take 3.53 of the 3.64 mV of sigma the row allows, and every lever at once would reach about 11.3 mV by the linear split (runs S1 to S5), which takes a new transconductor. Attempt 5 took them together on the schematic: 12.6 mV over the 50 seeds with the loads at eight times the area (run S8), 11.3 mV with every lever (run S11), which misses dac_loop_pm and leaves hd3 at ff_hot 0.35 dB from its limit at 0.667 mW, with common-mode oscillations in some sizes (runs S10, S12). Attempt 6 serves G3 and G4 from one front end (gm_dual): 8.3 mV on the schematic (run D1) but three other rows missed there (run D4), not drawn | R5 offset, 50 seeds on the extracted core: mean + 3 sigma +18.1 mV, mean - 3 sigma -15.9 mV (sigma 5.67 mV; run R4 at commit 6a9047b, with one DAC unit fewer and so other mismatch draws on the cells, gave 6.88 mV); the linear split at these sizes gives sigma 6.85 mV | open, pending with its figure |
+| BR-1 | offset 20.2 mV at 3 sigma against 12 mV (R2) | binding row missed | a linear split by device group (`gm_obccp_char.py --offset`, docs/cells/gm_obccp.md): loads 47 %, followers and shifter sources 16 % each, controlled pair 11 %. ME went to 2.2/5. Larger loads cost the CM loop's second pole and smaller W/L its headroom, and six attempts are recorded in docs/notes/offset.md. The controlled pair and the followers alone take 3.53 of the 3.64 mV of sigma the row allows, and every lever at once would reach about 11.3 mV by the linear split (runs S1 to S5), which takes a new transconductor. Attempt 5 took them together on the schematic: 12.6 mV over the 50 seeds with the loads at eight times the area (run S8), 11.3 mV with every lever (run S11), which misses dac_loop_pm and leaves hd3 at ff_hot 0.35 dB from its limit at 0.667 mW, with common-mode ringing in some sizes (runs S10, S12; run D3 points to the trapezoidal method, not proven). Attempt 6 serves G3 and G4 from one front end (gm_dual): 8.3 mV on the schematic (run D1) but three other rows missed there (run D4), not drawn | R5 offset, 50 seeds on the extracted core: mean + 3 sigma +18.1 mV, mean - 3 sigma -15.9 mV (sigma 5.67 mV; run R4 at commit 6a9047b, with one DAC unit fewer and so other mismatch draws on the cells, gave 6.88 mV); the linear split at these sizes gives sigma 6.85 mV | open, pending with its figure |
 | BR-2 | HD3 -41.2 dBc at ff_hot, 1.2 dB from the row (R2) | thin margin on a binding row | ME 2.2/5 in slightly stronger inversion; the stronger-inversion lever costs offset, the other (a reference whose I R rises with temperature) needs a self-biased reference with start-up and was not started. Attempts in docs/notes/hd3-hot.md | R5 hd3 at every corner on the extracted core: -60.2 / -68.2 / -52.6 / -41.8 dBc at tt / ss_cold / ss_hot / ff_hot; noise 149.7 uVrms or less | row met, the -43 dBc aim missed |
 | BR-3 | cmloop measured at code 16 only | a loop at the trim extremes unchecked | cmloop prints each code's margin (pm_c0, pm_c16, pm_c31) and the worst as pm_deg | R5 cmloop: worst code 31 at every corner: 61.0 / 63.3 / 67.8 / 59.6 deg at tt / ss_cold / ss_hot / ff_hot (codes 0 and 16 higher by 2 to 6 deg) | fixed, holds |
 | BR-4 | corners never crossed (slow and cold with typical passives, fast and hot at low supply, passives against transistors) | untested operating points | `make crossings` (benches/crossings.toml), each block's shortest bench at five crossings | X2: 9 of 9 rows met at every crossing (docs/crossings.md) | holds |
