@@ -8,7 +8,8 @@
    sweep at the trimmed code, 1 kHz to 10 MHz at 200 points a decade; the -3 dB
    frequency against the gain at 1 kHz, interpolated on log f.
 
-Prints code, fc_khz and fc_err_pct = 100 (fc / 1 MHz - 1), and trim_ok = 1.
+Prints code, fc_khz and fc_err_pct = 100 (fc / 1 MHz - 1), trim_ok = 1, and the
+response's Q (|H| where the phase has fallen 90 degrees, over the gain at 1 kHz).
 A die that the trim rejects (refused: sign-swapped, dead or far off; or out of
 range at code 0 or 31) has no trimmed cutoff: like a tester that bins it as a
 fail, the bench prints trim_ok = 0, code = -1 and fc_err_pct = -100 (fc taken
@@ -22,7 +23,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester.bench import ac_response, run_main, trim_code  # noqa: E402
-from tester.measure import F_REF, F_TARGET, check_filter, f3db, gain_at  # noqa: E402
+from tester.measure import F_REF, F_TARGET, check_filter, f3db, gain_at, q_factor  # noqa: E402
 from tester.trim import TrimOutOfRange, TrimRefused  # noqa: E402
 
 
@@ -42,7 +43,7 @@ def body(bench, run):
              f"cutoff at corner {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, "
              f"AC sweep 1 kHz to 10 MHz, code {result.code}"]
     figures = [("trim_ok", 1), ("code", result.code), ("fc_khz", fc / 1e3),
-               ("fc_err_pct", 100.0 * (fc / F_TARGET - 1.0))]
+               ("fc_err_pct", 100.0 * (fc / F_TARGET - 1.0)), ("q", q_factor(freq, h))]
     return figures, notes
 
 

@@ -15,12 +15,11 @@
 * bias: vbn is the ibias node itself (the diode MN0 in bias_sf)
 xbias ibias vcm vbp viref vshp vshn vtrk vdd vss bias_sf
 xdac  trim0 trim1 trim2 trim3 trim4 viref vshp vshn vdd vss trim_dac
-* integrator X: G1 from the input, G2 from Y with its sign swapped, G4 damping (X onto itself, swapped)
+* integrator X: G1 from the input, G2 from Y with its sign swapped
 xg1 inp inn xp xn vshp vshn vcmx ibias vbp vdd vss gm_obccp
 xg2 yn  yp  xp xn vshp vshn vcmx ibias vbp vdd vss gm_obccp
-xg4 xn  xp  xp xn vshp vshn vcmx ibias vbp vdd vss gm_obccp
-* integrator Y: G3 from X
-xg3 xp  xn  yp yn vshp vshn vcmy ibias vbp vdd vss gm_obccp
+* G3 onto Y and G4 damping X (sign swapped) share one front end on X, so its offset leaves the output at DC
+xg34 xp xn yp yn xp xn vshp vshn vcmy vcmx ibias vbp vdd vss gm_dual
 * one common-mode loop per integrating node pair; each drives the loads of the cells on it
 xcmx xp xn vcm vcmx ibias vtrk vdd vss cmfb_amp
 xcmy yp yn vcm vcmy ibias vtrk vdd vss cmfb_amp
@@ -32,10 +31,10 @@ xbuf yp yn outp outn ibias vdd vss out_buf
 * anti-parallel halves of cap_mim_m3_1 (2.0 fF/um2, W = L) so that bottom-plate parasitics
 * load both sides alike.  The remaining node parasitics (the wires below, the drawn cells'
 * extracted capacitance) are left to the trim.
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1 MF=1 m=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
 
 * wire loads between blocks
 * Estimates from the floorplan sketch in docs/floorplan.md: metal2 at 0.3 um with one

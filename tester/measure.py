@@ -118,6 +118,21 @@ def f3db(freq, h, f_ref=F_REF, drop_db=TARGET_DB):
     raise MeasureError(f"f3db: the gain does not fall by {-drop_db:.2f} dB up to {freq[-1]:g} Hz")
 
 
+def q_factor(freq, h, f_ref=F_REF):
+    """Q of a second-order lowpass: |H| where its phase has fallen by 90 degrees from
+    f_ref, over |H(f_ref)| (at w0 a second-order lowpass gives Q H0, -90 degrees)."""
+    freq, h = _sweep("q_factor", freq, h, "gain", 3)
+    g_ref = gain_at(freq, h, f_ref)
+    lag = -np.degrees(np.unwrap(np.angle(h / g_ref)))
+    past = np.nonzero((freq > f_ref) & (lag >= 90.0))[0]
+    if past.size == 0 or past[0] == 0:
+        raise MeasureError(f"q_factor: the phase does not fall by 90 degrees up to {freq[-1]:g} Hz")
+    i = past[0]
+    w = (90.0 - lag[i - 1]) / (lag[i] - lag[i - 1])
+    f90 = 10 ** (math.log10(freq[i - 1]) + w * (math.log10(freq[i]) - math.log10(freq[i - 1])))
+    return float(abs(gain_at(freq, h, f90)) / abs(g_ref))
+
+
 def phase_margin(freq, loop):
     """(unity-gain frequency, phase margin in degrees) of a loop gain T(f).
 

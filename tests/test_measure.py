@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import make_cases
-from tester.measure import (TARGET_DB, FilterRefused, MeasureError, check_filter, diff_gain,
+from tester.measure import (TARGET_DB, FilterRefused, MeasureError, check_filter, diff_gain, q_factor,
                             f3db, flicker_share_pct, gain_at, harmonics,
                             integrated_noise_uvrms, phase_margin)
 from tester.raw import find_plot, read_raw
@@ -95,6 +95,13 @@ def test_gain_and_cutoff_of_butterworth_case(cases):
     assert 20 * math.log10(abs(g1m) / 0.85) == pytest.approx(TARGET_DB, abs=1e-9)
     with pytest.raises(MeasureError, match="outside"):
         gain_at(freq, h, 20e6)
+    assert q_factor(freq, h) == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+
+
+def test_q_factor_needs_the_phase_to_fall():
+    f = np.logspace(3, 5, 21)
+    with pytest.raises(MeasureError, match="does not fall by 90"):
+        q_factor(f, make_cases.butterworth(f))
 
 
 def test_f3db_needs_a_crossing():
