@@ -32,11 +32,11 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# A PNG of every built layout, for docs/layout.
+# A PNG of every built layout, for doc/layout.
 layout-png:
-	@mkdir -p docs/layout
+	@mkdir -p doc/layout
 	@for gds in $(wildcard build/gds/*.gds); do \
-	    png=docs/layout/$$(basename $$gds .gds).png; \
+	    png=doc/layout/$$(basename $$gds .gds).png; \
 	    klayout -zz -r tools/layout_png.py -rd gds=$$gds -rd png=$$png && echo "wrote $$png" || exit 1; \
 	done
 
@@ -57,7 +57,7 @@ crossings: deps netlist layout $(PROBED)
 	signoff run benches/crossings.toml --out build/crossings
 
 # The model's long records at the four corners (outside CI): build/model-sweeps/*.csv,
-# recorded in docs/model.md. Three corners at once, one thread an ngspice.
+# recorded in doc/model.md. Three corners at once, one thread an ngspice.
 model-sweeps: deps netlist layout $(PROBED)
 	signoff run benches/model_sweeps.toml -j 3 --out build/model-sweeps/signoff
 
@@ -77,7 +77,7 @@ plots: deps netlist layout $(PROBED)
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	@test -f build/model-sweeps/tt.csv || $(MAKE) model-sweeps
 	signoff sim signoff/semlina.toml noise offset --corner tt -j 2 --out build/plots/sim
-	python3 tools/plots.py "$(RUN)" build/plots/sim build/model-sweeps docs/plots
+	python3 tools/plots.py "$(RUN)" build/plots/sim build/model-sweeps doc/plots
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 *   w0 = G / sqrt(C1 C2) = 2 pi 1 MHz,  Q = sqrt(C1/C2) = 0.707
 *
 * G is the cell's transconductance into a floating capacitor: (I1 - I2) / 2 per volt of
-* input, 12.57 uS at the trimmed code (see docs/cells/gm_obccp.md).  One code drives the
+* input, 12.57 uS at the trimmed code (see doc/cells/gm_obccp.md).  One code drives the
 * four identical cells, so Q rests on the capacitor ratio alone.
 *
 * Pins: inp inn (input, 0.9 V common mode, 1 kOhm per side at the bench), outp outn
@@ -37,7 +37,7 @@ xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
 xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
 
 * wire loads between blocks
-* Estimates from the floorplan sketch in docs/floorplan.md: metal2 at 0.3 um with one
+* Estimates from the floorplan sketch in doc/floorplan.md: metal2 at 0.3 um with one
 * neighbour, 0.15 fF/um (the kit's extraction rules: 17.5 aF/um2 area, 37.8 aF/um per
 * edge to substrate, 50 aF/um sidewall at 0.3 um).  Each goes when the macro is drawn.
 * integrating nodes: G1, G2, G4 drains, G3 and G4 gates, C1, cmfb X (300 um)

@@ -1,5 +1,5 @@
 # Draw a GDS into a small PNG, drawing layers only.
-# klayout -zz -r tools/layout_png.py -rd gds=build/gds/CELL.gds -rd png=docs/layout/CELL.png
+# klayout -zz -r tools/layout_png.py -rd gds=build/gds/CELL.gds -rd png=doc/layout/CELL.png
 import pya
 
 WIDTH = 1200

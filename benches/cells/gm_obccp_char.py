@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Characterise one gm_obccp cell; prints the tables of docs/cells/gm_obccp.md.
+"""Characterise one gm_obccp cell; prints the tables of doc/cells/gm_obccp.md.
 
 Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
        python3 benches/cells/gm_obccp_char.py --offset   (output offset shares at tt)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Operating point of the whole macro at code 16 at each corner, for the cell notes of
-bias_sf and cmfb_amp (docs/cells/). Prints a markdown table.
+bias_sf and cmfb_amp (doc/cells/). Prints a markdown table.
 
 Usage: python3 benches/cells/macro_op.py [CORNER ...]   (after `make netlist`)
 Bench as the specification's: inputs at 0.9 V through 1 kOhm, 10 uA into ibias, 1 pF loads.

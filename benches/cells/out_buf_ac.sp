@@ -1,4 +1,4 @@
-* out_buf ac: differential gain, -3 dB bandwidth, input capacitance (docs/cells/out_buf.md)
+* out_buf ac: differential gain, -3 dB bandwidth, input capacitance (doc/cells/out_buf.md)
 * Differential drive, 0.5 V ac on each side in antiphase about the 0.90 V core CM; each
 * output into 1 pF. gain is |v(outp,outn)| / |v(inp,inn)| at 1 kHz; f3db_mhz where it has
 * fallen 3.01 dB from that; cin_ff is Im(I)/(w V) of the inp source at 1 MHz (per side, as

@@ -1,4 +1,4 @@
-* out_buf dc: output common mode and supply current (docs/cells/out_buf.md)
+* out_buf dc: output common mode and supply current (doc/cells/out_buf.md)
 * Inputs at 0.90 V (the core CM) and at 0.85 / 0.95 V (its +-50 mV range); vbn from the
 * bias block's reference diode (nfet_01v8 W=5 L=2) fed 10 uA from its own source, so
 * i(vdd) is the cell's current alone; each output loaded by 1 pF (no effect at DC).

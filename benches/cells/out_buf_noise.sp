@@ -1,5 +1,5 @@
 * out_buf noise: differential output noise integrated from 1 kHz to 2 MHz (.noise estimate;
-* docs/cells/out_buf.md; architecture budget <= 30 uVrms). Inputs held at the 0.90 V core
+* doc/cells/out_buf.md; architecture budget <= 30 uVrms). Inputs held at the 0.90 V core
 * CM by ideal sources; each output into 1 pF; vbn from the reference diode fed 10 uA (its
 * noise is common to both sinks and leaves the differential output). Default solver (KLU
 * breaks .noise).

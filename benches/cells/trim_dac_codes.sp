@@ -1,4 +1,4 @@
-* trim_dac codes: I_DAC at all 32 codes at one corner (docs/cells/trim_dac.md)
+* trim_dac codes: I_DAC at all 32 codes at one corner (doc/cells/trim_dac.md)
 * Corner: the three lines after this header, tt (tt, 1.80 V, 27 C) as written. The others
 * are the same deck with those lines rewritten, from benches/cells:
 *   ss_cold  sed -e 's/ tt$/ ss/' -e 's/^.param vdd=1.8$/.param vdd=1.62/' -e 's/^.temp 27$/.temp -40/'

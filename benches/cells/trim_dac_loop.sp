@@ -1,4 +1,4 @@
-* trim_dac vshn loop: loop gain and phase margin (docs/cells/trim_dac.md)
+* trim_dac vshn loop: loop gain and phase margin (doc/cells/trim_dac.md)
 * The loop (vx -> MNG -> vgp -> MPN -> vshn -> MNC -> vx) is opened at MNG's gate, which draws
 * no DC current: a copy of the netlist with MNG's gate on a new node vxb and a 0 V source Vinj
 * (AC 1) from vx to vxb inside the subcircuit. Make it first, from the top of the tree:

@@ -1,4 +1,4 @@
-* trim_dac mismatch: 30 fixed-seed samples at tt_mm, 1.80 V, 27 C (docs/cells/trim_dac.md)
+* trim_dac mismatch: 30 fixed-seed samples at tt_mm, 1.80 V, 27 C (doc/cells/trim_dac.md)
 * Every unit is its own instance, so each draws its own threshold; the reference diode's 20
 * parallel stacks share one draw of the right size (m), which only scales all codes.
 * Per sample all 32 codes are swept; I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp

@@ -1,4 +1,4 @@
-* trim_dac supply: I_DAC at code 16 for VDD 1.62, 1.80 and 1.98 V (docs/cells/trim_dac.md)
+* trim_dac supply: I_DAC at code 16 for VDD 1.62, 1.80 and 1.98 V (doc/cells/trim_dac.md)
 * Corner: tt, 27 C (edit the .lib and .temp lines for another; the doc names the edit).
 * I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp at 0.9 V drain-source below VDD,
 * the vshn copy through one nfet_01v8 W=1 L=8 sink at 0.8 V drain (of eight). The 2.0 uA

@@ -1,5 +1,5 @@
 * trim_dac transient, tt, 1.80 V, 27 C: start-up from a supply ramp and code steps
-* (docs/cells/trim_dac.md). VDD ramps 0 to 1.8 V in 10 us with the 2.0 uA reference and
+* (doc/cells/trim_dac.md). VDD ramps 0 to 1.8 V in 10 us with the 2.0 uA reference and
 * the trim word following it (code 15 at start-up). Then, with 1 ns edges:
 * 40 us code 16 (the major carry), 60 us back to 15, 80 us code 0, 100 us code 31.
 * I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp at 0.9 V drain-source; eight more

@@ -19,7 +19,7 @@ holds the trim word.
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground and substrate |
 
-The trim register (`rtl/trim_reg.sv`, docs/trim_reg.md) drives `trim0` to `trim4` from the
+The trim register (`rtl/trim_reg.sv`, doc/trim_reg.md) drives `trim0` to `trim4` from the
 chip's logic. It loads on a clock edge while `trim_we` is high and resets to code 16.
 
 ## Block diagram
@@ -110,8 +110,8 @@ use nearly all of the sigma that the limit allows. With every lever together on 
 (run S11), the 50 seeds give 11.3 mV. That costs the DAC loop's phase margin, HD3 at ff_hot
 (-40.35 dBc) and 0.667 mW. A new cell that serves G3 and G4 from one front end gives
 8.3 mV on the schematic (run D1), but misses three other rows there (run D4). It is not
-drawn yet (docs/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
-missed because the DAC reference is CTAT (docs/notes/drift.md), so an application that
+drawn yet (doc/notes/offset.md). The cutoff drift over temperature is a stretch goal and is
+missed because the DAC reference is CTAT (doc/notes/drift.md), so an application that
 needs the cutoff held over temperature must retrim or follow the die temperature.
 
 ## Trim procedure
@@ -149,7 +149,7 @@ FINAL code 12 ratio -2.925 dB after 5 measurements
 
 Code 12 is then loaded and read back. The search on the trim register itself, including
 this die, the two dies of MR-5 and both out-of-range ends, is checked by the register's
-testbench (docs/trim_reg.md).
+testbench (doc/trim_reg.md).
 
 ## Plots
 
@@ -165,12 +165,12 @@ flicker share of the 1 kHz to 2 MHz band is 6.6 %.
 ![Output noise density](plots/noise.png)
 
 The output offset over 50 mismatch seeds at code 16 (run P1, the same seeds as the offset
-row). The spread is set mostly by the cells' PMOS loads (docs/cells/gm_obccp.md).
+row). The spread is set mostly by the cells' PMOS loads (doc/cells/gm_obccp.md).
 
 ![Offset histogram](plots/offset.png)
 
 HD3 against output amplitude at 100 kHz, from the Verilog-A model's long records (run M1S,
-fifth-order cards refitted at each amplitude, docs/model.md).
+fifth-order cards refitted at each amplitude, doc/model.md).
 
 ![HD3 against amplitude](plots/hd3_amplitude.png)
 
@@ -178,7 +178,7 @@ fifth-order cards refitted at each amplitude, docs/model.md).
 
 `model/obccp.va` and `model/out_buf.va` stand in for the transconductors and the buffer, with
 every parameter fitted from block sweeps at the macro's own operating point at the trimmed
-code of each corner (docs/model.md). Against the transistors at the same code (run M1):
+code of each corner (doc/model.md). Against the transistors at the same code (run M1):
 
 | Corner | Code | Cutoff, model against transistors | HD3, model against transistors |
 |---|---|---|---|
@@ -209,7 +209,7 @@ off on their own, DRC-clean in the kit's KLayout deck and in Magic's full rules 
 ![cmfb_amp](layout/cmfb_amp.png)
 
 The rest of the macro (bias_sf, trim_dac, out_buf, C1, C2) is not drawn yet. Its nets carry
-wire loads estimated from the floorplan sketch in docs/floorplan.md.
+wire loads estimated from the floorplan sketch in doc/floorplan.md.
 
 ## Runs
 
@@ -217,9 +217,9 @@ wire loads estimated from the floorplan sketch in docs/floorplan.md.
 |---|---|---|
 | R6 | `signoff run signoff/semlina.toml -j 8`: every row at every corner, the planted faults | commit ea728af |
 | P1 | `signoff sim signoff/semlina.toml noise offset --corner tt`, then `tools/plots.py` (the AC response at codes 0, 16 and 31 from that run's header and cells) | commit 113c669, whose circuits are those of ea728af |
-| M1, M1S | the model bench at the four corners, and `make model-sweeps` (docs/model.md) | the circuits of commit ce6fc5e (unchanged since) with the model's files of ea728af |
-| L1, F1 | `signoff sim signoff/semlina.toml logic` and `flow` (docs/trim_reg.md) | the register of commit ce6fc5e |
+| M1, M1S | the model bench at the four corners, and `make model-sweeps` (doc/model.md) | the circuits of commit ce6fc5e (unchanged since) with the model's files of ea728af |
+| L1, F1 | `signoff sim signoff/semlina.toml logic` and `flow` (doc/trim_reg.md) | the register of commit ce6fc5e |
 | G2, L2 | `signoff run signoff/gm_obccp.toml` and `signoff run signoff/cmfb_amp.toml` | commit b1c9789, whose layouts are those of ea728af |
-| S8, S11 | offset attempt 5: on S8 the offset bench (50 seeds, tt), power at tt, cmloop at ff_hot, supply at ss_cold, trimscan at ss_hot and spread; on S11 the offset bench, power at tt, cmloop at ff_hot, dacloop at ss_hot, hd3 at ff_hot, cutoff and noise at ss_hot; all `--schematic`, on changed netlists (docs/notes/offset.md) | scratch copies of the netlists of commit 22b373f, changed as that note lists; not kept |
-| D1 | offset attempt 6 (gm_dual): the offset bench (50 seeds, tt), power at tt and cmloop at ff_hot, `--schematic` (docs/notes/offset.md) | scratch netlists from commit c568033, changed as that note lists; not kept |
-| D4 | the same netlists with C1 and C2 re-centred: every bench but offset and the model's at the four corners, `--schematic` (docs/notes/offset.md) | as D1 |
+| S8, S11 | offset attempt 5: on S8 the offset bench (50 seeds, tt), power at tt, cmloop at ff_hot, supply at ss_cold, trimscan at ss_hot and spread; on S11 the offset bench, power at tt, cmloop at ff_hot, dacloop at ss_hot, hd3 at ff_hot, cutoff and noise at ss_hot; all `--schematic`, on changed netlists (doc/notes/offset.md) | scratch copies of the netlists of commit 22b373f, changed as that note lists; not kept |
+| D1 | offset attempt 6 (gm_dual): the offset bench (50 seeds, tt), power at tt and cmloop at ff_hot, `--schematic` (doc/notes/offset.md) | scratch netlists from commit c568033, changed as that note lists; not kept |
+| D4 | the same netlists with C1 and C2 re-centred: every bench but offset and the model's at the four corners, `--schematic` (doc/notes/offset.md) | as D1 |

@@ -7,7 +7,7 @@ trim picks code 4 at ff, 1.8 V, 27 C, and the filter then runs at 125 C.
 15 % from 27 C to 125 C, so Vb and the pair's overdrive shrink together. ME (W/L = 0.45) then
 sits near gm/Id = 14.5, in moderate inversion, where the cross-coupled pair's square-law
 cancellation is weakest and G3 turns expansive: the cell's G3/G1 at ff_hot goes from
-0.78 V^-2 at code 16 to 5.7 V^-2 at code 0 (docs/cells/gm_obccp.md).
+0.78 V^-2 at code 16 to 5.7 V^-2 at code 0 (doc/cells/gm_obccp.md).
 
 **Attempts** (hd3 at ff_hot unless noted, each on the schematic, `signoff sim` on a copy of the tree at 40df59d with
 the sizes written into the cell netlists):
@@ -29,7 +29,7 @@ L = 4, so the same W/L gives more G.
 **Why the first lever stops here.** Putting ME in stronger inversion at the same G means a
 larger quiescent current I0, and the loads' offset share is I0 (gm/Id of the load) times
 their threshold mismatch over 2G. The loads are already the largest share of the output
-offset (docs/notes/offset.md), so every dB of HD3 bought this way costs offset, which is a
+offset (doc/notes/offset.md), so every dB of HD3 bought this way costs offset, which is a
 binding row that fails.
 
 **Next.** A DAC reference whose I R holds or rises with temperature raises Vb at the hot

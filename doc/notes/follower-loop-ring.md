@@ -17,7 +17,7 @@ and the layout followed. With the drawn cells extracted, fa then moves by 6 uV o
 and an offset sample takes about 10 s again. The followers' share of the offset (16 % of the
 variance) stays where it is.
 
-**Later (offset attempt 5, docs/notes/offset.md).** `python3 benches/cells/gm_obccp_char.py
+**Later (offset attempt 5, doc/notes/offset.md).** `python3 benches/cells/gm_obccp_char.py
 --fvf` now reads the loop from the follower's closed-loop response |v(sa)/v(inp)|. The present
 cell peaks by +8.7 dB at tt and +12.3 dB at ss_cold on the schematic (run K1), and by +5.9
 and +7.2 dB drawn and extracted (run K2, the extraction of `signoff extract` at commit

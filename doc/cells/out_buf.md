@@ -59,7 +59,7 @@ warnings. They come from its models, not from the decks.
 - **The isolated well loads the output.** The p-well that holds each follower sits on its
   output and faces the deep n-well on `vdd`: about 420 um2 and 88 um of edge, 150 fF at 1.3 V
   of reverse bias from the kit's pw2dn junction model. The macro carries it as a capacitor from
-  each output to `vdd` beside the output's wire load (`spice/semlina.spice`, docs/floorplan.md).
+  each output to `vdd` beside the output's wire load (`spice/semlina.spice`, doc/floorplan.md).
   With it the bandwidth at ss_hot falls from 28.2 to 25.1 MHz (the ac deck above at ss, 1.62 V,
   125 C, 150 fF added on each output). We first placed the kit's pw2dn diode inside this cell's
   schematic, but in ngspice 45 that moved the followers' operating point (output CM 0.471 to

@@ -55,7 +55,7 @@ Bench `logic` (`benches/logic.py`) runs three checks and prints `failures` (thei
   loaded with codes 1, 2, 4, 8 and 16, 4 us apart. I_DAC is read in the last microsecond of
   each window by a copy of the DAC's vshp diode. Each code must read within half a unit of
   (40 + code) units of a fitted unit current, and the fitted unit must lie within 10 % of
-  75 nA. Bit-order faults show up here (`docs/notes/cosim-bit-order.md`).
+  75 nA. Bit-order faults show up here (`doc/notes/cosim-bit-order.md`).
 
 The dies of the testbench are given below. The last two rows are the cases where the chosen
 code is not the last code tried.

@@ -76,7 +76,7 @@ is 1.5 dB on a -40 dBc harmonic, the model's HD3 design target at the hd3 row's 
 The window matters. At tt the swept curve's own HD3 at 101.5 mV is -52.8 dBc. A cubic fitted
 over +-50 mV reads -60.7, over +-101.5 mV -53.5, over +-200 mV -46.6. The curve is far from
 a low-order polynomial beyond about 0.15 V, where one side of the pair leaves moderate
-inversion, so a fixed wide window is wrong for every amplitude (docs/notes/model-fit-window.md).
+inversion, so a fixed wide window is wrong for every amplitude (doc/notes/model-fit-window.md).
 
 ## Agreement with the transistors
 

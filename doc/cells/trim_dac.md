@@ -23,7 +23,7 @@ figures for Vb = R I_DAC.
 
 **Interface differs from the task brief.** The brief fixed a pfet_01v8 W=2 L=2 diode on vshp and
 an nfet_01v8 W=1 L=2 diode on vshn. While the DAC was being built the cells and the bias replica
-moved to pfet_01v8_lvt W=8 L=8 sources and nfet_01v8 W=1 L=8 sinks (`docs/notes/pmos-vth-ss-cold.md`,
+moved to pfet_01v8_lvt W=8 L=8 sources and nfet_01v8 W=1 L=8 sinks (`doc/notes/pmos-vth-ss-cold.md`,
 DR-8), and the DAC's diodes follow them: the copies must be the same device as the diode they
 copy. MDP, MPC (vshp side) and MDN, MNC (vshn side) change together if the interface moves again.
 

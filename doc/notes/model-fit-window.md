@@ -25,5 +25,5 @@ sweep.)
 **Fix.** Each long record refits G1, G3 and G5 over its own peak input at G1
 (`tester.model.refit`), from the same DC sweep. On the whole filter at tt this reads
 -95.6 and -42.2 dBc at 50 and 400 mVppd against the transistors' -96.8 and -42.5
-(docs/model.md, run M1S). The rows keep the cubic at 200 mVppd, which is within 0.4 dB of
+(doc/model.md, run M1S). The rows keep the cubic at 200 mVppd, which is within 0.4 dB of
 the transistors there.

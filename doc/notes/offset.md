@@ -6,7 +6,7 @@ signoff/semlina.toml offset --corner tt` on the schematic (a copy of the tree at
 40df59d with the present xschem sizes) gives mean 0.45 mV, sigma 5.87 mV, mean + 3 sigma =
 18.1 mV and mean - 3 sigma = -17.2 mV. The row stays open.
 
-**Cause.** The split by device group is in docs/cells/gm_obccp.md (`python3
+**Cause.** The split by device group is in doc/cells/gm_obccp.md (`python3
 benches/cells/gm_obccp_char.py --offset`). The PMOS loads ML1, ML2 carry 45 % of the
 variance at the old sizes, then the controlled pair, the shifter sources MS1P, MS2P and the
 followers at 15 % each. The loads' current error is I0 (gm/Id of the load) times their
@@ -20,7 +20,7 @@ things bound it:
   and ss_cold: vcmc sits at 0.59 V with the CMFB pair in triode, the integrators 68 mV under
   vcm, and trimscan's upward span reads -99 %.
 - Lower I0 at the same G means ME in weaker inversion, which costs HD3 at ff_hot
-  (docs/notes/hd3-hot.md).
+  (doc/notes/hd3-hot.md).
 
 The other leaders are bound as well. ME's gate area sets a pole on g1 (about 58 kOhm), and
 3.6/8 gave -5.4 deg of excess phase at 1 MHz with the untrimmed cutoff out of the trim's
@@ -29,7 +29,7 @@ from it at ss_cold. Followers at 16/4 make the flipped-follower loop ring (fa sw
 in a transient with the inputs at rest), which also spoiled the first hd3 attempts.
 
 **Attempts** (offset bench, 50 seeds at tt, code 16; the linear split of
-docs/cells/gm_obccp.md beside it):
+doc/cells/gm_obccp.md beside it):
 
 | attempt | change | mean + 3 sigma | what it cost |
 |---|---|---|---|
@@ -63,7 +63,7 @@ together, and the kit's threshold matching decides which of them can:
 | nfet_01v8_lvt | 5.46 | followers, ME and MD now |
 | nfet_01v8 | 3.36 | ME and MD (g1 rises by about 0.17 V); not the followers, whose sources would fall from 0.32 V to about 0.16 V at tt |
 | pfet_01v8_lvt | 10.89 | every PMOS now |
-| pfet_01v8, pfet_01v8_hvt | 5.86, 5.50 | none: their threshold is 1.0 to 1.1 V at ss, -40 C (docs/notes/pmos-vth-ss-cold.md) |
+| pfet_01v8, pfet_01v8_hvt | 5.86, 5.50 | none: their threshold is 1.0 to 1.1 V at ss, -40 C (doc/notes/pmos-vth-ss-cold.md) |
 
 The A_VT values are the kit's global mismatch parameters (sw_mm_vth0). We priced the levers
 with the split on a scratch copy of the netlists at commit b20fcbe (schematic, tt, code 16,
@@ -124,7 +124,7 @@ of it is kept in the cells. Each run changes the one before it:
   the 48). Samples 5 and 31 were still running after eight minutes and were stopped. A 3 us
   rerun of sample 5's deck showed fa of G1 swinging from 0.47 to 0.78 V: the
   flipped-follower loop was oscillating. `gm_obccp_char.py --fvf` on the S6 netlists gives a
-  peak of +21.5 dB at 174 MHz at tt (docs/notes/follower-loop-ring.md).
+  peak of +21.5 dB at 174 MHz at tt (doc/notes/follower-loop-ring.md).
 - **S8.** S6 with ME at W=2.4 (G at code 16 back at 12.78 uS at tt), bias_sf's MRE at
   W=3.6, and a 200 fF MIM capacitor (10 x 10 um) from fa to vss and from fb to vss. The
   follower loop then peaks by at most +0.4 dB at every corner. Cell bench: spans 26.5 % or
@@ -194,7 +194,7 @@ the new cell:
   (its first estimate, 1.52 MHz, lies over the 1.5 MHz it accepts).
 - **D2.** D1 with C1 and C2 at 4 % more area to re-centre on the schematic (1.192 MHz at
   code 16, tt). hd3 at ff_hot -40.85 dBc, at trim code 2 with the cutoff at 588 kHz at
-  125 C, so the cells run at their lowest Vb, as in docs/notes/hd3-hot.md. cutoff -1.87 %
+  125 C, so the cells run at their lowest Vb, as in doc/notes/hd3-hot.md. cutoff -1.87 %
   at ss_hot and 1.62 V, noise 140 uVrms at ss_hot, trimscan at ss_hot spans 27.0 / 26.8 %,
   step 1.80 %, trim_step_mismatch 1.90 %, dac_loop_pm 73.1 deg at ss_hot, and at ss_cold
   cm_settle 7.1 us, core_cm 8.0 mV, out_cm 0.563 V. Not run: the other corners of these

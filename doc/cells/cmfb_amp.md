@@ -26,8 +26,8 @@ Each tail is 0.5 uA fixed (M5, M6 at vbn, W = 1, L = 8) plus 1.5 I0 from vtrk (M
 L = 4): bias_sf's replica of the controlled pair makes 1.5 I0 at every code and corner, so at
 balance the diode carries 0.5 uA + 1.5 I0 and the loads about I0; with the nodes stuck high
 (power-up) all the tail current leaves the diode and the loads are cut off
-(docs/notes/cm-stuck-high.md). L = 2 for the diode and the loads keeps the gate load of vcmc
-small: its pole sits above 10 MHz (docs/notes/cmfb-phase-margin.md).
+(doc/notes/cm-stuck-high.md). L = 2 for the diode and the loads keeps the gate load of vcmc
+small: its pole sits above 10 MHz (doc/notes/cmfb-phase-margin.md).
 
 ## What it measured
 
@@ -61,7 +61,7 @@ Supply current: the two tails, 1 + 3 I0, 4 to 8 uA a CMFB.
 ## Layout
 
 `layout/cmfb_amp.tcl` draws the cell in Magic with the kit's own device generators, and `make
-layout` runs it into `build/gds/cmfb_amp.gds` (picture: `docs/layout/cmfb_amp.png`, from
+layout` runs it into `build/gds/cmfb_amp.gds` (picture: `doc/layout/cmfb_amp.png`, from
 `make layout-png`). The cell is 69.4 um by 27.6 um. The transistors sit in a column in the
 middle with a MIM cap on each side, CCP on the left and CCN on the right.
 

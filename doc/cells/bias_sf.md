@@ -15,7 +15,7 @@ with the DAC <= 60 uA.
 
 - MN0 (nfet_01v8 W = 5, L = 2): the ibias diode, 10 uA, about 0.73 V; it is vbn.
 - MN1 (W = 8, L = 8) and MP0 (pfet_01v8_lvt W = 16, L = 8): vbp at 4 uA; every vbp source in
-  the macro is L = 8, so the currents hold over the supply (docs/notes/supply-sensitivity.md).
+  the macro is L = 8, so the currents hold over the supply (doc/notes/supply-sensitivity.md).
 - vcm: two stacked nfet_01v8_lvt diodes MV1, MV2 (W = 60, L = 4) fed 2 uA by MP2: about 0.9 V at
   tt. It follows the threshold, so the buffer's output (vcm minus one body-tied Vgs) keeps its
   common mode at ss and cold, and the followers of the cells (vcm minus one Vgs) keep sa near
@@ -23,7 +23,7 @@ with the DAC <= 60 uA.
 - DAC reference: MVI (as MV1, gate on vcm) leaves MV2's Vgs on RREF (res_high_po_0p35, L =
   206 um, 225 kOhm): I_ref = Vgs/RREF, about 2 uA, copied into viref by MPR/MP1 (L = 8).
   RREF is the same poly as the cells' shifter resistors, so R cancels from Vb = R I_DAC and
-  the cutoff goes as K Vgs / C (docs/notes/rc-spread.md).
+  the cutoff goes as K Vgs / C (doc/notes/rc-spread.md).
 - Replica: MRF1/MRF2, MRP, MRB copy one side of the cells' flipped voltage follower with its
   input at vcm; MRS, RR, MRN, MRI, MRD copy its level shifter at the same DAC current; MRE
   (1.5 times ME) carries 1.5 I0; MRL/MRM/MRT turn it into vtrk for the CMFB tails.

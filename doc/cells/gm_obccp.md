@@ -38,7 +38,7 @@ ME's extrapolated threshold, so Vb = R1 I_DAC plus a small pedestal: G then goes
 the DAC current (the trim law), independent of the mobility and of the poly's sheet
 resistance once I_DAC itself is Vgs / RREF (bias_sf).
 
-Sizing, in the order it was done (the runs are in the tables below and in docs/notes/):
+Sizing, in the order it was done (the runs are in the tables below and in doc/notes/):
 
 1. C0 = sqrt(C1 C2) = 2 pF sets G = 2 pi 1 MHz 2 pF = 12.57 uS into a floating capacitor, so
    I1 - I2 = 25.1 uS vin, and gm(ME) = 25.1 uS / (2 a) = 14.5 uS.
@@ -52,23 +52,23 @@ Sizing, in the order it was done (the runs are in the tables below and in docs/n
    ME is W = 2.2, L = 5 (11 um2, 1.65 mV threshold sigma) for matching. More area puts the
    pole of g1 (ME's gate through R1 and 1/gm of MD, about 58 kOhm) under 10 MHz: at 3.6/8 the
    excess phase of G at 1 MHz was -5.4 deg and the untrimmed cutoff left the trim's reach
-   (docs/notes/hd3-hot.md).
+   (doc/notes/hd3-hot.md).
 4. R1 = 33 kOhm (res_high_po_0p35, L = 30 um): its noise is R gm = 0.48 of ME's channel noise;
    larger R lowers the current but adds noise.
 5. MD1 W = 14 at L = 4 and I_f about 1.35 uA: the pedestal that puts the 32 codes at
    -29/+28 % with steps under 1.9 % at tt (trimscan); narrower shrinks the span, wider enlarges
-   the steps (the three attempts are in docs/notes/trim-law-corners.md).
+   the steps (the three attempts are in doc/notes/trim-law-corners.md).
 6. Followers W = 8, L = 2, two per input, 4 uA each: weak to moderate inversion for headroom
-   (sa = 0.30 V at tt), area for 1/f (docs/notes/noise-shifter-sink.md).
+   (sa = 0.30 V at tt), area for 1/f (doc/notes/noise-shifter-sink.md).
 7. MS1N W = 1, L = 8: long and narrow, because its noise current flows through MD1;
    MS1P, MF1 and the follower sources MPA/MPB are L = 8 so their currents hold over the
    supply (DR-8).
 8. Loads W = 3, L = 2, pfet_01v8_lvt: pfet_01v8 has no headroom at ss, 1.62 V, -40 C
-   (docs/notes/pmos-vth-ss-cold.md). W/L stays at 1.5 because at code 31 and ss_cold a
+   (doc/notes/pmos-vth-ss-cold.md). W/L stays at 1.5 because at code 31 and ss_cold a
    lower W/L (2/3 was tried) needs a vcmc that the CMFB cannot reach. The area is what the
    CMFB's second pole allows: six loads hang on vcmx. At 3.6/2.4 (cmfb_amp's diode at
    3.48/2.4) the vcmc pole of the drawn cmfb_amp fell to 9.0 MHz at ff_hot, under the 10 MHz
-   of its own row, so the loads went back to 3/2 (docs/notes/offset.md).
+   of its own row, so the loads went back to 3/2 (doc/notes/offset.md).
 
 ## Offset shares
 
@@ -104,7 +104,7 @@ linear 7.00 and 6.30 mV.
 The loads lead because their current error is I0 (gm/Id of the load, about 11 in moderate
 inversion) times a 3.7 mV threshold sigma, referred to the input through 2G. Their area is
 bound by the CMFB's phase margin and their W/L by the headroom of vcmc, so the row stays
-open (docs/notes/offset.md).
+open (doc/notes/offset.md).
 
 ## Follower loop
 
@@ -135,14 +135,14 @@ Drawn and extracted (run K2: `signoff extract signoff/semlina.toml gm_obccp --to
 The loop has about 25 to 30 deg of margin at tt and ss_cold as drawn. The signal band
 (1 MHz) lies two decades under the peak, so the cell's G, excess phase and HD3 do not see
 it, but a larger follower does. A 200 fF capacitor from fa to vss brought it to +0.4 dB
-with larger followers in offset attempt 5 (docs/notes/follower-loop-ring.md). That change is
+with larger followers in offset attempt 5 (doc/notes/follower-loop-ring.md). That change is
 not in the cell.
 
 ## Differences from the plan (also in the schematic's header)
 
 - No weighted sums (3/4, 1/4): in weak and moderate inversion the shared-source pairs were
   the cell's worst nonlinearity (G3/G1 = -3 V^-2); one follower per input, with ME seeing the
-  whole input, gave -0.62 V^-2 at the same point (docs/notes/weighted-sum-followers.md).
+  whole input, gave -0.62 V^-2 at the same point (doc/notes/weighted-sum-followers.md).
 - The shifter bias takes two ports (vshp sources I_DAC into R, vshn sinks it below R) so that
   MD keeps a fixed current; vbn is unused in the cell and stays for the plan's port list.
 
@@ -265,7 +265,7 @@ Excess phase of G at 1 MHz (DR-5, DR-11): -2.87 deg.
   6.2 V^-2, because Vb is low enough there that moderate inversion makes gm expansive. The
   filter's HD3 (hd3 bench) still meets its row at every corner, since X carries only 0.14 of
   the input and G1, G2 partly cancel. The margin is thinnest at ff_hot, whose trimmed code is
-  low (docs/notes/hd3-hot.md).
+  low (doc/notes/hd3-hot.md).
 - Excess phase at 1 MHz is 2.3 to 3.0 deg (plan: 1 deg), up from 1.8 to 2.3 deg with the
   larger ME. At 27 C the trim absorbs it, and the model must carry it (DR-11).
 - Supply (DR-8): -0.71/+0.52 % from 1.62 to 1.98 V at tt (plan: 0.5 %).
