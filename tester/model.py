@@ -2,10 +2,12 @@
 
 The macro's .op at the trimmed code gives every bias pin of the cells and the
 common modes of the input, X and Y.  One characterisation deck then holds each
-gm_obccp instance of the biquad twice, at its own input and output common mode
-and its own vcmc (G1's input at the pins, G2 to G4 at the core): once driven at
-the input (DC sweep and AC) and once at the outputs (AC, for the output
-admittance).  out_buf and both cmfb_amp sit in the same deck at their nodes'
+transconductor instance of the biquad twice, at its own input and output common
+modes and its own vcmc (G1's input at the pins, G2 and the dual cell at the
+core): once driven at the input (DC sweep and AC) and once at the outputs (AC,
+for the output admittance).  G3 and G4 are the dual cell's two pairs: each is
+read from its own outputs, and the shared front end's input capacitance goes to
+G3's card alone.  out_buf and both cmfb_amp sit in the same deck at their nodes'
 common modes.  The fits turn the sweeps into the .model cards of
 model/semlina_model.spice.
 """
@@ -20,12 +22,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import ROOT, SAVE_AC, deck, fixture
+from .bench import MACRO, ROOT, SAVE_AC, deck, fixture
 from .fit import admittance, fit_odd, fit_pole
 from .measure import MeasureError, diff_gain, harmonics
 from .raw import find_plot, read_raw
 
-__all__ = ["MODEL_DIR", "MODEL_NETLIST", "CELLS", "OP_NODES", "SWEEP_V", "SWEEP_STEP",
+__all__ = ["MODEL_DIR", "MODEL_NETLIST", "CELLS", "model_netlist", "OP_NODES", "SWEEP_V", "SWEEP_STEP",
            "LOAD_C", "OperatingPoint", "ModelFit", "compile_models", "operating_point",
            "characterise", "fit_model", "refit", "model_cards", "model_deck", "model_ac",
            "model_tran", "TranSettings", "reference", "tran_lines", "tran_harmonics", "at_output",
@@ -35,8 +37,13 @@ MODEL_DIR = ROOT / "model"
 MODEL_NETLIST = MODEL_DIR / "semlina_model.spice"
 VA_FILES = {"obccp": MODEL_DIR / "obccp.va", "outbuf": MODEL_DIR / "out_buf.va"}
 
-# the four transconductors: (name, input pair, output pair) as wired in spice/semlina.spice
+# the four transconductors: (name, input pair, output pair) as wired in spice/semlina.spice;
+# g3 and g4 are the two pairs of the one gm_dual
 CELLS = (("g1", "in", "x"), ("g2", "y", "x"), ("g3", "x", "y"), ("g4", "x", "x"))
+# the source whose current gives each cell's input capacitance
+INPUT_SOURCE = {"g1": "eg1ip", "g2": "eg2ip", "g3": "eg34ip", "g4": None}
+# nets of the model macro that the macro's wire loads may sit on
+MODEL_NETS = {"xp", "xn", "yp", "yn", "inp", "inn", "outp", "outn", "vdd", "vss"}
 SWEEP_V = 0.3          # DC sweep of the differential input, +-V
 SWEEP_STEP = 2e-3
 LOAD_C = 1.158e-12     # each output: 1 pF sampler, 8 fF wire, 150 fF well junction
@@ -101,20 +108,49 @@ def _cell_lines(name, cm_in, cm_out, vcmc):
     """Two copies of one gm_obccp: `a` driven at the input by sw, `b` at the outputs by so."""
     return [
         f"* {name}: input at {cm_in:.4f} V, outputs at {cm_out:.4f} V",
-        f"v{name}ic {name}ic 0 dc {cm_in:.6f}",
-        f"e{name}ip {name}ip {name}ic sw 0 0.5",
-        f"e{name}in {name}in {name}ic sw 0 -0.5",
-        f"v{name}op {name}op 0 dc {cm_out:.6f}",
-        f"v{name}on {name}on 0 dc {cm_out:.6f}",
+        *_drive(name, cm_in),
+        *_held(name, cm_out),
         f"x{name}a {name}ip {name}in {name}op {name}on vshp vshn {name}cc vbn vbp vdd 0 gm_obccp",
         f"v{name}cc {name}cc 0 dc {vcmc:.6f}",
-        f"v{name}jp {name}jp 0 dc {cm_in:.6f}",
-        f"v{name}jn {name}jn 0 dc {cm_in:.6f}",
-        f"v{name}oc {name}oc 0 dc {cm_out:.6f}",
-        f"e{name}qp {name}qp {name}oc so 0 0.5",
-        f"e{name}qn {name}qn {name}oc so 0 -0.5",
+        *_quiet(name, cm_in),
+        *_driven(name, cm_out),
         f"x{name}b {name}jp {name}jn {name}qp {name}qn vshp vshn {name}cc vbn vbp vdd 0 gm_obccp",
     ]
+
+
+def _dual_lines(op):
+    """Two copies of the gm_dual: G3's pair onto Y's common mode and vcmy, G4's onto X's and
+    vcmx. G4 drives dmp from g1 and dmn from g2, so dmn is its outp in gm_obccp's sense."""
+    cx, cy = op.cm("x"), op.cm("y")
+    return [
+        f"* g3, g4: input at {cx:.4f} V, G3 outputs at {cy:.4f} V, G4 outputs at {cx:.4f} V",
+        *_drive("g34", cx), *_held("g3", cy), *_held("g4", cx),
+        "xg34a g34ip g34in g3op g3on g4on g4op vshp vshn g34cy g34cx vbn vbp vdd 0 gm_dual",
+        f"vg34cy g34cy 0 dc {op.vcmc('y'):.6f}",
+        f"vg34cx g34cx 0 dc {op.vcmc('x'):.6f}",
+        *_quiet("g34", cx), *_driven("g3", cy), *_driven("g4", cx),
+        "xg34b g34jp g34jn g3qp g3qn g4qn g4qp vshp vshn g34cy g34cx vbn vbp vdd 0 gm_dual",
+    ]
+
+
+def _drive(name, cm):
+    return [f"v{name}ic {name}ic 0 dc {cm:.6f}",
+            f"e{name}ip {name}ip {name}ic sw 0 0.5",
+            f"e{name}in {name}in {name}ic sw 0 -0.5"]
+
+
+def _held(name, cm):
+    return [f"v{name}op {name}op 0 dc {cm:.6f}", f"v{name}on {name}on 0 dc {cm:.6f}"]
+
+
+def _quiet(name, cm):
+    return [f"v{name}jp {name}jp 0 dc {cm:.6f}", f"v{name}jn {name}jn 0 dc {cm:.6f}"]
+
+
+def _driven(name, cm):
+    return [f"v{name}oc {name}oc 0 dc {cm:.6f}",
+            f"e{name}qp {name}qp {name}oc so 0 0.5",
+            f"e{name}qn {name}qn {name}oc so 0 -0.5"]
 
 
 def characterise(bench, run, header, op, ac=True):
@@ -134,8 +170,11 @@ def characterise(bench, run, header, op, ac=True):
     ]
     saves = ["v(sw)"]
     for name, pin, pout in CELLS:
-        lines += _cell_lines(name, op.cm(pin), op.cm(pout), op.vcmc(pout))
-        saves += [f"i(v{name}op)", f"i(v{name}on)", f"i(e{name}ip)", f"i(e{name}qp)"]
+        if name in ("g1", "g2"):
+            lines += _cell_lines(name, op.cm(pin), op.cm(pout), op.vcmc(pout))
+        saves += [f"i(v{name}op)", f"i(v{name}on)", f"i(e{name}qp)"]
+        saves += [f"i({INPUT_SOURCE[name]})"] if INPUT_SOURCE[name] else []
+    lines += _dual_lines(op)
     ycm = op.cm("y")
     lines += [
         f"* out_buf on Y's common mode {ycm:.4f} V, loaded as at the pins",
@@ -215,10 +254,10 @@ def fit_model(sweeps, op, window, out_peak, order=3):
             y21 = 0.5 * (ac[f"i(v{name}op)"] - ac[f"i(v{name}on)"])
             pole = fit_pole(freq, y21)
             yout = -ac[f"i(e{name}qp)"] / 0.5
-            yin = -ac[f"i(e{name}ip)"] / 0.5
+            source = INPUT_SOURCE[name]
+            cin = admittance(freq, -ac[f"i({source})"] / 0.5, ones, F_CAP)[1] if source else 0.0
             fit.cells[name].update(fp=pole.fp, go=admittance(freq, yout, ones, F_GO)[0],
-                                   cout=admittance(freq, yout, ones, F_CAP)[1],
-                                   cin=admittance(freq, yin, ones, F_CAP)[1])
+                                   cout=admittance(freq, yout, ones, F_CAP)[1], cin=cin)
             fit.fits[name + "_pole"] = pole
 
     vod = dc["v(bufop)"] - dc["v(bufon)"]
@@ -263,9 +302,26 @@ def model_cards(fit, linear=()):
     return lines
 
 
+def model_netlist(macro=MACRO):
+    """model/semlina_model.spice with the macro's wire loads on the model's nets in place of
+    its marker line, so that the two never differ; C1 and C2 stay the model's own."""
+    loads = []
+    for line in Path(macro).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC" and {words[1], words[2]} <= MODEL_NETS:
+            loads.append(line)
+    if not loads:
+        raise MeasureError(f"model_netlist: no wire loads on the model's nets in {macro}")
+    text = MODEL_NETLIST.read_text()
+    marker = "* wire loads: the macro's own lines go here"
+    if marker not in text:
+        raise MeasureError(f"model_netlist: {MODEL_NETLIST} has no line '{marker}'")
+    return text.replace(marker, "\n".join(["* wire loads, taken from " + Path(macro).name] + loads))
+
+
 def model_deck(title, header, osdi, cards, body):
     """A deck of the model macro: corner header (for the kit's MIM), cards, model, body."""
-    lines = [title, f".include {header}"] + list(cards) + [f".include {MODEL_NETLIST}"]
+    lines = [title, f".include {header}"] + list(cards) + [model_netlist()]
     lines += list(body)
     lines += [".control"] + [f"pre_osdi {p}" for p in osdi.values()] + [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -253,7 +253,7 @@ def draw_output(s, x):
     pl, n = "pfet_01v8_lvt", "nfet_01v8"
 
     # vshp diode
-    p = s.mos("MDP", pl, x, -600, 64, 20, flip=1)
+    p = s.mos("MDP", pl, x, -600, 96, 15, flip=1)
     s.label("vdd", *p["B"], 1)
     s.wire("vdd", p["S"], (x - 20, VDD))
     s.wire("vshp", p["D"], (x - 20, VSHP))
@@ -262,7 +262,7 @@ def draw_output(s, x):
     s.text("vshp diode, I_DAC: the size of the cells' copies (1:1)", x - 420, -660)
 
     # reference copy into vx
-    p = s.mos("MPC", pl, x + 200, -600, 64, 20)
+    p = s.mos("MPC", pl, x + 200, -600, 96, 15)
     s.label("vdd", *p["B"])
     s.wire("vdd", p["S"], (x + 220, VDD))
     s.wire("vx", p["D"], (x + 220, -300), (x + 220, -130))

@@ -27,7 +27,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MRF1 W=16 L=2 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MRF2 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MRP W=32 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=MRB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MRS W=64 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=MRS W=96 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 920 -150 0 0 {name=RRA L=61 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MRN W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -300 0 0 {name=MRI W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -212,14 +212,14 @@ C {lab_pin.sym} 500 80 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 540 0 0 1 {name=l28 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -100 0 0 {name=l30 sig_type=std_logic lab=rf}
-T {FVF feedback (as MFA)} 600 200 0 0 0.2 0.2 {}
+T {FVF feedback (as MFA); CRF damps the rf loop as CFA does fa} 600 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 150 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {I_DAC source (as MS1P)} 940 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -300 0 1 {name=l32 sig_type=std_logic lab=vshp}
 C {lab_pin.sym} 920 -300 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -230 0 0 {name=l34 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 900 -150 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {as R1} 950 -160 0 0 0.2 0.2 {}
+T {as R1A, R1B} 950 -160 0 0 0.2 0.2 {}
 T {I_DAC sink (as MS1N)} 760 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 150 0 1 {name=l36 sig_type=std_logic lab=vshn}
 C {lab_pin.sym} 920 150 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -239,5 +239,5 @@ C {lab_pin.sym} 1400 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 -120 0 0 {name=l47 sig_type=std_logic lab=rd}
 T {1:1 into the vtrk diode} 1640 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {vtrk diode: cmfb_amp's tails are W=1 L=4 copies} 1500 100 0 0 0.2 0.2 {}
+T {vtrk diode: cmfb_amp's tails are W=8 L=4, eight times it} 1500 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 0 0 0 {name=l49 sig_type=std_logic lab=vss}

@@ -34,7 +34,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -880 100 0 0 {name=MFA W=4 L=1 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -480 0 0 {name=MF1 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=MD1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -560 420 0 0 {name=MS1N W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -480 0 0 {name=MS1P W=64 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -480 0 0 {name=MS1P W=96 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -440 -300 0 0 {name=R1A L=61 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -240 250 0 0 {name=ME1 W=2.4 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -200 0 0 {name=ML2 W=8.4 L=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,7 +98,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 100 0 1 {name=MFB W=4 L=1 nf=1 mult=1 ad=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -480 0 1 {name=MF2 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 1 {name=MD2 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 420 0 1 {name=MS2N W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -480 0 1 {name=MS2P W=64 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -480 0 1 {name=MS2P W=96 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 -300 0 1 {name=R2A L=61 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 240 250 0 1 {name=ME2 W=2.4 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=ML1 W=8.4 L=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -184,18 +184,19 @@ C {lab_pin.sym} 960 -10 0 1 {name=l203 sig_type=std_logic lab=vss}
 T {gm_obccp: offset-biased cross-coupled pair transconductor} -1300 -1000 0 0 0.5 0.5 {}
 T {Each input drives a flipped voltage follower: MA1 and MA2 (both on inp) put sa one Vgs under inp, MB1 and MB2 (on inn) put sb under inn.} -1300 -940 0 0 0.25 0.25 {}
 T {MFA and MFB take every other current landing on sa and sb (the controlled pair, the shifter diode), so the followers keep It = 8 uA.} -1300 -910 0 0 0.25 0.25 {}
-T {A level shifter lifts each side: MS1P sources I_DAC into R1, MS1N sinks it below, MD1 carries the fixed I_f, so g1 = sa + Vgs(MD1) + R1 I_DAC.} -1300 -880 0 0 0.25 0.25 {}
+T {A level shifter lifts each side: MS1P sources I_DAC into R1 (R1A, R1B), MS1N sinks it below, MD1 carries the fixed I_f, so g1 = sa + Vgs(MD1) + R1 I_DAC.} -1300 -880 0 0 0.25 0.25 {}
 T {ME1 has its gate on g1 and its source on sb, ME2 its gate on g2 and its source on sa: each sees Vb + or - the input, and their drains} -1300 -850 0 0 0.25 0.25 {}
 T {drive the integrating nodes directly. G = (I(outp) - I(outn)) / 2 per volt of inp - inn, set by Vb = R I_DAC (the trim).} -1300 -820 0 0 0.25 0.25 {}
 T {The PMOS loads ML1 and ML2 take their gate from the CMFB (vcmc). The shifter bias takes two ports, vshp and vshn (trim_dac).} -1300 -790 0 0 0.25 0.25 {}
 T {It = 8 uA into the inp follower; L=8 holds it over the supply (DR-8)} -1400 -560 0 0 0.2 0.2 {}
-T {inp follower, two halves of W=8 L=2 at 4 uA each; W=16 L=4 rings the FVF loop} -1500 -290 0 0 0.2 0.2 {}
+T {inp follower, two halves of W=16 L=2 at 4 uA each: area for offset; W=16 L=4 rings the FVF loop} -1500 -290 0 0 0.2 0.2 {}
+T {200 fF MIM: damps the fa loop} -1120 40 0 0 0.2 0.2 {}
 T {FVF feedback: sinks It + I0 + I_f} -1000 160 0 0 0.2 0.2 {}
-T {I_f about 1.3 uA for MD1, L=8} -800 -560 0 0 0.2 0.2 {}
-T {shifter diode: its Vgs at I_f sits near ME's extrapolated threshold} -880 200 0 0 0.2 0.2 {}
+T {I_f about 1.3 uA for MD1; W=8 L=16 for matching} -800 -560 0 0 0.2 0.2 {}
+T {shifter diode, nfet_01v8 as ME: its Vgs at I_f sits near ME's extrapolated threshold} -880 200 0 0 0.2 0.2 {}
 T {sinks I_DAC below R1, copy of the DAC's vshn diode; long and narrow for noise} -760 480 0 0 0.2 0.2 {}
-T {I_DAC into R1, 1:1 copy of the DAC's vshp diode} -560 -580 0 0 0.2 0.2 {}
-T {33 kOhm: R I_DAC = 0.13 V at code 16} -420 -330 0 0 0.2 0.2 {}
-T {controlled pair W=2.2 L=5: gm 14.5 uS at 1 uA; more area puts the g1 pole under 10 MHz} -700 500 0 0 0.2 0.2 {}
-T {load on outn, W=3 L=2: W/L 1.5 for headroom at ss_cold, code 31; a larger gate drops the CMFB's vcmc pole under 10 MHz} -200 -300 0 0 0.2 0.2 {}
-T {right half: the mirror image (MPB, MB1, MB2, MFB, MF2, MD2, MS2N, MS2P, R2, ME2, ML1)} 300 500 0 0 0.2 0.2 {}
+T {I_DAC into R1, 1:1 copy of the DAC's vshp diode; W/L 6.4 stays saturated at code 31, ss_cold, input at 1.06 V} -560 -580 0 0 0.2 0.2 {}
+T {R1A || R1B, L=61 each: 33 kOhm, R I_DAC = 0.13 V at code 16; area for matching} -420 -330 0 0 0.2 0.2 {}
+T {controlled pair nfet_01v8 W=2.4 L=6: lower mismatch than lvt; more area puts the g1 pole under 10 MHz} -700 500 0 0 0.2 0.2 {}
+T {load on outn, W=8.4 L=5.6: W/L 1.5 for headroom at ss_cold, code 31; eight times the old area for offset, with cmfb_amp scaled to keep vcmc's pole} -200 -300 0 0 0.2 0.2 {}
+T {right half: the mirror image (MPB, MB1, MB2, MFB, MF2, MD2, MS2N, MS2P, R2A, R2B, CFB, ME2, ML1)} 300 500 0 0 0.2 0.2 {}
