@@ -1,7 +1,9 @@
 * cmfb_amp gain: common mode of xp, xn to vcmc, with the gates that vcmc drives on node X
 * xp and xn move together about vcm (0.9 V, ideal); vcmc carries the diode inside the cell
-* and the six loads of gm_obccp on X (pfet_01v8_lvt W=3 L=2, drains held at 0.9 V). vbn comes
-* from a bias_sf-like diode at 10 uA, vtrk from a MRT-like diode at 1.8 uA (1.5 I0 at tt).
+* and the six loads on X (G1, G2 and the damping pair of gm_dual, two each: pfet_01v8_lvt
+* W=8.4 L=5.6, drains held at 0.9 V). vbn comes from a bias_sf-like diode at 10 uA, so each
+* fixed tail (W=8 L=8) carries 4 uA; vtrk from a MRT-like diode at 1.8 uA (1.5 I0 at tt),
+* so each tracking tail (W=8 L=4) carries eight times that.
 * cm_gain_db is v(vcmc)/v(cm) at 1 kHz; vcmc_bw_mhz is where it has fallen 3.01 dB, the
 * second pole of the macro's common-mode loops.
 * Standalone: ngspice -b cmfb_amp_gain.sp in benches/cells (tt, 1.8 V, 27 C).
@@ -27,12 +29,12 @@ xdut xp xn vcm vcmc vbn vtrk vdd 0 cmfb_amp
 
 * loads on vcmc
 vld ld 0 0.9
-xl1 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl2 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl3 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl4 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl5 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xl6 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl1 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.4 L=5.6 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xl2 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.4 L=5.6 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xl3 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.4 L=5.6 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xl4 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.4 L=5.6 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xl5 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.4 L=5.6 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xl6 ld vcmc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8.4 L=5.6 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 .control
 set num_threads=1

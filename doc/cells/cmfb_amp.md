@@ -12,30 +12,56 @@ design target 60); supply current <= 10 uA.
 
 ## How it works and why each size
 
-Two nfet_01v8_lvt pairs, xp against vcm (M1, M2) and xn against vcm (M3, M4), W = 4, L = 1
+Two nfet_01v8_lvt pairs, xp against vcm (M1, M2) and xn against vcm (M3, M4), W = 32, L = 1
 (weak inversion, the most gm per uA). The vcm-side drains feed the PMOS diode MD1 + MD2
-(pfet_01v8_lvt, 2 x W = 2.9, L = 2), whose gate is vcmc; the loads (W = 3, L = 2) copy 0.52 of
-its current. The x-side drains go to vdd. A common mode above vcm takes current from the
-diode, vcmc rises and the loads give less: negative feedback with one high-impedance node
-(the integrating nodes); the diode node is low-impedance, so the loop has one dominant pole,
-set on purpose by CCP and CCN, 1.0 pF of MIM from each sensed node to vss (the floating C1 and
-C2 leave the common mode only parasitics; the macro takes their 0.5 pF differential share off
-C1 and C2).
+(pfet_01v8_lvt, 2 x W = 23.2, L = 2), whose gate is vcmc; each load (W = 8.4, L = 5.6) copies
+1.5/23.2 = 0.065 of its current. The x-side drains go to vdd. A common mode above vcm takes
+current from the diode, vcmc rises and the loads give less: negative feedback with one
+high-impedance node (the integrating nodes); the diode node is low-impedance, so the loop has
+one dominant pole, set on purpose by CCP and CCN, 1.32 pF of MIM (25.5 um square) from each
+sensed node to vss. The floating C1 and C2 leave the common mode only parasitics, and the
+differential mode sees CCP and CCN as 0.66 pF in parallel with C1 or C2.
 
-Each tail is 0.5 uA fixed (M5, M6 at vbn, W = 1, L = 8) plus 1.5 I0 from vtrk (M7, M8, W = 1,
-L = 4): bias_sf's replica of the controlled pair makes 1.5 I0 at every code and corner, so at
-balance the diode carries 0.5 uA + 1.5 I0 and the loads about I0; with the nodes stuck high
-(power-up) all the tail current leaves the diode and the loads are cut off
-(doc/notes/cm-stuck-high.md). L = 2 for the diode and the loads keeps the gate load of vcmc
-small: its pole sits above 10 MHz (doc/notes/cmfb-phase-margin.md).
+Each tail is 4 uA fixed (M5, M6 at vbn, W = 8, L = 8, 0.4 times the W/L of the 10 uA diode)
+plus 12 I0 from vtrk (M7, M8, W = 8, L = 4, eight times bias_sf's MRT, which carries the
+replica's 1.5 I0 at every code and corner). At balance the diode carries 4 uA + 12 I0 and the
+loads about I0; with the nodes stuck high (power-up) all the tail current leaves the diode
+and the loads are cut off (doc/notes/cm-stuck-high.md).
+
+The cell was resized with the loads. The offset row asked for eight times their gate area at
+the same W/L (3/2 became 8.4/5.6), which puts eight times the gate capacitance on vcmc. Every
+device here therefore grew eight times in W (and the tails in current), so the diode's gm
+and the pairs' gm rise eight times too. The vcmc pole (gm of the diode over the gates on
+vcmc) and the loop gain through the loads stay where they were. The dominant-pole caps grew
+1.3 times (22.3 to 25.5 um square), which lifts loop X's phase margin at ss_cold and code 31
+from 53.6 deg (run D4, schematic, the dual cell with 1.0 pF caps) to about 58 deg on the
+schematic. The price is current: in its bench the cell draws 46.0 uA at tt (run L5), where
+the architecture's power budget allowed 10 uA a CMFB.
 
 ## What it measured
 
-Loop gain by Middlebrook's double injection at the macro's loop-break probes (cmloop bench,
-method in benches/cmloop.sp), filter closed at code 16; and the macro's operating point from
-a ramped supply (run C2: `python3 benches/cells/macro_op.py`), code 16:
+The cell's own bench, `benches/cells/cmfb_amp_gain.sp`, drives the common mode of xp and xn
+about an ideal vcm (0.9 V) and loads vcmc with the diode and the six gates that vcmc drives on
+node X (G1, G2 and the damping pair of gm_dual, pfet_01v8_lvt W = 8.4, L = 5.6). vbn comes
+from a 10 uA diode and vtrk from an MRT-like diode at 1.8 uA. The bandwidth from the common
+mode to vcmc is the second pole of both loops and must stay above 10 MHz. In run L5, on the
+extracted cell:
 
-Run C2 at commit 87a81f9:
+| Extracted, run L5 | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| vcmc bandwidth (MHz) | 19.5 | 26.1 | 17.0 | 15.0 | >= 10 |
+| gain, common mode to vcmc (dB) | 1.68 | 1.44 | 0.98 | 1.27 | |
+| vcmc at balance (V) | 1.148 | 0.783 | 1.037 | 1.563 | |
+
+The schematic gives 20.5 MHz at tt with the same bench (run L5), so the layout costs about
+5 %. The cell draws 46.0 uA at tt in this bench, both for the schematic and for the
+extracted cell (run L5).
+
+In the macro, the loop gain is measured by Middlebrook's double injection at the macro's
+loop-break probes (cmloop bench, method in benches/cmloop.sp). The figures below are from
+the previous sizes (an eighth of the W and of the tail currents, loads W = 3, L = 2, 1.0 pF
+caps) and have not been repeated at the present ones. Run C2 at commit 87a81f9 took the
+macro's operating point from a ramped supply (`python3 benches/cells/macro_op.py`), code 16:
 
 | quantity | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -54,50 +80,45 @@ Run C2 at commit 87a81f9:
 | CMFB X diode (uA) | 2.136 | 3.554 | 1.260 | 1.169 |
 | supply current (uA) | 228.329 | 252.012 | 199.766 | 205.088 |
 
-The integrator common modes end -2.0 mV (tt) to +27.4 mV (ff_hot) from vcm after the supply ramp (run R2, supply bench, core_cm); the CMFB phase margin is 67.7 deg (ff_hot) to 74.3 deg (ss_hot), loop X the worse (R2, cmloop).
-Supply current: the two tails, 1 + 3 I0, 4 to 8 uA a CMFB.
-
+At those sizes the integrator common modes ended -2.0 mV (tt) to +27.4 mV (ff_hot) from vcm
+after the supply ramp (run R2, supply bench, core_cm), and the CMFB phase margin was 67.7 deg
+(ff_hot) to 74.3 deg (ss_hot), loop X the worse (R2, cmloop).
 
 ## Layout
 
 `layout/cmfb_amp.tcl` draws the cell in Magic with the kit's own device generators, and `make
 layout` runs it into `build/gds/cmfb_amp.gds` (picture: `doc/layout/cmfb_amp.png`, from
-`make layout-png`). The cell is 69.4 um by 27.6 um. The transistors sit in a column in the
-middle with a MIM cap on each side, CCP on the left and CCN on the right.
+`make layout-png`). The cell is 84.6 um by 43.8 um (3704 um2). The transistors sit in a
+column in the middle, with CCP on the left and CCN on the right. The fixed tails are the
+widest row, so they sit at the bottom and the caps stand on their guard ring.
 
 | Row, bottom to top | Devices, left to right | Guard ring |
 |---|---|---|
-| fixed tails | dummy, M5, M6, dummy (W = 1, L = 8) | p-tap, vss |
-| tracking tails | dummy, M7, M8, dummy (W = 1, L = 4) | p-tap, vss |
-| input quad | dummy, M1 M2 M4 M3 M3 M4 M2 M1, dummy (fingers W = 2, L = 1) | p-tap, vss |
-| diode | dummy, MD1, MD2, dummy (W = 2.9, L = 2) | n-tap in the n-well, vdd |
+| fixed tails | dummy, M5, M6, dummy (W = 8, L = 8) | p-tap, vss |
+| tracking tails | dummy, M7, M8, dummy (W = 8, L = 4) | p-tap, vss |
+| input quad | dummy, M1 M2 M4 M3 M3 M4 M2 M1 M1 M2 M4 M3 M3 M4 M2 M1, dummy (fingers W = 8, L = 1) | p-tap, vss |
+| diode | dummy, MD1 MD2 MD2 MD1 MD1 MD2 MD2 MD1, dummy (fingers W = 5.8, L = 2) | n-tap in the n-well, vdd |
 
-Each input device is split into two fingers placed symmetrically about the row's centre, so
-all four share one centroid and a linear gradient along the row shifts none of them against
-another. The fingers share diffusion: the M1 and M3 drains (vdd), the vcmc drains and the
-tail nodes t1 and t2 each sit between two fingers of the same net. The tails and the diode
-halves are matched pairs sharing their middle diffusion (vss, or vcmc for the diode). Every
-dummy has its gate tied to its own diffusion net, so LVS drops it. The dummies of the input
-row are tied to vdd and those of the tails to t1 or t2.
+Each input device is split into four fingers, two in each half of the row, placed
+symmetrically about the row's centre. All four devices share one centroid, so a linear
+gradient along the row shifts none of them against another. The fingers share diffusion:
+the M1 and M3 drains (vdd), the vcmc drains and the tail nodes t1 and t2 each sit between
+two fingers of the same net. The tails are matched pairs sharing their middle diffusion
+(vss), with a dummy at each end. MD1 and MD2 are interleaved in the same way, although they
+are in parallel and their mismatch only moves vcmc. Every dummy has its gate tied to its own
+diffusion net, so LVS drops it. The input and diode dummies are tied to vdd, which keeps
+their junctions off vcmc, and the tail dummies to t1 or t2.
 
-Routing uses metal2 across the rows and metal3 up and down. The ports are labelled on metal3
-at the top edge (xp, vcm, xn, vdd, vcmc) and at the bottom edge (vbn, vtrk), and vss on
-metal2 at the bottom edge. The caps' top plates are reached on metal4 from the column's side.
-Their bottom plates drop through short metal3 tabs onto the fixed-tail ring.
+Routing uses metal2 across the rows and metal3 up and down. The input gates rise on metal2
+from their pads into a channel under the diode, with one metal3 line for each of xn, xp and
+vcm. The ports are labelled on metal3 at the top edge (vdd, xp, vcm, xn, vcmc) and at the
+bottom edge (vbn, vtrk), and vss on metal2 at the bottom edge. The caps' top plates are
+reached on metal4 from the ends of the xp and xn lines. Their bottom plates drop through
+short metal3 tabs onto the fixed-tail ring. The ring's metal1 covers only 90 % of each side,
+so the tabs must land inside that span, or the bottom plates float.
 
-Run L1: `make netlist layout` and `signoff run signoff/cmfb_amp.toml -j 2` end SIGNOFF PASS.
-Run L2, the same at commit b1c9789 after the loads and the diode went back to these sizes,
-gave the same figures.
-DRC finds no violation in the kit's KLayout deck or in Magic's full rules. LVS matches 12
-devices and 8 ports, and the extraction adds 155.6 fF of wiring capacitance. The cell's own
-row is the bandwidth from the common mode of xp and xn to vcmc (`benches/cells/cmfb_amp_gain.sp`),
-with the six loads of node X and the diode on vcmc. This is the loops' second pole, and it must
-stay above 10 MHz:
-
-| Extracted, run L1 | tt | ss_cold | ss_hot | ff_hot | limit |
-|---|---|---|---|---|---|
-| vcmc bandwidth (MHz) | 15.6 | 19.7 | 13.6 | 12.8 | >= 10 |
-| gain, common mode to vcmc (dB) | 1.44 | 1.00 | 0.65 | 1.19 | |
-| vcmc at balance (V) | 1.195 | 0.837 | 1.086 | 1.598 | |
-
-The schematic gives 16.3 MHz at tt with the same bench.
+Run L5: `make build/gds/cmfb_amp.gds` and `signoff run signoff/cmfb_amp.toml -j 2`, on top of
+commit 894ffd4 with the sizes above, end SIGNOFF PASS. DRC finds no violation in the kit's
+KLayout deck or in Magic's full rules. LVS matches 12 devices and 8 ports. The extraction adds
+253.7 fF of wiring capacitance, of which 29.7 fF is on vcmc and 63 fF lies between each
+cap's top plate and vss.
