@@ -1,13 +1,13 @@
 * gm_obccp alone: G at code 16's shifter bias, from a DC sweep
 * The cell is biased as the macro biases it at tt: vbp from 4 uA in a pfet_01v8_lvt W=16 L=8
-* diode, vshp and vshn from I_DAC = 54 x 75 nA in the trim DAC's own diodes. Both outputs
+* diode, vshp and vshn from I_DAC = 56 x 75 nA in the trim DAC's own diodes. Both outputs
 * are held at 0.9 V and read the controlled pair's currents, with the loads off (vcmc at
 * vdd). G = (I(outp) - I(outn)) / 2 per volt of inp - inn, from +-10 mV of inp - inn.
-.param idac=4.05u
+.param idac=4.2u
 vdd vdd 0 {vdd}
 xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 ibp vbp 0 4u
-xds vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xds vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 ish vshp 0 {idac}
 xdn vshn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 isn vdd vshn {idac}

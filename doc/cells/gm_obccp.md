@@ -272,32 +272,56 @@ Excess phase of G at 1 MHz (DR-5, DR-11): -2.87 deg.
 
 ## Layout
 
-`layout/gm_obccp.tcl` draws the cell in Magic (`make layout` writes `build/gds/gm_obccp.gds`).
-Each device is one of the kit's generated devices with its own guard ring, placed box to box
-so that neighbours in a group share one ring side. Groups sit in five rows, nfets below and
-pfets above under one n-well, and every pin reaches up (R2's ends down) on metal2 to a
-metal3 track of its net in the channel over its row. Nets on more than one channel are joined
-by metal2 spines on the left. Each row's rings are strapped to a metal1 rail beneath it:
-vss rails to a spine on the right, vdd rails to one on the far left.
+`layout/gm_obccp.tcl` draws the cell in Magic on the row procedures of `layout/draw.tcl`
+(`make layout` writes `build/gds/gm_obccp.gds`, the picture is `doc/layout/gm_obccp.png`).
+Every device is one or more of the kit's generated devices, each unit in its own guard ring,
+placed box to box so that neighbours share a ring side. So each group is closed by substrate
+taps (nfets) or well taps (pfets). The three nfet rows sit at the bottom and the three pfet
+rows above them under one n-well. Each pin reaches up on metal2 to a metal3 track of its net
+in the channel over its row (R2's ends reach down, under row 0), and nets on more than one
+channel are joined by metal2 spines on the left. A metal1 rail under every row takes the
+rings, the vss rails to a spine on the right and the vdd rails to one on the far left. Each
+port is labelled at the left end of its track, vdd and vss on their spines, and vbn (no
+device uses it) is a bare metal3 pad at the top left.
 
-| Row | Group, left to right | Matching |
+| Row | Left to right | Matching |
 |---|---|---|
-| 0 | R1, R2 lying down, a dummy strip above and below; ME1 ME2 ME2 ME1 | resistors side by side between dummy strips; controlled pair interdigitated, each device two units of W/2, dummies at both ends |
-| 1 | MD1 MD2; MS1N MS2N | side by side between dummies |
-| 2 | MA1 MB1 MB2 MA2 (the input quad); MFA MFB | common-centroid quad A B B A with dummies at both ends; feedback pair between dummies |
-| 3 | ML1 ML2 ML2 ML1; MS1P MS2P | loads interdigitated (two units of W/2 each, dummies at both ends), sources between dummies |
-| 4 | MPA MPB; MF1 MF2 | side by side; MF pair between dummies |
+| 0 | R1A R2A R2B R1B lying down; MS1N MS2N | resistors common-centroid between two dummy strips tied to vss; sinks side by side |
+| 1 | ME1 ME2 ME2 ME1 in units of W = 1.2; MFA MFB | controlled pair interdigitated, feedback pair side by side, dummies at both ends of each |
+| 2 | MA1 MB1 MB2 MA2; MD1 MD2 MD2 MD1 in units of W = 7; CFA, CFB | follower quad common-centroid with dummies at both ends, diodes common-centroid, the MIM caps on bare substrate beside them |
+| 3 | ML1 ML2 ML2 ML1 in units of W = 4.2; MF1 MF2 | loads interdigitated with dummies at both ends, I_f sources side by side |
+| 4 | MPA MPB MPB MPA in units of two 8 um fingers | common-centroid |
+| 5 | MS1P MS2P MS2P MS1P in units of W = 48 | common-centroid |
 
-Dummies tie gate, source and drain to their ring (vss or vdd), so LVS drops them. The cell
-is 89.5 um by 73.0 um. The planted layout fault
-`tests/faults/quad_unit_on_inp.patch` wires the second MB unit's gate to inp, and LVS must
-fail on it (signoff/gm_obccp.toml).
+Dummies tie gate, source and drain to their ring, so LVS drops them. The caps' bottom
+plates (metal3) reach the row's vss rail through a via2 beside capm, and their top plates go
+up on metal4 to the fa and fb tracks. Metal3 must keep 1.34 um from capm (capm.11), which
+sets the height of row 2. The cell is 98.3 um by 122.5 um (12,038 um2), of which the
+shifter sources' row and its channel take the top 53 um. Every size is a variable at the
+top of the script.
 
-Run G2: `signoff run signoff/gm_obccp.toml -j 1` at commit b1c9789 ends SIGNOFF PASS. DRC
-finds no violation in the kit's KLayout deck or in Magic's full rules, LVS matches, and the
-extraction adds 607 fF of wiring capacitance over the cell's nets. The planted fault fails
-LVS as it must. The cell's own row is G at code 16's shifter bias on the extracted netlist
-(`benches/cells/gm_obccp_g.sp`): 11.69 uS at tt, inside the 9.9 to 17.6 uS that the trim can
-bring to 1.00 MHz. The schematic gives 12.73 uS in the same bench. Most of the 8 % is the
-split of ME into units of W = 1.1, which sit at a higher threshold than one device of
-W = 2.2, and the trim takes it up with a higher code.
+Run L3: `signoff run signoff/gm_obccp.toml -j 1` ends SIGNOFF PASS. DRC finds no violation
+in the kit's KLayout deck or in Magic's full rules, LVS matches, and the planted fault
+(`tests/faults/quad_unit_on_inp.patch`, the second MB unit's gate on inp) fails LVS as it
+must. The extraction adds 1268 fF of wiring capacitance over the cell's nets. The main
+nets carry the following (each net's total to every other net, vdd and vss included):
+
+| Net | Wiring C (fF) | Largest parts |
+|---|---|---|
+| inp, inn | 14.2, 12.3 | fa or fb 4.1 to 4.6, vss 4.2 |
+| sa, sb | 40.0, 39.5 | vss 12 to 13 |
+| fa, fb | 63.0, 61.3 | vss 17 to 21, vbp 9.5 to 12, fa to fb 9.5 |
+| h1, h2 | 53.8, 59.0 | vss 16 to 17 |
+| g1, g2 | 77.5, 69.0 | vdd, vshp and vss, 12 to 21 each (the shifter sources' drains) |
+| outp, outn | 23.4, 25.0 | sa or sb about 5 |
+| vcmc | 21.1 | vdd 13.2 |
+
+The cell's row, G at code 16's shifter bias on the extracted netlist
+(`benches/cells/gm_obccp_g.sp`, its vshp diode the trim DAC's W = 96, L = 15 and
+I_DAC = 56 x 75 nA), reads 12.16 uS at tt, inside the 9.9 to 17.6 uS that the trim can
+bring to 1.00 MHz. The same deck with the same models gives 13.29 uS on the schematic and
+12.14 uS on the schematic with each ME split into two W = 1.2 devices as drawn, so the
+8.5 % between schematic and layout comes from the narrow units' higher threshold and not
+from the wiring. The trim takes it up with a higher code, which costs about a third of the
++28 % upward span at tt, and schematic runs read G that much high while the schematic
+draws ME as one W = 2.4 device.

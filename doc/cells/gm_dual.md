@@ -1,0 +1,53 @@
+# gm_dual: G3 and G4 on one front end
+
+Leaf cell, `xschem/gm_dual.sch`. G3 and G4 both take node X as their input, so one cell
+serves both: gm_obccp's front end (the follower quad, the flipped-follower feedback and the
+two level shifters) drives two offset-biased cross-coupled pairs. ME1 and ME2 drive G3's
+outputs outp and outn as in gm_obccp. ME4 (gate g1, source sb) and ME3 (gate g2, source sa)
+sit on the same nodes and drive dmp and dmn, so G4 has the opposite sign. An offset of the
+shared front end reaches G3 and G4 alike and leaves the filter's output at DC (offset
+attempt 6, doc/notes/offset.md). The sizes are gm_obccp's (see doc/cells/gm_obccp.md).
+
+| Port | In the macro | Use |
+|---|---|---|
+| `inp`, `inn` | xp, xn | inputs (node X) |
+| `outp`, `outn` | yp, yn | G3's drains, loads ML1, ML2 on `vcmy` |
+| `dmp`, `dmn` | xp, xn | G4's drains, loads ML4, ML3 on `vcmx` |
+| `vshp`, `vshn` | vshp, vshn | shifter bias from the trim DAC |
+| `vcmy`, `vcmx` | vcmy, vcmx | load gates from the two CMFB loops |
+| `vbp` | vbp | follower and I_f sources |
+| `vbn` | ibias | not used in the cell |
+| `vdd`, `vss` | vdd, vss | supply |
+
+## Layout
+
+`layout/gm_dual.tcl` uses the same row procedures of `layout/draw.tcl` as gm_obccp, so
+rings, channels, spines, rails and port labels are drawn the same way
+(`doc/layout/gm_dual.png`). The rows differ where the second pair needs room. Row 0 holds
+R1A R2A R2B R1B between dummy strips and the shifter sinks. Row 1 holds all four controlled
+devices in units of W = 1.2 as ME1 ME2 ME3 ME4 ME4 ME3 ME2 ME1, dummies at both ends, so
+both pairs share one centroid, then MFA and MFB between dummies. Row 2 holds the follower
+quad MA1 MB1 MB2 MA2 with dummies, the shifter diodes MD1 MD2 MD2 MD1 and the MIM caps CFA
+and CFB on bare substrate. The pfet rows hold the four loads in units of W = 4.2 in the
+pairs' order (ML1 ML2 ML3 ML4 ML4 ML3 ML2 ML1, dummies at both ends), then the follower
+sources MPA MPB MPB MPA in units of W = 16 beside MF1 MF2, and the shifter sources MS1P
+MS2P MS2P MS1P in units of W = 48 at the top. The cell is 99.0 um by 129.5 um
+(12,816 um2), 6 % more than gm_obccp for a whole second pair.
+
+Run L4: `signoff run signoff/gm_dual.toml -j 1` ends SIGNOFF PASS. DRC finds no violation
+in the kit's KLayout deck or in Magic's full rules, LVS matches, and the extraction adds
+1364 fF of wiring capacitance. The cell's row (`benches/cells/gm_dual_g.sp`, all four drains
+held at 0.9 V, the loads off) reads G3 = 12.13 uS at code 16's shifter bias at tt, inside
+the same 9.9 to 17.6 uS as gm_obccp's. The same deck gives 13.26 uS on the schematic. As in
+gm_obccp, the difference is the controlled devices' split into W = 1.2 units.
+
+| Net | Wiring C (fF) | Largest parts |
+|---|---|---|
+| outp, outn | 34.0, 36.3 | sa or sb about 8, vcmy 5 to 7 |
+| dmp, dmn | 29.9, 32.8 | dmp to dmn 8.7 |
+| fa, fb | 69.1, 68.1 | vss 17 to 23, fa to fb 13.5 |
+| sa, sb | 48.6, 46.2 | vss 14 to 15 |
+| g1, g2 | 93.1, 84.0 | vss 20 to 28, vdd 16 to 17, vshp 13 to 17 |
+
+The 8.7 fF from dmp to dmn lies across node X in the macro, where it adds to C1 and is
+trimmed out with the rest of the node's parasitics.
