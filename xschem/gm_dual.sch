@@ -41,7 +41,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=MD1 W=14 L=4 nf=1 mult=1 ad="'
 C {sky130_fd_pr/nfet_01v8.sym} -560 420 0 0 {name=MS1N W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -480 0 0 {name=MS1P W=96 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -440 -300 0 0 {name=R1A L=61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} -240 250 0 0 {name=ME1 W=2.4 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -240 250 0 0 {name=ME1 W=1.2 L=6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -200 0 0 {name=ML2 W=8.4 L=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -1140 -510 -1140 -640 {lab=vdd}
 N -680 -510 -680 -640 {lab=vdd}
@@ -105,7 +105,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 1 {name=MD2 W=14 L=4 nf=1 mult=1 ad="'i
 C {sky130_fd_pr/nfet_01v8.sym} 560 420 0 1 {name=MS2N W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -480 0 1 {name=MS2P W=96 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 440 -300 0 1 {name=R2A L=61 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 240 250 0 1 {name=ME2 W=2.4 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 250 0 1 {name=ME2 W=1.2 L=6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=ML1 W=8.4 L=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1140 -510 1140 -640 {lab=vdd}
 N 680 -510 680 -640 {lab=vdd}
@@ -186,13 +186,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -40 0 1 {name=CFB W=10 L=10 MF=1 model=cap
 N 960 -70 960 -120 {lab=fb}
 N 960 -120 900 -120 {lab=fb}
 C {lab_pin.sym} 960 -10 0 1 {name=l203 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -120 480 0 0 {name=ME4 W=2.4 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -120 480 0 0 {name=ME4 W=1.2 L=6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -320 250 -320 480 {lab=g1}
 N -320 480 -140 480 {lab=g1}
 C {lab_pin.sym} -100 450 0 1 {name=l210 sig_type=std_logic lab=dmp}
 C {lab_pin.sym} -100 510 0 1 {name=l211 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -100 480 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 120 480 0 1 {name=ME3 W=2.4 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 480 0 1 {name=ME3 W=1.2 L=6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 250 320 480 {lab=g2}
 N 320 480 140 480 {lab=g2}
 C {lab_pin.sym} 100 450 0 0 {name=l213 sig_type=std_logic lab=dmn}
@@ -227,6 +227,6 @@ T {shifter diode, nfet_01v8 as ME: its Vgs at I_f sits near ME's extrapolated th
 T {sinks I_DAC below R1, copy of the DAC's vshn diode; long and narrow for noise} -760 480 0 0 0.2 0.2 {}
 T {I_DAC into R1, 1:1 copy of the DAC's vshp diode; W/L 6.4 stays saturated at code 31, ss_cold, input at 1.06 V} -560 -580 0 0 0.2 0.2 {}
 T {R1A || R1B, L=61 each: 33 kOhm, R I_DAC = 0.13 V at code 16; area for matching} -420 -330 0 0 0.2 0.2 {}
-T {controlled pair nfet_01v8 W=2.4 L=6: lower mismatch than lvt; more area puts the g1 pole under 10 MHz} -700 500 0 0 0.2 0.2 {}
+T {controlled pair nfet_01v8, two W=1.2 L=6 units as drawn (interdigitated): lower mismatch than lvt; more area puts the g1 pole under 10 MHz} -700 500 0 0 0.2 0.2 {}
 T {load on outn, W=8.4 L=5.6: W/L 1.5 for headroom at ss_cold, code 31; eight times the old area for offset, with cmfb_amp scaled to keep vcmc's pole} -200 -300 0 0 0.2 0.2 {}
 T {right half: the mirror image (MPB, MB1, MB2, MFB, MF2, MD2, MS2N, MS2P, R2A, R2B, CFB, ME2, ML1); centre: ME3, ME4 and their loads ML3, ML4} 300 500 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
        python3 benches/cells/gm_obccp_char.py --fvf [NETLIST]   (input follower loop, four corners)
 
 The cell is driven as in the macro: bias diodes like those of bias_sf and trim_dac (vbp
-from 4 uA in a pfet_01v8_lvt W=16 L=8, vshp from I_DAC in a pfet_01v8_lvt W=8 L=8, vshn
-from I_DAC in an nfet_01v8 W=1 L=8, I_DAC = (38 + code) x 75 nA), inputs at 0.9 V common
+from 4 uA in a pfet_01v8_lvt W=16 L=8, vshp from I_DAC in a pfet_01v8_lvt W=96 L=15, vshn
+from I_DAC in an nfet_01v8 W=1 L=8, I_DAC = (40 + code) x 75 nA), inputs at 0.9 V common
 mode, both outputs held at 0.9 V by sources that read the output currents, the
 PMOS loads off (their gates at vdd) so that the sources read the controlled pair alone.
 G is the transconductance into a floating capacitor: (I(outp) - I(outn)) / 2 per volt of
@@ -20,7 +20,9 @@ transistor gets a 0 V source in series with its gate, each shifter resistor one 
 with its body, and `tf` gives the output's sensitivity to each source at the offset
 bench's operating point (tt, code 16, inputs at 0.9 V through 1 kOhm). A group's share is
 the root sum of squares of sensitivity times sigma over its devices in all four cells.
-bias_sf and trim_dac feed the four cells alike and are not split.
+bias_sf and trim_dac feed the four cells alike and are not split. G3 and G4 share the
+gm_dual's front end, whose own error leaves the output at DC, so its followers and shifters
+show a small share there.
 
 --fvf reads the flipped-voltage-follower loop (MA1, MA2 with MFA; MB1, MB2 with MFB) from
 its closed-loop response: |v(sa) / v(inp)| from 100 kHz to 5 GHz with the inputs driven by
@@ -51,10 +53,10 @@ def bench(corner, vdd=None, body="", cell=None):
 vdd vdd 0 {vdd}
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 ibp vbp 0 4u
-XDS vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-ish vshp 0 {54 * IU}
+XDS vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 m=1
+ish vshp 0 {56 * IU}
 XDN vshn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-isn vdd vshn {54 * IU}
+isn vdd vshn {56 * IU}
 vcmc vcmc 0 {vdd}
 vip inp 0 dc 0.9 ac 0.5
 bin inn 0 v=1.8-v(inp)
@@ -82,7 +84,7 @@ print vsa vfa vh1 vg1 vsh i0 idd"""
 
 
 def sweep(corner, code=16):
-    cur = (38 + code) * IU
+    cur = (40 + code) * IU
     body = f"""alter ish dc = {cur}
 alter isn dc = {cur}
 dc vip 0.75 1.05 0.002
@@ -99,8 +101,8 @@ wrdata out.txt vid id"""
 
 
 def codes(corner, vdd=None):
-    body = "\n".join(f"""alter ish dc = {(38 + c) * IU}
-alter isn dc = {(38 + c) * IU}
+    body = "\n".join(f"""alter ish dc = {(40 + c) * IU}
+alter isn dc = {(40 + c) * IU}
 dc vip 0.899 0.901 0.002
 let g_{c} = ((i(vop)[1]-i(von)[1]) - (i(vop)[0]-i(von)[0]))/2/0.004
 print g_{c}""" for c in range(32))
@@ -180,22 +182,24 @@ def report(corner):
     return "\n".join(out)
 
 
+TRANSCONDUCTORS = ("gm_obccp", "gm_dual")
 GROUPS = [
-    ("followers MA1, MA2, MB1, MB2", "gm_obccp", ("MA1", "MA2", "MB1", "MB2")),
-    ("follower sources MPA, MPB", "gm_obccp", ("MPA", "MPB")),
-    ("FVF feedback MFA, MFB", "gm_obccp", ("MFA", "MFB")),
-    ("shifter sources MS1P, MS2P", "gm_obccp", ("MS1P", "MS2P")),
-    ("shifter resistors R1, R2", "gm_obccp", ("R1", "R2")),
-    ("shifter sinks MS1N, MS2N", "gm_obccp", ("MS1N", "MS2N")),
-    ("I_f sources MF1, MF2", "gm_obccp", ("MF1", "MF2")),
-    ("shifter diodes MD1, MD2", "gm_obccp", ("MD1", "MD2")),
-    ("controlled pair ME1, ME2", "gm_obccp", ("ME1", "ME2")),
-    ("loads ML1, ML2", "gm_obccp", ("ML1", "ML2")),
-    ("cmfb_amp (both)", "cmfb_amp", None),
-    ("out_buf", "out_buf", None),
+    ("followers MA1, MA2, MB1, MB2", TRANSCONDUCTORS, ("MA1", "MA2", "MB1", "MB2")),
+    ("follower sources MPA, MPB", TRANSCONDUCTORS, ("MPA", "MPB")),
+    ("FVF feedback MFA, MFB", TRANSCONDUCTORS, ("MFA", "MFB")),
+    ("shifter sources MS1P, MS2P", TRANSCONDUCTORS, ("MS1P", "MS2P")),
+    ("shifter resistors R1A, R1B, R2A, R2B", TRANSCONDUCTORS, ("R1A", "R1B", "R2A", "R2B")),
+    ("shifter sinks MS1N, MS2N", TRANSCONDUCTORS, ("MS1N", "MS2N")),
+    ("I_f sources MF1, MF2", TRANSCONDUCTORS, ("MF1", "MF2")),
+    ("shifter diodes MD1, MD2", TRANSCONDUCTORS, ("MD1", "MD2")),
+    ("controlled pairs ME1 to ME4", TRANSCONDUCTORS, ("ME1", "ME2", "ME3", "ME4")),
+    ("loads ML1 to ML4", TRANSCONDUCTORS, ("ML1", "ML2", "ML3", "ML4")),
+    ("cmfb_amp (both)", ("cmfb_amp",), None),
+    ("out_buf", ("out_buf",), None),
 ]
-INSTANCES = {"gm_obccp": ("xg1", "xg2", "xg3", "xg4"), "cmfb_amp": ("xcmx", "xcmy"), "out_buf": ("xbuf",)}
-LEAVES = ("gm_obccp", "cmfb_amp", "bias_sf", "trim_dac", "out_buf")
+INSTANCES = {"gm_obccp": ("xg1", "xg2"), "gm_dual": ("xg34",), "cmfb_amp": ("xcmx", "xcmy"),
+             "out_buf": ("xbuf",)}
+LEAVES = ("gm_obccp", "gm_dual", "cmfb_amp", "bias_sf", "trim_dac", "out_buf")
 MOS = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np]fet_\w+) (.*)$")
 RES = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po_0p35 (.*)$")
 
@@ -281,12 +285,14 @@ print xcm_err
         volts = sigma if kind == "vth" else sigma * abs(got[f"i{n}"])
         share[(cell, name)] = share.get((cell, name), 0.0) + (got[f"s{n}"] * volts) ** 2
     rows = []
-    for label, cell, names in GROUPS:
-        names = names or sigmas[cell].keys()
-        rows.append((label, np.sqrt(sum(share[(cell, d)] for d in names))))
+    for label, cells, names in GROUPS:
+        rows.append((label, np.sqrt(sum(share[(cell, d)] for cell in cells
+                                        for d in (names or sigmas[cell].keys()) if (cell, d) in share))))
     total = np.sqrt(sum(v ** 2 for _, v in rows))
+    by_cell = [(f"of which in {cell} ({', '.join(INSTANCES[cell])})",
+                np.sqrt(sum(v for (c, _), v in share.items() if c == cell))) for cell in TRANSCONDUCTORS]
     out = ["| group | sigma at the output (mV) | share of the variance (%) |", "|---|---|---|"]
-    out += [f"| {label} | {v * 1e3:.2f} | {100 * v ** 2 / total ** 2:.1f} |" for label, v in rows]
+    out += [f"| {label} | {v * 1e3:.2f} | {100 * v ** 2 / total ** 2:.1f} |" for label, v in rows + by_cell]
     out += [f"| all | {total * 1e3:.2f} | 100 |", "",
             "Device sigmas: " + ", ".join(f"{d} {s[1] * (1e3 if s[0] == 'vth' else 1):.2f} {'mV' if s[0] == 'vth' else 'ohm'}"
                                           for d, s in sigmas["gm_obccp"].items()) + "."]
