@@ -1,12 +1,12 @@
-* Semlina: trimmed second-order Butterworth gm-C lowpass, 1.00 MHz (architecture Sections 1 and 2).
+* Semlina: trimmed second-order Butterworth gm-C lowpass, 1.00 MHz.
 * Hand-written top level over the xschem leaf cells (build/netlist/*.spice).
 *
 *   C1 s VX = G Vin - G VY - G VX      C2 s VY = G VX
 *   w0 = G / sqrt(C1 C2) = 2 pi 1 MHz,  Q = sqrt(C1/C2) = 0.707
 *
-* G is the cell's transconductance into a floating capacitor: (I1 - I2) / 2 per volt of
-* input, 12.57 uS at the trimmed code (see doc/cells/gm_obccp.md).  One code drives the
-* four identical cells, so Q rests on the capacitor ratio alone.
+* G is a pair's transconductance into a floating capacitor: (I1 - I2) / 2 per volt of
+* input, about 12.6 uS at the trimmed code (doc/cells/gm_obccp.md).  One code drives the
+* four pairs alike, so Q rests on the capacitor ratio and the pairs' excess phase.
 *
 * Pins: inp inn (input, 0.9 V common mode, 1 kOhm per side at the bench), outp outn
 * (buffered outputs into 1 pF each), ibias (10 uA in; its diode's gate is vbn for every
@@ -25,28 +25,28 @@ xcmx xp xn vcm vcmx ibias vtrk vdd vss cmfb_amp
 xcmy yp yn vcm vcmy ibias vtrk vdd vss cmfb_amp
 * output buffer
 xbuf yp yn outp outn ibias vdd vss out_buf
-* C1 = 1.414 pF across X, C2 = 2.828 pF across Y in all. Each cmfb_amp grounds its two
-* nodes with 1.0 pF (its loop's dominant pole), which the differential sees as 0.5 pF in
-* parallel, so the floating parts are C1f = 0.914 pF and C2f = 2.328 pF, each as two
-* anti-parallel halves of cap_mim_m3_1 (2.0 fF/um2, W = L) so that bottom-plate parasitics
-* load both sides alike.  The remaining node parasitics (the wires below, the drawn cells'
-* extracted capacitance) are left to the trim.
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1 m=1
+* C1 and C2 are set on the drawn core: C2 puts the trimmed code at tt near 16 (at the -3 dB
+* point of a Butterworth response the gain does not depend on C1 to first order), and C1 then
+* sets Q = 0.707 with the pairs' excess phase, which raises Q by about a tenth.  Each
+* cmfb_amp grounds its two nodes with 1.3 pF (its loop's dominant pole), 0.66 pF across the
+* pair, and the cells' drains and wires add to it; the floating parts are two anti-parallel
+* halves of cap_mim_m3_1 each, so that bottom-plate parasitics load both sides alike.
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
 
 * wire loads between blocks
 * Estimates from the floorplan sketch in doc/floorplan.md: metal2 at 0.3 um with one
 * neighbour, 0.15 fF/um (the kit's extraction rules: 17.5 aF/um2 area, 37.8 aF/um per
 * edge to substrate, 50 aF/um sidewall at 0.3 um).  Each goes when the macro is drawn.
-* integrating nodes: G1, G2, G4 drains, G3 and G4 gates, C1, cmfb X (300 um)
+* integrating nodes: G1, G2 and G4 drains, the dual cell's input, C1, cmfb X (300 um)
 cwxp xp vss 45f
 cwxn xn vss 45f
 * G3 drains, G2 gates, C2, cmfb Y, out_buf (260 um)
 cwyp yp vss 39f
 cwyn yn vss 39f
-* CMFB outputs to the loads: three cells on X (250 um), one on Y (120 um)
+* CMFB outputs to the loads: three pairs of loads on X (250 um), one on Y (120 um)
 cwvcmx vcmx vss 38f
 cwvcmy vcmy vss 18f
 * trim DAC to the four cells' shifters (350 um); vshp also runs 130 um along the DAC's units
