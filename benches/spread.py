@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Command bench `spread`: can every die be trimmed, with poly R and MIM C apart?
 
-Second review of the plan, case 3: G rests on R * I_DAC, so with a DAC current from the
-bench the untrimmed cutoff goes as K R / C, and the locked corners pair high R with high C,
-where the two errors cancel; on silicon they vary apart (the DAC reference is now Vgs/RREF
-on the same poly, so R should cancel: this bench checks that it does).  This bench takes each process (tt, ss, ff) at 1.8 V and
-27 C (where the trim runs) with res and cap each at low, nominal and high, nine pairs a
-process, and measures the -3 dB frequency at codes 0, 16 and 31.  A die can be trimmed
-when fc(0) <= 1 MHz <= fc(31).
+G rests on R * I_DAC, so with a DAC current from the bench the untrimmed cutoff goes as
+K R / C.  The locked corners pair high R with high C, where the two errors cancel, but on
+silicon they vary apart (design review SR-3).  The DAC reference is now Vgs/RREF on the same
+poly, so R should cancel, and this bench checks that it does.  It takes each process
+(tt, ss, ff) at 1.8 V and 27 C (where the trim runs) with res and cap each at low, nominal
+and high, nine pairs a process, and measures the -3 dB frequency at codes 0, 16 and 31.
+A die can be trimmed when fc(0) <= 1 MHz <= fc(31).
 
 Prints the table as '#' lines and the figures
   trim_margin_pct  the least, over all 27 dies, of how far 1 MHz lies inside

@@ -312,9 +312,9 @@ def check_filter(g_ref, g_test=None, *, f_test=F_TEST, f_target=F_TARGET,
     - dead: |g_ref| < min_ref_gain (the macro's gain is near 0.85);
     - far off (when g_test, the gain at f_test, is given): the second-order
       Butterworth cutoff implied by |g_test/g_ref| lies outside f_target/far to
-      f_target*far.  The trim spans about -29 %/+27 % (architecture, Section 3), so
-      with far = 1.5 a refused filter is beyond any code; a filter between the
-      trim's reach and this bound is caught as out of range by the search.
+      f_target*far.  The trim spans about -29 %/+27 %, so with far = 1.5 a
+      refused filter is beyond any code; a filter between the trim's reach and
+      this bound is caught as out of range by the search.
     """
     try:
         g = complex(g_ref)

@@ -11,7 +11,7 @@ from I_DAC in an nfet_01v8 W=1 L=8, I_DAC = (40 + code) x 75 nA), inputs at 0.9 
 mode, both outputs held at 0.9 V by sources that read the output currents, the
 PMOS loads off (their gates at vdd) so that the sources read the controlled pair alone.
 G is the transconductance into a floating capacitor: (I(outp) - I(outn)) / 2 per volt of
-inp - inn (second review of the plan, case 2).
+inp - inn (design review SR-2).
 
 --offset splits the macro's differential output offset by device group. The kit draws
 mismatch as a threshold shift of each transistor (sigma = A / sqrt(W L)) and a relative

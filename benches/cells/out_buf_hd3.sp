@@ -1,5 +1,5 @@
 * out_buf hd3: third harmonic at 50 mV peak per side, 100 kHz, differential, 1 pF each
-* (doc/cells/out_buf.md; architecture budget <= -58 dBc).
+* Budget <= -58 dBc, the buffer's share of the hd3 row (at most -40 dBc; doc/cells/out_buf.md).
 * Ideal antiphase sines about the 0.90 V core CM. Transient with a 2 ns step (also the largest
 * step the simulator takes), tight tolerances, 20 us of settling, then exactly 4 periods
 * (40 us, 20000 points after linearising) read by a rectangular DFT at f, 2f and 3f.

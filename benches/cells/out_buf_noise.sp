@@ -1,8 +1,8 @@
-* out_buf noise: differential output noise integrated from 1 kHz to 2 MHz (.noise estimate;
-* doc/cells/out_buf.md; architecture budget <= 30 uVrms). Inputs held at the 0.90 V core
-* CM by ideal sources; each output into 1 pF; vbn from the reference diode fed 10 uA (its
-* noise is common to both sinks and leaves the differential output). Default solver (KLU
-* breaks .noise).
+* out_buf noise: differential output noise integrated from 1 kHz to 2 MHz (.noise estimate)
+* Budget <= 30 uVrms, the buffer's share of the noise row (at most 250 uVrms; doc/cells/out_buf.md).
+* Inputs held at the 0.90 V core CM by ideal sources; each output into 1 pF; vbn from the
+* reference diode fed 10 uA (its noise is common to both sinks and leaves the differential
+* output). Default solver (KLU breaks .noise).
 * Corner: edit the three lines below (tt 1.8 27 | ss 1.62 -40 | ss 1.62 125 | ff 1.98 125).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8

@@ -1,7 +1,8 @@
 * out_buf offset: differential output offset from mismatch, 50 fixed seeds (1..50) at tt_mm,
 * 1.8 V, 27 C; both inputs on the 0.90 V core CM; each sample's v(outp,outn) taken at the
-* end of a 2 us transient (not from an operating point). Budget (architecture Section 5):
-* sigma <= 0.6 mV. Prints vos_mean_mv, vos_sigma_mv, vos_3sigma_mv (|mean| + 3 sigma).
+* end of a 2 us transient (not from an operating point). Budget: sigma <= 0.6 mV, the buffer's
+* share of the offset row (at most 12 mV at 3 sigma). Prints vos_mean_mv, vos_sigma_mv,
+* vos_3sigma_mv (|mean| + 3 sigma).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .param vdd=1.8
 .temp 27

@@ -2,14 +2,15 @@
 
 Leaf cell, `xschem/bias_sf.sch`. Ports `ibias vcm vbp viref vshp vshn vtrk vdd vss`.
 
-## What it must hold (architecture Section 4, the second review)
+## What it must hold
 
-Sink the bench's 10 uA in a diode (its gate is every block's vbn); make vbp for the PMOS
-sources; make vcm near 0.9 V, justified at ss_cold against the cells' bottom stack and the
-output common-mode row; make the DAC's reference current so that the trim range covers every
-die with poly R and MIM C at independent extremes (second review, case 3); hold its currents
-over the supply (DR-8); make the load-tracking current for the CMFB (vtrk); supply current
-with the DAC <= 60 uA.
+The cell sinks the bench's 10 uA in a diode, whose gate is every block's vbn, and makes vbp
+for the PMOS sources. It makes vcm near 0.9 V, which must leave room at ss_cold for the cells'
+bottom stack and for the out_cm row (at least 0.3 V). Its DAC reference current must let the
+trim range cover every die with poly R and MIM C at independent extremes (the rc_spread row,
+design review SR-3), and its currents must hold over the supply (DR-8). It also makes the
+load-tracking current for the CMFB (vtrk). The supply current budget, with the DAC, is 60 uA
+of the power row (at most 0.75 mW).
 
 ## How it works and why each size
 
@@ -28,8 +29,8 @@ with the DAC <= 60 uA.
   input at vcm; MRS, RR, MRN, MRI, MRD copy its level shifter at the same DAC current; MRE
   (1.5 times ME) carries 1.5 I0; MRL/MRM/MRT turn it into vtrk for the CMFB tails.
 
-Differences from the plan: vsh comes from trim_dac (vshp, vshn), there is no vbn port (the
-ibias node is vbn), and vtrk is new.
+The cell makes no shifter bias of its own, because trim_dac drives vshp and vshn. There is no
+separate vbn port, since the ibias node is vbn.
 
 ## What it measured
 

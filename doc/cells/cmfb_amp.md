@@ -3,12 +3,13 @@
 Leaf cell, `xschem/cmfb_amp.sch`. Ports `xp xn vcm vcmc vbn vtrk vdd vss`. One instance on X
 (the loads of G1, G2 and G4: six PMOS) and one on Y (the loads of G3: two).
 
-## What it must hold (architecture Section 4)
+## What it must hold
 
-Sense the pair's common mode without loading the difference; drive only the gates of the
-cells' own loads (no injecting devices, DR-6); range over the cells' common-mode current
-errors at every code and corner; loop phase margin >= 55 deg at every corner (row cmfb_pm,
-design target 60); supply current <= 10 uA.
+The cell must sense the pair's common mode without loading the difference, and drive only
+the gates of the cells' own loads, with no injecting devices of its own (DR-6). Its range
+must cover the cells' common-mode current errors at every code and corner. The loop's phase
+margin must meet the cmfb_pm row (at least 55 deg) at every corner, with 60 deg as the design
+target. The supply current budget is 10 uA, its share of the power row (at most 0.75 mW).
 
 ## How it works and why each size
 
@@ -35,8 +36,8 @@ and the pairs' gm rise eight times too. The vcmc pole (gm of the diode over the 
 vcmc) and the loop gain through the loads stay where they were. The dominant-pole caps grew
 1.3 times (22.3 to 25.5 um square), which lifts loop X's phase margin at ss_cold and code 31
 from 53.6 deg (run D4, schematic, the dual cell with 1.0 pF caps) to about 58 deg on the
-schematic. The price is current: in its bench the cell draws 46.0 uA at tt (run L5), where
-the architecture's power budget allowed 10 uA a CMFB.
+schematic. The price is current: in its bench the cell draws 46.0 uA at tt (run L5), against
+the 10 uA budget above.
 
 ## What it measured
 

@@ -6,7 +6,8 @@ two level shifters) drives two offset-biased cross-coupled pairs. ME1 and ME2 dr
 outputs outp and outn as in gm_obccp. ME4 (gate g1, source sb) and ME3 (gate g2, source sa)
 sit on the same nodes and drive dmp and dmn, so G4 has the opposite sign. An offset of the
 shared front end reaches G3 and G4 alike and leaves the filter's output at DC (offset
-attempt 6, doc/notes/offset.md). The sizes are gm_obccp's (see doc/cells/gm_obccp.md).
+attempt 6, doc/notes/offset.md). The sizes are gm_obccp's (see doc/cells/gm_obccp.md). The front end now carries two
+controlled pairs' currents on sa and sb, so MFA and MFB sink It + 2 I0 + I_f.
 
 | Port | In the macro | Use |
 |---|---|---|
@@ -18,6 +19,23 @@ attempt 6, doc/notes/offset.md). The sizes are gm_obccp's (see doc/cells/gm_obcc
 | `vbp` | vbp | follower and I_f sources |
 | `vbn` | ibias | not used in the cell |
 | `vdd`, `vss` | vdd, vss | supply |
+
+## Shifter headroom
+
+The dual cell takes its input at the core common mode, which is 1.06 V at ss_cold (G1 takes
+the pins' 0.9 V), so its level shifters sit higher and its shifter sources have the least
+room at code 31 and ss_cold. The law's top end follows that room (doc/notes/trim-span-shifter-headroom.md),
+so the sources are pfet_01v8_lvt W=96 L=15, whose saturation voltage at code 31 is 0.14 V at
+ss_cold. Operating points of the macro on the schematic at code 31 (run O2, `signoff` models,
+the macro's own bias; |Vds| of each shifter source, V):
+
+| Corner | X common mode | G1's MS1P | gm_dual's MS1P, MS2P | bias_sf's MRS | Vdsat | I_DAC |
+|---|---|---|---|---|---|---|
+| ss_cold, 1.62 V | 1.056 | 0.443 | 0.285 | 0.284 | 0.137 | 5.91 uA |
+| ss_hot, 1.62 V | 0.809 | 0.503 | 0.596 | | 0.183 | 4.18 uA |
+
+With the earlier W=64 L=20 sources the dual's had the same 0.28 V at ss_cold against a
+saturation voltage of 0.18 V (run O1), and the upward trim span there was 24.5 %.
 
 ## Layout
 

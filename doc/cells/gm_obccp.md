@@ -3,22 +3,27 @@
 Leaf cell, `xschem/gm_obccp.sch`. Ports `inp inn outp outn vshp vshn vcmc vbn vbp vdd vss`.
 Four identical instances make the biquad (G1 to G4), one trim code drives all four.
 
-## What it must hold (architecture Section 3, the second review)
+## What it must hold
 
 - G, defined as (I1 - I2) / 2 per volt of inp - inn because the drains drive a floating
-  capacitor directly (second review, case 2): 12.57 uS at the trimmed code, after the trim
+  capacitor directly (design review SR-2): 12.57 uS at the trimmed code, after the trim
   has absorbed the node parasitics; the cell at code 16 sits near that so that the trim
   brackets every corner.
-- G linear in the DAC current at every code (DR-2, DR-3), |G3/G1| <= 0.7 V^-2 at mid-code,
-  excess phase <= 1 deg at 1 MHz (DR-5), G within 0.5 % from 1.62 to 1.98 V (DR-8),
-  supply current <= 35 uA.
+- G linear in the DAC current at every code (DR-2, DR-3).
+- |G3/G1| <= 0.7 V^-2 at mid-code. A cell then gives -52.3 dBc at 0.118 V peak, which leaves
+  the hd3 row (at most -40 dBc) room for the buffer and the rest.
+- Excess phase <= 1 deg at 1 MHz (DR-5), because the -3 dB point moves about 2.5 % per degree
+  and the cutoff row allows +-3 %.
+- G within 0.5 % from 1.62 to 1.98 V (DR-8), because the cutoff row holds at both supplies
+  with the code trimmed at 1.8 V.
+- Supply current <= 35 uA, the cell's share of the power row (at most 0.75 mW).
 
 ## How it works and why each size
 
 Each input drives a flipped voltage follower (MA1/MA2 on inp into sa, MB1/MB2 on inn into
 sb) at a constant It = 8 uA from MPA/MPB; the feedback devices MFA/MFB take every other
 current that lands on sa and sb (the controlled pair's, the shifter diode's), so the
-followers' Vgs never moves with the signal: that is the plan's class-AB current feedback.
+followers' Vgs never moves with the signal. This is class-AB current feedback.
 A level shifter lifts sa to ME1's gate g1: MS1P sources I_DAC into R1 (g1 to h1), MS1N sinks
 the same I_DAC at h1, and MD1 (gate and drain at h1, source on sa) carries only the fixed
 I_f from MF1. So Vsh = g1 - sa = Vgs(MD1, I_f) + R1 I_DAC. ME1 has its gate on g1 and its
@@ -27,7 +32,7 @@ source on sb, so Vgs(ME1) = Vsh + (sa - sb) = Vsh + a vin, with a = 0.87 the fol
 mirror on a signal node, DR-5), the PMOS loads ML1/ML2 sit on the CMFB's vcmc.
 
 With ME in the mobility-degraded square law (P. K. Chan, *The design of active resistors and
-transconductors in a CMOS technology*, 1992, Section 4.5 and Appendix N), Vgs = Vth + Vb +- u/2 gives
+transconductors in a CMOS technology*, 1992, Sec. 4.5 and Appendix N), Vgs = Vth + Vb +- u/2 gives
 
     I1 - I2 = G1 u + G3 u^3,   G1 = (2 + th Vb) / (1 + th Vb)^2 * Koc Vb,
     G3 = -th Koc / (4 (1 + th Vb)^4),   and here u = 2 a vin,
@@ -70,6 +75,11 @@ Sizing, in the order it was done (the runs are in the tables below and in doc/no
    3.48/2.4) the vcmc pole of the drawn cmfb_amp fell to 9.0 MHz at ff_hot, under the 10 MHz
    of its own row, so the loads went back to 3/2 (doc/notes/offset.md).
 
+The figures in these steps are from the earlier sizes. The present cell has followers W=16
+L=2 per half, ME as two nfet_01v8 units of W=1.2 L=6, loads W=8.4 L=5.6, shifter sources
+W=96 L=15, MF W=8 L=16, MD nfet_01v8 W=14 L=4, R1 and R2 each two L=61 segments, and CFA
+and CFB of 200 fF MIM.
+
 ## Offset shares
 
 The output offset is linear in the kit's mismatch draws (a threshold shift per transistor, a
@@ -83,7 +93,9 @@ The first two columns were run on a copy of the tree at commit 40df59d, the seco
 2.2/5 and the loads at 3.6/2.4 (an attempt, since undone for the CMFB's pole); the third on
 the present tree (commit a3a8efc, trim DAC pedestal 40). The 50-seed offset bench (`signoff sim signoff/semlina.toml offset --corner
 tt`, first two states) gave sigma 6.53 and 5.87 mV, within the spread of 50 samples of the
-linear 7.00 and 6.30 mV.
+linear 7.00 and 6.30 mV. All three columns are from earlier sizes (followers W=8), and the
+present cell has followers W=16 L=2 per half, ME as two units of W=1.2 L=6 and loads W=8.4
+L=5.6 (full list under the sizing steps above).
 
 | group | sigma at the output, first cut (mV) | ME 2.2/5, loads 3.6/2.4 (mV) | present: ME 2.2/5, loads 3/2 (mV) | share now (%) |
 |---|---|---|---|---|
@@ -101,7 +113,7 @@ linear 7.00 and 6.30 mV.
 | cmfb_amp (both) | 0.00 | 0.00 | 0.00 | 0.0 |
 | all | 7.00 | 6.30 | 6.85 | 100 |
 
-The loads lead because their current error is I0 (gm/Id of the load, about 11 in moderate
+The loads dominate because their current error is I0 (gm/Id of the load, about 11 in moderate
 inversion) times a 3.7 mV threshold sigma, referred to the input through 2G. Their area is
 bound by the CMFB's phase margin and their W/L by the headroom of vcmc, so the row stays
 open (doc/notes/offset.md).
@@ -135,20 +147,27 @@ Drawn and extracted (run K2: `signoff extract signoff/semlina.toml gm_obccp --to
 The loop has about 25 to 30 deg of margin at tt and ss_cold as drawn. The signal band
 (1 MHz) lies two decades under the peak, so the cell's G, excess phase and HD3 do not see
 it, but a larger follower does. A 200 fF capacitor from fa to vss brought it to +0.4 dB
-with larger followers in offset attempt 5 (doc/notes/follower-loop-ring.md). That change is
-not in the cell.
+with larger followers in offset attempt 5 (doc/notes/follower-loop-ring.md). Runs K1 and K2
+are from the earlier sizes (followers W=8, no capacitor on fa), and the present cell has
+followers W=16 L=2 per half with CFA and CFB, 200 fF MIM from fa and fb to vss.
 
-## Differences from the plan (also in the schematic's header)
+## Front end and shifter bias (also in the schematic's header)
 
-- No weighted sums (3/4, 1/4): in weak and moderate inversion the shared-source pairs were
-  the cell's worst nonlinearity (G3/G1 = -3 V^-2); one follower per input, with ME seeing the
-  whole input, gave -0.62 V^-2 at the same point (doc/notes/weighted-sum-followers.md).
+- One follower per input, not weighted sums (3/4, 1/4). In weak and moderate inversion the
+  shared-source pairs of weighted sums were the cell's worst nonlinearity (G3/G1 = -3 V^-2).
+  One follower per input, with ME seeing the whole input, gave -0.62 V^-2 at the same point
+  (doc/notes/weighted-sum-followers.md).
 - The shifter bias takes two ports (vshp sources I_DAC into R, vshn sinks it below R) so that
-  MD keeps a fixed current; vbn is unused in the cell and stays for the plan's port list.
+  MD keeps a fixed current. vbn is unused in the cell, and the port is wired to ibias in the
+  macro.
 
 ## What it measured
 
 Run C1: `python3 benches/cells/gm_obccp_char.py` on a copy of the tree at commit 40df59d with ME at 2.2/5 in the schematics (the loads are off in this bench, so their size does not enter; bench in the script's docstring: the macro's bias diodes, I_DAC = (38 + code) x 75 nA, outputs held at 0.9 V). All figures are from the schematic.
+
+These figures are from the earlier sizes (ME 2.2/5, followers W=8). The present cell has
+followers W=16 L=2 per half, ME as two nfet_01v8 units of W=1.2 L=6, shifter sources W=96
+L=15, MF W=8 L=16 and R1 and R2 each two L=61 segments (full list under the sizing steps).
 
 ### tt (tt 1.8 27 C, res nom, cap nom)
 
@@ -260,15 +279,15 @@ Excess phase of G at 1 MHz (DR-5, DR-11): -2.87 deg.
 - Stack (DR-1, DR-4): the stack tables give the followers' sources and ME1's gate at each
   corner. The flipped-follower sinks need sa near 0.27 V or more, and the shifter source
   needs about 0.6 V above g1.
-- G3/G1 at code 16 is over the plan's 0.7 V^-2 at tt (1.11) and under it at the other
+- G3/G1 at code 16 is over the 0.7 V^-2 budget at tt (1.11) and under it at the other
   corners (0.52 at ss_cold, -0.16 at ss_hot, 0.50 at ff_hot). At code 0 it is 3.9 to
   6.2 V^-2, because Vb is low enough there that moderate inversion makes gm expansive. The
   filter's HD3 (hd3 bench) still meets its row at every corner, since X carries only 0.14 of
   the input and G1, G2 partly cancel. The margin is thinnest at ff_hot, whose trimmed code is
   low (doc/notes/hd3-hot.md).
-- Excess phase at 1 MHz is 2.3 to 3.0 deg (plan: 1 deg), up from 1.8 to 2.3 deg with the
+- Excess phase at 1 MHz is 2.3 to 3.0 deg (budget: 1 deg), up from 1.8 to 2.3 deg with the
   larger ME. At 27 C the trim absorbs it, and the model must carry it (DR-11).
-- Supply (DR-8): -0.71/+0.52 % from 1.62 to 1.98 V at tt (plan: 0.5 %).
+- Supply (DR-8): -0.71/+0.52 % from 1.62 to 1.98 V at tt (budget: 0.5 %).
 
 ## Layout
 
@@ -322,6 +341,6 @@ I_DAC = 56 x 75 nA), reads 12.16 uS at tt, inside the 9.9 to 17.6 uS that the tr
 bring to 1.00 MHz. The same deck with the same models gives 13.29 uS on the schematic and
 12.14 uS on the schematic with each ME split into two W = 1.2 devices as drawn, so the
 8.5 % between schematic and layout comes from the narrow units' higher threshold and not
-from the wiring. The trim takes it up with a higher code, which costs about a third of the
-+28 % upward span at tt, and schematic runs read G that much high while the schematic
-draws ME as one W = 2.4 device.
+from the wiring (doc/notes/me-narrow-units.md). The schematic now draws each ME as two
+W = 1.2 units (mult = 2), so schematic and extracted runs agree, and C2 was set on the drawn
+core so that the trim at tt still lands on code 16.

@@ -1,7 +1,7 @@
 # out_buf: source-follower output buffer
 
-Source `xschem/out_buf.sch` (leaf cell); benches `benches/cells/out_buf_*.sp`. Architecture
-Sections 4 and 5. All figures are from the schematic (no layout yet); noise is a `.noise` estimate.
+Source `xschem/out_buf.sch` (leaf cell); benches `benches/cells/out_buf_*.sp`. All figures are
+from the schematic (no layout yet); noise is a `.noise` estimate.
 
 Ports `inp inn outp outn vbn vdd vss`. `inp`/`inn` come from the Y node pair (core CM 0.90 V
 +-50 mV). `outp`/`outn` go to the pins, and the 1 pF loads are outside the cell. `vbn` is the gate of
@@ -13,6 +13,13 @@ the bias block's reference diode (nfet_01v8 W=5 L=2 at 10 uA). In `spice/semlina
 | MSP0..5, MSN0..5 | nfet_01v8 W=5 L=2, each side 3 strings of 2 in series | the diode's own device, so the ratio (3/2 x 10 uA) is set by count; the series pair cuts the sinks' 1/f power about 5x |
 
 ## Must hold, and measured
+
+The buffer's budgets are its shares of the macro's rows. HD3 must stay at -58 dBc or less
+against the hd3 row (at most -40 dBc), noise at 30 uVrms or less against the noise row (at most
+250 uVrms), and offset sigma at 0.6 mV or less against the offset row (at most 12 mV at
+3 sigma). Its supply current is 30 uA of the power row (at most 0.75 mW). The output common
+mode must meet the out_cm row (at least 0.3 V), with 0.33 V at ss_cold as the design target,
+and the input capacitance of at most 50 fF a side is part of C2.
 
 Corners: tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C), ff_hot
 (ff, 1.98 V, 125 C). Each bench has ideal input sources and vbn from the W=5 L=2 diode fed 10 uA
@@ -51,11 +58,10 @@ warnings. They come from its models, not from the decks.
 
 ## Design notes (failures, cause, fix)
 
-- **Body on vss** (the plan's default). At ss_cold the same follower gives 0.341 V out at
+- **Body on vss** (the first cut). At ss_cold the same follower gives 0.341 V out at
   0.90 V in and 0.298 V at 0.85 V in. Its gain is 0.853 and its input capacitance 232 fF: the body's
   depletion charge is not bootstrapped. Fix: each follower's body is tied to its source, in its own
   isolated p-well in deep n-well (DNW on vdd). This gives 0.400 / 0.351 V, 39 fF and gain 0.988.
-  The architecture allows it.
 - **The isolated well loads the output.** The p-well that holds each follower sits on its
   output and faces the deep n-well on `vdd`: about 420 um2 and 88 um of edge, 150 fF at 1.3 V
   of reverse bias from the kit's pw2dn junction model. The macro carries it as a capacitor from

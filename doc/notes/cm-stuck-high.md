@@ -1,7 +1,7 @@
 # A second operating point with the integrators stuck near VDD
 
 **Seen.** trimscan at ss_cold, code 14 only: fc = 78 kHz. Its operating point had X at 1.42 V
-and Y at 1.52 V with vcm at 1.05 V (the second review's case 1, found in a simulation).
+and Y at 1.52 V with vcm at 1.05 V (design review SR-1, found in a simulation).
 Before that, at code 31 the X common mode sat 140 mV under vcm.
 
 **Cause.** The loads' current at the CMFB's balance was fixed, while the controlled pair's I0

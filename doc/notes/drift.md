@@ -8,6 +8,6 @@ mobility (about T^-1.5) and the diode's Vgs fall with temperature, so they add. 
 Vb at hot corners puts ME nearer moderate inversion, which is why HD3 is thinnest at ff_hot.
 
 **Fix (next).** A reference nearer PTAT (Delta-Vgs over the same poly as RREF) keeps R
-cancelled (second review, case 3) and turns the sum into a partial cancellation (about
+cancelled (design review SR-3) and turns the sum into a partial cancellation (about
 T^-0.5, +-15 % estimated); it also raises Vb at the hot corners. The stretch row gates
 nothing; the miss is listed in signoff/pending under drift_stretch.

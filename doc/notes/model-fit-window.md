@@ -1,6 +1,6 @@
 # A fixed fit window gets the model's HD3 wrong at other amplitudes
 
-**Seen.** The plan for the long records was an odd G5 term fitted over +-0.25 V. On the
+**Seen.** The long records first used an odd G5 term fitted over +-0.25 V (design review MR-3). On the
 extracted G1 cell at tt, code 12, biased from the macro's .op, that fit reads the cell's
 HD3 at a 25 mV peak input (50 mVppd at the pins) as -73.1 dBc, where the swept curve itself
 gives -89.0 dBc, and its HD5 at 101.5 mV as -83.8 dBc against the curve's -69.7. The rows'

@@ -188,7 +188,7 @@ the new cell:
 
 - **D1.** Split: sigma 2.84 mV (loads 1.73, followers 1.35, controlled pairs 1.21 mV).
   **Offset bench, 50 seeds: sigma 2.78 mV, mean + 3 sigma 8.3 mV, met with 3.7 mV to
-  spare**, under the 9.5 mV that the issue asked for. Power 0.519 mW at tt, cmfb_pm
+  spare**, under the 9.5 mV design target. Power 0.519 mW at tt, cmfb_pm
   60.7 deg at ff_hot. With one front end fewer on X the cutoff at code 16 rises by 3 % (1.235
   MHz at tt against 1.200 MHz for S8, on the schematic), and at ff the trim refused to start
   (its first estimate, 1.52 MHz, lies over the 1.5 MHz it accepts).

@@ -1,6 +1,6 @@
 # Weighted-sum followers were the cell's worst nonlinearity
 
-**Seen.** First cut of `gm_obccp` with the plan's weighted sums: va and vb from two lvt
+**Seen.** First cut of `gm_obccp` with weighted sums at its inputs: va and vb from two lvt
 follower pairs (3 units on one input, 1 on the other, sources tied). DC sweep of one cell at
 tt (outputs held at 0.9 V): G3/G1 = -3.0 V^-2, HD3 = -39.6 dBc at 0.118 V peak; the sums
 alone, va - vb against vin, had a relative cubic of -2.7 V^-2 and a gain of 0.43 (not 0.5).
@@ -15,5 +15,4 @@ there is no headroom for that overdrive and the flipped-follower sink below it.
 a constant 8 uA, so its Vgs does not move with the signal; ME1 sits between the followed inp
 (lifted by the shifter) and the followed inn, and sees the whole input. ME was made narrower
 (G is gm x follower gain). Same sweep afterwards: G3/G1 = -0.62 V^-2 (-53.3 dBc at 0.118 V),
-follower difference cubic -0.004 V^-2. The cell's header records this as a difference from
-the plan.
+follower difference cubic -0.004 V^-2. The cell's header describes the present front end.
