@@ -71,11 +71,12 @@ def cosim_body(bench, events):
     lines += [
         "",
         "* I_DAC copy",
-        "xcopy idac xdut.vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=8 nf=1 ad=2.32 as=4.64"
-        " pd=16.58 ps=33.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1",
+        "xcopy idac xdut.vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=15 W=96 nf=1 ad=27.84 as=27.84"
+        " pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1",
         "vidac idac 0 0.9",
         "",
         ".save i(vidac) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vshp)",
+        # the bridges' 0.2 ns edges make the trapezoidal method ring
         ".options method=gear",
         f".tran 10n {events_end(events):.6g}u 0 20n",
     ]

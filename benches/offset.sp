@@ -7,6 +7,8 @@
 .include fixture.inc
 vdd vdd 0 {vdd}
 xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
+* trapezoidal adds no damping, so a loop that rings shows here (doc/notes/cm-ringing.md)
+.options method=trap
 .tran 50n 60u
 .meas tran vod avg par('v(outp)-v(outn)') from=50u to=60u
 .meas tran vos_mv param='vod*1e3'

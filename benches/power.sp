@@ -6,6 +6,8 @@
 .include fixture.inc
 vdd vdd 0 {vdd}
 xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
+* trapezoidal adds no damping, so a loop that rings shows here (doc/notes/cm-ringing.md)
+.options method=trap
 .tran 50n 40u
 .meas tran idd_avg avg i(vdd) from=20u to=40u
 .meas tran p_mw param='-idd_avg*vdd*1e3'

@@ -11,6 +11,8 @@
 .include fixture.inc
 vdd vdd 0 pwl(0 0 10u {vdd})
 xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 semlina
+* trapezoidal adds no damping, so a loop that rings shows here (doc/notes/cm-ringing.md)
+.options method=trap
 .control
 tran 20n 60u uic
 let ocm = (v(outp)+v(outn))/2

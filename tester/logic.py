@@ -13,7 +13,7 @@ __all__ = ["LogicError", "read_figures", "read_bench", "read_reset", "Load", "lo
            "check_dac", "DacCheck"]
 
 UNIT_NA = 75.0          # the DAC's unit current
-PEDESTAL = 40           # units always on
+PEDESTAL = 42           # units always on
 UNIT_TOLERANCE = 0.5    # a code may read at most half a unit off the fitted law
 SCALE_TOLERANCE = 0.10  # the fitted unit within 10 % of 75 nA (reference spread)
 
@@ -109,7 +109,7 @@ def pwl(changes, high, edge_ns=1.0):
 
 
 class DacCheck:
-    """I_DAC read in each window against (40 + code) units of a fitted unit current."""
+    """I_DAC read in each window against (PEDESTAL + code) units of a fitted unit current."""
 
     def __init__(self, windows, currents_na):
         if len(windows) != len(currents_na) or not windows:

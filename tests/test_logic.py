@@ -214,7 +214,7 @@ def test_window_averages_of_a_transient():
     current[time < 1e-6] = 0   # settling, outside every window
     check = check_dac(windows(codes), time, current)
     assert check.failures == 0
-    assert check.currents_na[1] == pytest.approx(77.0 * 41, rel=1e-3)
+    assert check.currents_na[1] == pytest.approx(77.0 * (PEDESTAL + 1), rel=1e-3)
 
 
 def test_transient_that_ends_early_fails():

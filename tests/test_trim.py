@@ -29,7 +29,7 @@ def linear(c_star, slope=0.15):
 
 
 class Filter:
-    """A Butterworth macro whose cutoff is fc16 (38 + code) / 54 (the planned trim law)."""
+    """A Butterworth macro whose cutoff is fc16 (38 + code) / 54: a linear trim law on 38 units."""
 
     def __init__(self, fc16, sign=1.0, magnitudes=False):
         self.fc16, self.sign, self.magnitudes = fc16, sign, magnitudes

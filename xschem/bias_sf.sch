@@ -160,7 +160,7 @@ N 980 -180 980 -230 {lab=rg}
 N 980 -230 920 -230 {lab=rg}
 N 980 -120 980 -60 {lab=rh}
 C {lab_pin.sym} 960 -150 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 60 0 0 {name=CRF W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 60 0 0 {name=CRF W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 620 30 620 -20 {lab=rf}
 N 620 -20 660 -20 {lab=rf}
 C {lab_pin.sym} 620 90 0 0 {name=l91 sig_type=std_logic lab=vss}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 500 80 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 540 0 0 1 {name=l28 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -100 0 0 {name=l30 sig_type=std_logic lab=rf}
-T {FVF feedback (as MFA); CRF damps the rf loop as CFA does fa} 600 200 0 0 0.2 0.2 {}
+T {FVF feedback (as MFA); CRF, 500 fF, damps the rf loop, which carries more load than fa} 600 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 150 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {I_DAC source (as MS1P)} 940 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -300 0 1 {name=l32 sig_type=std_logic lab=vshp}

@@ -7,7 +7,7 @@ Usage: python3 benches/cells/gm_obccp_char.py [CORNER ...]   (default: all four)
 
 The cell is driven as in the macro: bias diodes like those of bias_sf and trim_dac (vbp
 from 4 uA in a pfet_01v8_lvt W=16 L=8, vshp from I_DAC in a pfet_01v8_lvt W=96 L=15, vshn
-from I_DAC in an nfet_01v8 W=1 L=8, I_DAC = (40 + code) x 75 nA), inputs at 0.9 V common
+from I_DAC in an nfet_01v8 W=1 L=8, I_DAC = (42 + code) x 75 nA), inputs at 0.9 V common
 mode, both outputs held at 0.9 V by sources that read the output currents, the
 PMOS loads off (their gates at vdd) so that the sources read the controlled pair alone.
 G is the transconductance into a floating capacitor: (I(outp) - I(outn)) / 2 per volt of
@@ -54,9 +54,9 @@ vdd vdd 0 {vdd}
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 ibp vbp 0 4u
 XDS vshp vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 m=1
-ish vshp 0 {56 * IU}
+ish vshp 0 {58 * IU}
 XDN vshn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-isn vdd vshn {56 * IU}
+isn vdd vshn {58 * IU}
 vcmc vcmc 0 {vdd}
 vip inp 0 dc 0.9 ac 0.5
 bin inn 0 v=1.8-v(inp)
@@ -84,7 +84,7 @@ print vsa vfa vh1 vg1 vsh i0 idd"""
 
 
 def sweep(corner, code=16):
-    cur = (40 + code) * IU
+    cur = (42 + code) * IU
     body = f"""alter ish dc = {cur}
 alter isn dc = {cur}
 dc vip 0.75 1.05 0.002
@@ -101,8 +101,8 @@ wrdata out.txt vid id"""
 
 
 def codes(corner, vdd=None):
-    body = "\n".join(f"""alter ish dc = {(40 + c) * IU}
-alter isn dc = {(40 + c) * IU}
+    body = "\n".join(f"""alter ish dc = {(42 + c) * IU}
+alter isn dc = {(42 + c) * IU}
 dc vip 0.899 0.901 0.002
 let g_{c} = ((i(vop)[1]-i(von)[1]) - (i(vop)[0]-i(von)[0]))/2/0.004
 print g_{c}""" for c in range(32))

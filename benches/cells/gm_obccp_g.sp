@@ -1,9 +1,9 @@
 * gm_obccp alone: G at code 16's shifter bias, from a DC sweep
 * The cell is biased as the macro biases it at tt: vbp from 4 uA in a pfet_01v8_lvt W=16 L=8
-* diode, vshp and vshn from I_DAC = 56 x 75 nA in the trim DAC's own diodes. Both outputs
+* diode, vshp and vshn from I_DAC = 58 x 75 nA in the trim DAC's own diodes. Both outputs
 * are held at 0.9 V and read the controlled pair's currents, with the loads off (vcmc at
 * vdd). G = (I(outp) - I(outn)) / 2 per volt of inp - inn, from +-10 mV of inp - inn.
-.param idac=4.2u
+.param idac=4.35u
 vdd vdd 0 {vdd}
 xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 ibp vbp 0 4u

@@ -144,12 +144,33 @@ Drawn and extracted (run K2: `signoff extract signoff/semlina.toml gm_obccp --to
 | ss_hot | 0.845 | +4.27 | 123 | 165 | 2.89 |
 | ff_hot | 0.821 | +1.22 | 87 | 138 | 1.42 |
 
-The loop has about 25 to 30 deg of margin at tt and ss_cold as drawn. The signal band
-(1 MHz) lies two decades under the peak, so the cell's G, excess phase and HD3 do not see
-it, but a larger follower does. A 200 fF capacitor from fa to vss brought it to +0.4 dB
-with larger followers in offset attempt 5 (doc/notes/follower-loop-ring.md). Runs K1 and K2
-are from the earlier sizes (followers W=8, no capacitor on fa), and the present cell has
-followers W=16 L=2 per half with CFA and CFB, 200 fF MIM from fa and fb to vss.
+Runs K1 and K2 are history. They are from the earlier sizes (followers W=8, no capacitor on
+fa), which left about 25 to 30 deg of margin at tt and ss_cold as drawn. The present cell
+has followers W=16 L=2 per half with CFA and CFB, 200 fF MIM from fa and fb to vss, and
+bias_sf's replica of the follower has the same on rf (CRF).
+
+The `follower` bench (`benches/follower.py`, row follower_peak, at most 0.82 dB with a
+design target of 0.28 dB) opens every follower loop at its gate inside a copy of the macro
+at code 16, so each loop sees the macro's own bias, loads and controlled pairs. It reads
+v(sa)/v(gate) and refuses a loop whose response leads in phase (a right-half-plane pole
+pair). Run V1 is `signoff sim signoff/semlina.toml follower --corner CORNER --schematic` at
+commit de40380. Each entry is the worst loop of its kind in dB over its value at 100 kHz,
+with the frequency of the peak.
+
+| Corner | gm_obccp (G1, G2) | gm_dual | bias_sf replica | peak_db |
+|---|---|---|---|---|
+| tt | +0.55 at 62 MHz | +0.47 at 62 MHz | +0.85 at 71 MHz | 0.85 |
+| ss_cold | +0.52 at 71 MHz | +0.39 at 71 MHz | +0.73 at 78 MHz | 0.73 |
+| ss_hot | +0.51 at 45 MHz | +0.45 at 43 MHz | +0.76 at 51 MHz | 0.76 |
+| ff_hot | +0.65 at 54 MHz | +0.57 at 51 MHz | +0.90 at 59 MHz | 0.90 |
+
+The transconductors' loops meet the row at every corner, but the replica misses it at tt
+(by 0.03 dB) and at ff_hot (by 0.08 dB). Run V2 prices more damping on scratch copies of the
+same netlists. With 400 fF on fa and fb (14.1 um square) and 500 fF on rf (15.8 um square)
+the worst loop peaks at +0.24 dB at tt and ff_hot, +0.20 dB at ss_cold and +0.22 dB at
+ss_hot, under the target. At 450 fF on rf the replica still reads +0.28 dB at tt and ff_hot.
+The peaks then sit at 20 to 34 MHz, still more than a decade above the signal band. Without
+CRF the replica oscillates and rings the common modes (doc/notes/cm-ringing.md).
 
 ## Front end and shifter bias (also in the schematic's header)
 
