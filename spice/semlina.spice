@@ -31,10 +31,10 @@ xbuf yp yn outp outn ibias vdd vss out_buf
 * cmfb_amp grounds its two nodes with 1.3 pF (its loop's dominant pole), 0.66 pF across the
 * pair, and the cells' drains and wires add to it; the floating parts are two anti-parallel
 * halves of cap_mim_m3_1 each, so that bottom-plate parasitics load both sides alike.
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 MF=1 m=1
 
 * wire loads between blocks
 * Estimates from the floorplan sketch in doc/floorplan.md: metal2 at 0.3 um with one
