@@ -40,24 +40,24 @@ xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 MF=1 m=1
 * Estimates from the floorplan sketch in doc/floorplan.md: metal2 at 0.3 um with one
 * neighbour, 0.15 fF/um (the kit's extraction rules: 17.5 aF/um2 area, 37.8 aF/um per
 * edge to substrate, 50 aF/um sidewall at 0.3 um).  Each goes when the macro is drawn.
-* integrating nodes: G1, G2 and G4 drains, the dual cell's input, C1, cmfb X (300 um)
-cwxp xp vss 45f
-cwxn xn vss 45f
-* G3 drains, G2 gates, C2, cmfb Y, out_buf (260 um)
-cwyp yp vss 39f
-cwyn yn vss 39f
-* CMFB outputs to the loads: three pairs of loads on X (250 um), one on Y (120 um)
-cwvcmx vcmx vss 38f
-cwvcmy vcmy vss 18f
-* trim DAC to the four cells' shifters (350 um); vshp also runs 130 um along the DAC's units
+* integrating nodes: G1, G2 and G4 drains, the dual cell's input, C1, cmfb X (360 um)
+cwxp xp vss 54f
+cwxn xn vss 54f
+* G3 drains, G2 gates, C2, cmfb Y, out_buf (300 um)
+cwyp yp vss 45f
+cwyn yn vss 45f
+* CMFB outputs to the loads: three pairs of loads on X (320 um), one on Y (150 um)
+cwvcmx vcmx vss 48f
+cwvcmy vcmy vss 23f
+* trim DAC to the three transconductor cells' shifters (350 um); vshp also runs 130 um along the DAC's units
 cwvshp vshp vss 72f
 cwvshn vshn vss 53f
 * bias to the cells, the CMFBs, the DAC and the buffer; viref also runs 130 um along the
 * DAC's unit gates
 cwvbp vbp vss 53f
 cwvbn ibias vss 68f
-cwvcm vcm vss 38f
-cwvtrk vtrk vss 38f
+cwvcm vcm vss 45f
+cwvtrk vtrk vss 45f
 cwviref viref vss 29f
 * pins to G1 (50 um)
 cwinp inp vss 8f
