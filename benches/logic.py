@@ -22,7 +22,10 @@ RTL = ROOT / "rtl" / "trim_reg.sv"
 TESTBENCH = ROOT / "rtl" / "tb" / "trim_reg_tb.sv"
 RESET_TEST = ROOT / "rtl" / "tb" / "trim_reg_reset_tb.sv"
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-WINDOW_US = 4.0
+# vshp carries the gates of every shifter source and copy (W=96 L=15), about 110 pF, and
+# settles with a 1.3 us time constant after a code change; 10 us leaves a hundredth of a unit
+WINDOW_US = 12.0
+SETTLE_US = 10.0
 
 
 def tool(args, run_dir, log):
@@ -89,7 +92,7 @@ def events_end(events):
 
 
 def cosim(bench, run):
-    events, windows = load_plan(window_us=WINDOW_US)
+    events, windows = load_plan(window_us=WINDOW_US, settle_us=SETTLE_US)
     icarus_dir = bench.dir
     tool(["iverilog", "-g2012", "-o", "trim_reg.vvp", str(RTL)], icarus_dir, "cosim_iverilog.log")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -6,7 +6,7 @@
 *   ff_hot   sed -e 's/ tt$/ ff/' -e 's/^.param vdd=1.8$/.param vdd=1.98/' -e 's/^.temp 27$/.temp 125/'
 * piped to ngspice, e.g. sed ... trim_dac_codes.sp | ngspice -b (includes resolve from
 * benches/cells, so run it there).
-* I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp at 0.9 V drain-source (vt), the way
+* I_DAC is read through a test pfet_01v8_lvt W=96 L=15 on vshp at 0.9 V drain-source (vt), the way
 * the cells copy it; eight more such copies on vshp at 1.0 V and eight nfet_01v8 W=1 L=8 sinks
 * on vshn at 0.8 V drain stand for the four transconductors' copies (their supply is vl, not
 * the cell's). The 2.0 uA reference is an ideal source from vl, so i(vdd) is the cell alone.
@@ -30,9 +30,9 @@ b2 trim2 0 V = {vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
 b3 trim3 0 V = {vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16))
 b4 trim4 0 V = {vdd}*(floor((v(code)+0.25)/16) - 2*floor((v(code)+0.25)/32))
 xdut trim0 trim1 trim2 trim3 trim4 viref vshp vshn vdd 0 trim_dac
-xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 vt dt 0 {vdd-0.9}
-xlp dl vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xlp dl vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 m=8
 vlp dl 0 {vdd-1.0}
 xln dn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 vln dn 0 0.8

@@ -5,7 +5,7 @@
 *   sed -e 's/^XMNG vgp vx /XMNG vgp vxb /' -e 's/^\.ends/Vinj vxb vx dc 0 ac 1\n.ends/' \
 *     build/netlist/trim_dac.spice > build/netlist/trim_dac_loopbreak.spice
 * T = -v(vx)/v(vxb); the DC path through Vinj keeps the closed loop's operating point.
-* Loads as in the codes benches (nine W=8 L=8 gates on vshp, eight W=1 L=8 on vshn), plus cw
+* Loads as in the codes benches (nine W=96 L=15 gates on vshp, eight W=1 L=8 on vshn), plus cw
 * of wiring on vshn. Corner and code: edit the .lib, .param and .temp lines.
 * Prints: fu_hz (unity loop gain), pm_deg (phase margin), t0_db (loop gain at 1 kHz).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -24,9 +24,9 @@ vt2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vt3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 xdut trim0 trim1 trim2 trim3 trim4 viref vshp vshn vdd 0 trim_dac
-xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 vt dt 0 {vdd-0.9}
-xlp dl vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xlp dl vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 m=8
 vlp dl 0 {vdd-1.0}
 xln dn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 vln dn 0 0.8

@@ -1,7 +1,7 @@
 * trim_dac mismatch: 30 fixed-seed samples at tt_mm, 1.80 V, 27 C (doc/cells/trim_dac.md)
 * Every unit is its own instance, so each draws its own threshold; the reference diode's 20
 * parallel stacks share one draw of the right size (m), which only scales all codes.
-* Per sample all 32 codes are swept; I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp
+* Per sample all 32 codes are swept; I_DAC is read through a test pfet_01v8_lvt W=96 L=15 on vshp
 * at 0.9 V drain-source, which draws its own mismatch like a cell's copy.
 * Unit sigma comes from the vshp diode MDP's current, which by KCL at vshp is the units'
 * current exactly; the test copy adds its own mismatch, a gain that varies with the code (its
@@ -31,7 +31,7 @@ b2 trim2 0 V = {vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
 b3 trim3 0 V = {vdd}*(floor((v(code)+0.25)/8) - 2*floor((v(code)+0.25)/16))
 b4 trim4 0 V = {vdd}*(floor((v(code)+0.25)/16) - 2*floor((v(code)+0.25)/32))
 xdut trim0 trim1 trim2 trim3 trim4 viref vshp vshn vdd 0 trim_dac
-xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 vt dt 0 {vdd-0.9}
 
 .control

@@ -1,6 +1,6 @@
 * trim_dac supply: I_DAC at code 16 for VDD 1.62, 1.80 and 1.98 V (doc/cells/trim_dac.md)
 * Corner: tt, 27 C (edit the .lib and .temp lines for another; the doc names the edit).
-* I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp at 0.9 V drain-source below VDD,
+* I_DAC is read through a test pfet_01v8_lvt W=96 L=15 on vshp at 0.9 V drain-source below VDD,
 * the vshn copy through one nfet_01v8 W=1 L=8 sink at 0.8 V drain (of eight). The 2.0 uA
 * reference is ideal; the loads and the test devices take the swept supply through vl, the
 * cell through vsc (isup_ua is the cell's supply current alone).
@@ -20,9 +20,9 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 vdd 0
 xdut trim0 trim1 trim2 trim3 trim4 viref vshp vshn vddc 0 trim_dac
-xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt dt vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 vt dt vl -0.9
-xlp dl vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xlp dl vshp vl vl sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 m=8
 vlp dl vl -1.0
 xln dn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 vln dn 0 0.8

@@ -2,7 +2,7 @@
 * (doc/cells/trim_dac.md). VDD ramps 0 to 1.8 V in 10 us with the 2.0 uA reference and
 * the trim word following it (code 15 at start-up). Then, with 1 ns edges:
 * 40 us code 16 (the major carry), 60 us back to 15, 80 us code 0, 100 us code 31.
-* I_DAC is read through a test pfet_01v8_lvt W=8 L=8 on vshp at 0.9 V drain-source; eight more
+* I_DAC is read through a test pfet_01v8_lvt W=96 L=15 on vshp at 0.9 V drain-source; eight more
 * copies on vshp and eight nfet sinks on vshn stand for the cells' loads.
 * Settling: time after the event until I_DAC stays within 0.1 % of its value at the end of
 * the window (4 nA, a twentieth of a unit). Overshoot in % of the step.
@@ -30,9 +30,9 @@ b2 trim2 0 V = v(vdd)*v(c2)
 b3 trim3 0 V = v(vdd)*v(c3)
 b4 trim4 0 V = v(vdd)*v(c4)
 xdut trim0 trim1 trim2 trim3 trim4 viref vshp vshn vdd 0 trim_dac
-xt dt vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt dt vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 vt dt vdd -0.9
-xlp dl vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xlp dl vshp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=15 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 m=8
 vlp dl vdd -1.0
 xln dn vshn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 vln dn 0 0.8
