@@ -1,18 +1,21 @@
 # Behavioural model
 
 The model is the biquad of `spice/semlina.spice` with its two signal blocks replaced by
-Verilog-A: `model/obccp.va` for each of the four gm_obccp and `model/out_buf.va` for the
-output buffer. C1 and C2 are the macro's own anti-parallel MIM halves (the kit's
-cap_mim_m3_1 at the run's corner), the wire loads and the followers' well junctions are
-copied from the macro, and each cmfb_amp stands as its fitted input capacitance to ground.
+Verilog-A: `model/obccp.va` for each of the four transconductor pairs (G1 and G2 in
+gm_obccp, G3 and G4 the two pairs of gm_dual) and `model/out_buf.va` for the output buffer.
+C1 and C2 are the design's own anti-parallel MIM halves (the kit's cap_mim_m3_1 at the run's
+corner), the wire loads and the followers' well junctions are read from the macro's netlist
+by `tester/model.py`, and each cmfb_amp stands as its fitted input capacitance to ground.
 `model/semlina_model.spice` holds this as the subcircuit `semlina_model`, with the macro's
 pins, so every bench fixture drives it unchanged. Both .va files are compiled by OpenVAF in
 the run folder of each bench that uses them and loaded with `pre_osdi`.
 
 Every parameter of the two models is fitted from sweeps of the blocks at the same corner and
 at the macro's own operating point at the trimmed code, so nothing in their cards is typed
-in by hand. The wire loads in `semlina_model.spice` are a copy of the macro's estimates and
-must be changed with them.
+in by hand. The wire loads come from `spice/semlina.spice` each time, so there is no copy to
+keep in step. C1 and C2 are written in `semlina_model.spice` as the design's values on
+purpose: a capacitor drawn wrong in the macro then shows as a model_fc error (the planted
+fault c2_digits_swapped).
 
 ## Equations
 
@@ -51,9 +54,11 @@ works in this order at each corner:
    the common modes of the input, X and Y. The AC gives the transistors' cutoff and the
    gain at 100 kHz, and with it G1's peak differential input at 200 mVppd out. That peak is
    the window of the cubic fit (101.5 mV at tt).
-3. One deck of block sweeps, biased from those voltages. Each of the four gm_obccp sits at
-   its own input common mode, output common mode and vcmc (G1's input at the pins' 0.90 V,
-   G2 to G4 at the core's, which is 0.76 V at ff_hot), twice: once driven at the input (DC
+3. One deck of block sweeps, biased from those voltages. Each gm_obccp and the gm_dual sit
+   at their own input common mode, output common modes and vcmc (G1's input at the pins'
+   0.90 V, G2 and the dual cell at the core's, which is 0.76 V at ff_hot), twice. G3 and G4
+   are read from the dual cell's two output pairs, and the shared front end's input
+   capacitance goes to G3's card alone: once driven at the input (DC
    sweep of +-0.3 V in 2 mV steps, and AC) with its outputs held, once driven at the
    outputs (AC) with its inputs held. out_buf sits on Y's common mode with the pin load,
    and each cmfb_amp on its node's common mode.
@@ -79,6 +84,11 @@ a low-order polynomial beyond about 0.15 V, where one side of the pair leaves mo
 inversion, so a fixed wide window is wrong for every amplitude (doc/notes/model-fit-window.md).
 
 ## Agreement with the transistors
+
+On the present dual-cell core the model rows read model_fc -0.57 % and model_hd3 +1.18 dB at
+tt, the model's cutoff -0.14 to -0.67 % at the other corners, and model_fit 0.061 % or less
+(run R8, README). The rest of this section is from the earlier four-cell core and was not run
+again.
 
 Run **M1**: `signoff run` of a configuration holding the model bench and its three rows at
 the four locked corners, on the circuits of commit ce6fc5e with the model's files added. The

@@ -69,3 +69,33 @@ gm_obccp, the difference is the controlled devices' split into W = 1.2 units.
 
 The 8.7 fF from dmp to dmn lies across node X in the macro, where it adds to C1 and is
 trimmed out with the rest of the node's parasitics.
+
+## Offset split
+
+The macro's output offset split by device group (`python3 benches/cells/gm_obccp_char.py
+--offset`, run S13, tt, code 16, on the schematic before ME was drawn as two W=1.2 units).
+Each row sums its devices over gm_obccp's two instances (G1, G2) and the dual cell; the last
+rows split the transconductors' share by cell. The front end of the dual cell reaches the
+output only through G3's and G4's pairs and loads, so the dual cell's share is the smaller
+although it holds two pairs. The offset bench over 50 seeds on the drawn core gives sigma
+2.60 mV (run R8).
+
+| group | sigma at the output (mV) | share of the variance (%) |
+|---|---|---|
+| followers MA1, MA2, MB1, MB2 | 1.35 | 21.9 |
+| follower sources MPA, MPB | 0.42 | 2.1 |
+| FVF feedback MFA, MFB | 0.06 | 0.0 |
+| shifter sources MS1P, MS2P | 0.80 | 7.7 |
+| shifter resistors R1A, R1B, R2A, R2B | 0.41 | 2.1 |
+| shifter sinks MS1N, MS2N | 0.57 | 4.0 |
+| I_f sources MF1, MF2 | 0.27 | 0.9 |
+| shifter diodes MD1, MD2 | 0.43 | 2.2 |
+| controlled pairs ME1 to ME4 | 1.21 | 17.7 |
+| loads ML1 to ML4 | 1.73 | 36.3 |
+| cmfb_amp (both) | 0.00 | 0.0 |
+| out_buf | 0.64 | 5.0 |
+| of which in gm_obccp (xg1, xg2) | 2.37 | 67.8 |
+| of which in gm_dual (xg34) | 1.50 | 27.1 |
+| all | 2.87 | 100 |
+
+Device sigmas: MPA 0.68 mV, MA1 0.96 mV, MA2 0.96 mV, MFA 2.73 mV, MF1 0.96 mV, MD1 0.45 mV, MS1N 1.19 mV, MS1P 0.29 mV, R1A 282.62 ohm, ME1 0.88 mV, ML2 1.59 mV, MPB 0.68 mV, MB1 0.96 mV, MB2 0.96 mV, MFB 2.73 mV, MF2 0.96 mV, MD2 0.45 mV, MS2N 1.19 mV, MS2P 0.29 mV, R2A 282.62 ohm, ME2 0.88 mV, ML1 1.59 mV, R1B 282.62 ohm, R2B 282.62 ohm.

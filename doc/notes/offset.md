@@ -37,9 +37,10 @@ doc/cells/gm_obccp.md beside it):
 | 1 | loads 2/3 | not kept | the loads cannot source I0 at code 31, ss_cold: integrators 68 mV under vcm, trimscan's upward span -99 % |
 | 2 | loads 3/4, 2.4/5, 3/6 (diode following) | not kept | cmloop at ff_hot 52, 47, 39 deg |
 | 3 | ME 2.2/5, loads 3.6/2.4, diode 3.48/2.4 | 18.1 mV on the schematic (sigma 5.87 mV; linear 6.30 mV) | the drawn cmfb_amp's vcmc pole at 9.0 MHz at ff_hot, under its own 10 MHz row; loads undone |
-| 4 (present) | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
+| 4 | ME 2.2/5, loads 3/2, drawn cells extracted | 18.1 mV (run R5, sigma 5.67 mV); 20.5 mV in run R4, with one DAC unit fewer and so other mismatch draws on the cells (linear sigma 6.85 mV) | |
 | 5 (not kept) | the levers of runs S1 to S4 together, loads at eight or twelve times the area with cmfb_amp's currents as much, a 200 fF capacitor on fa and fb, larger shifter sinks (runs S6 to S12 below, schematic) | 12.6 mV (run S8, sigma 3.94 mV); 11.3 mV with every lever (run S11, sigma 3.56 mV) | at S11: dac_loop_pm 48.5 deg, hd3 -40.35 dBc at ff_hot, 0.667 mW at tt; common-mode oscillations near 70 and 186 MHz in some sizes and samples |
 | 6 (not kept) | G3 and G4 on one front end (gm_dual) with the S8 sizes (runs D1 to D4 below, schematic) | 8.3 mV (run D1, sigma 2.78 mV; linear sigma 2.84 mV) | hd3 -40.85 dBc at ff_hot with C1, C2 re-centred; 0.519 mW at tt; a new cell to draw |
+| 7 (present) | attempt 6 built: gm_dual in the macro, the S8 sizes with the shifter sources at W=96 L=15, ME as two W=1.2 units, CMFB capacitors 1.3 pF, pedestal 42, all three transconductor and CMFB cells drawn and extracted | 8.13 mV (run R8, sigma 2.60 mV, mean +0.34 mV); 9.21 mV in run R7 (pedestal 40) | 0.510 mW at tt; every other locked row met (README) |
 
 **Next.** The 12 mV row needs the loads' share cut about four times, which sizing cannot do
 against the CM loop. A larger dominant-pole capacitor in cmfb_amp would leave room for loads
@@ -228,3 +229,26 @@ drawn (C1 and C2 follow extraction) and the 220 MHz ringing. Then come gm_dual's
 layout, the resized gm_obccp and cmfb_amp drawn again, bias_sf and trim_dac resized, the
 model bench's sweeps of G3 and G4 taken from the dual cell, and the offset split extended
 to it.
+
+## Attempt 7: the dual cell built and drawn (runs R7, R8)
+
+Attempt 6 went into the cells: `xschem/gm_dual.sch`, gm_obccp, cmfb_amp, bias_sf and trim_dac
+at the S8 sizes, and the macro with one gm_dual in place of G3 and G4. The three rows that
+run D4 missed were closed first (the upward span by the shifter sources at W=96 L=15, the
+step under mismatch by the pedestal at 42 once the drawn core's law proved steeper, loop X's
+margin by 1.3 pF CMFB capacitors; design review RD-1 to RD-3), the cells were drawn, and C1
+and C2 were set on the drawn core (RD-5). The split of `gm_obccp_char.py --offset`, now over
+both transconductor cells, gave sigma 2.87 mV on the schematic before ME was split into
+units (run S13; loads 1.73, followers 1.35, controlled pairs 1.21 mV, gm_obccp's two
+instances 2.37 mV and the dual cell 1.50 mV; doc/cells/gm_dual.md has the table).
+
+- **R7.** The macro with gm_obccp, gm_dual and cmfb_amp extracted, pedestal 40: offset over
+  the 50 seeds sigma 2.96 mV, mean + 3 sigma 9.21 mV.
+- **R8.** The same with the pedestal at 42, C1 and C2 set again and the wire loads
+  re-estimated for the larger cells: mean +0.34 mV, sigma 2.60 mV, **mean + 3 sigma
+  +8.13 mV, mean - 3 sigma -7.45 mV, met** with 3.9 mV of room and under the 9.5 mV design
+  target.
+
+The two runs draw the same seeds on circuits that differ in the DAC's unit count and the
+capacitors, and their sigmas differ by 12 %, about what 50 draws allow.
+
