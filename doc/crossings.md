@@ -17,6 +17,9 @@ out of `signoff/` and out of CI. The drawn cells (gm_obccp, cmfb_amp) are their 
 netlists, the other three blocks their schematics. Each row uses the limit of the block's own
 row in `signoff/semlina.toml`, `signoff/cmfb_amp.toml` or the specification.
 
+The table below is run X2 on the earlier four-cell core; run X3 on the present dual-cell core
+follows it.
+
 Run X2: `signoff run benches/crossings.toml -j 2 --out build/crossings` at commit a3a8efc
 (trim DAC pedestal 40), SIGNOFF PASS, 9 of 9 rows met. Run X1, at commit b1c9789 with a
 pedestal of 38, also met all nine; its figures differ only in the trim rows (spans about 0.6 %

@@ -25,9 +25,16 @@ of the power row (at most 0.75 mW).
   206 um, 225 kOhm): I_ref = Vgs/RREF, about 2 uA, copied into viref by MPR/MP1 (L = 8).
   RREF is the same poly as the cells' shifter resistors, so R cancels from Vb = R I_DAC and
   the cutoff goes as K Vgs / C (doc/notes/rc-spread.md).
-- Replica: MRF1/MRF2, MRP, MRB copy one side of the cells' flipped voltage follower with its
-  input at vcm; MRS, RR, MRN, MRI, MRD copy its level shifter at the same DAC current; MRE
-  (1.5 times ME) carries 1.5 I0; MRL/MRM/MRT turn it into vtrk for the CMFB tails.
+- Replica: MRF1/MRF2 (W = 16, L = 2 each), MRP, MRB copy one side of the cells' flipped
+  voltage follower with its input at vcm; MRS (W = 96, L = 15), RRA and RRB (L = 61 each, in
+  parallel), MRN, MRI (W = 8, L = 16) and MRD (nfet_01v8 W = 14, L = 4) copy its level shifter
+  at the same DAC current, each at the cells' size; MRE (three nfet_01v8 units of W = 1.2,
+  L = 6, 1.5 times ME) carries 1.5 I0; MRL/MRM/MRT turn it into vtrk for the CMFB tails, whose
+  devices are eight times MRT so that they carry 12 I0.
+- CRF (MIM, 500 fF, 15.8 um square) from rf to vss damps the replica's follower loop. Without
+  it the loop oscillated near 220 MHz and rang both CM loops through vcm and vtrk
+  (doc/notes/cm-ringing.md); with it the replica peaks by 0.24 dB or less at every corner
+  (follower_peak, run R8).
 
 The cell makes no shifter bias of its own, because trim_dac drives vshp and vshn. There is no
 separate vbn port, since the ibias node is vbn.
@@ -37,7 +44,8 @@ separate vbn port, since the ibias node is vbn.
 Operating point of the macro from a ramped supply, code 16 (run C2:
 `python3 benches/cells/macro_op.py`):
 
-Run C2 at commit 87a81f9:
+Run C2 at commit 87a81f9, on the earlier four-cell core with the old replica sizes (not run
+again; the present currents are those of the README's rows):
 
 | quantity | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

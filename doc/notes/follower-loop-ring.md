@@ -28,3 +28,9 @@ L=4, though, the macro still oscillates near 70 MHz with 400 fF on fa (run S10),
 vcmx and vcmy swinging 17 and 32 mVpp and fa under 1 mV. So the cause given above is not
 the whole of it at that size. The cause is not found, and the followers stay at W=8 L=2.
 
+**Now.** The cells carry CFA and CFB (200 fF MIM on fa and fb) and bias_sf's replica CRF
+(500 fF on rf). The follower bench opens each loop inside the macro; on the drawn core the
+worst loop peaks 0.71 dB (gm_obccp at ff_hot, run R8), inside the follower_peak row's 0.82 dB
+(55 deg) but over its 0.28 dB design target, which 400 fF on fa and fb would meet
+(doc/notes/cm-ringing.md). The 70 MHz oscillation at W=16 L=4 (run S10) was bias_sf's undamped replica
+follower, not the cells' loops (runs F8, F9 in the same note).

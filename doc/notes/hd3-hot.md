@@ -36,3 +36,9 @@ binding row that fails.
 corners alone and leaves I0 at 27 C where it is. It needs a new self-biased reference in
 bias_sf with a start-up circuit and a start-up run at every corner, so it was not started in
 this change.
+
+**Later, with the dual cell.** Setting C2 on the drawn core so that tt trims to code 15 or 16
+lifted ff's code from 2 (on the schematic of run D2) to 7, and the pedestal of 42 lifts every
+code's I_DAC by two units, so ff_hot runs at a higher Vb: hd3 reads -43.5 dBc there on the
+drawn core (run R8), 3.5 dB inside the row. The reference shaped for temperature was not
+needed for the row; the stretch row's -46 dBc is still missed.
