@@ -6,7 +6,7 @@ set w_in 32.0;   set l_in 1.0
 set w_fix 8.0;   set l_fix 8.0
 set w_trk 8.0;   set l_trk 4.0
 set w_dio 23.2;  set l_dio 2.0
-set c_side 25.5
+set c_side 28.3
 
 # floorplan
 set row_gap 1.0
@@ -17,7 +17,7 @@ set x_xp -11.3
 set x_xn 11.3
 set x_t1 -6.4
 set x_t2 6.4
-set cap_x 28.6
+set cap_x 30.0
 set y_top 16.6
 set y_bot -26.8
 

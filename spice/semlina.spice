@@ -28,13 +28,14 @@ xbuf yp yn outp outn ibias vdd vss out_buf
 * C1 and C2 are set on the drawn core: C2 puts the trimmed code at tt near 16 (at the -3 dB
 * point of a Butterworth response the gain does not depend on C1 to first order), and C1 then
 * sets Q = 0.707 with the pairs' excess phase, which raises Q by about a tenth.  Each
-* cmfb_amp grounds its two nodes with 1.3 pF (its loop's dominant pole), 0.66 pF across the
-* pair, and the cells' drains and wires add to it; the floating parts are two anti-parallel
-* halves of cap_mim_m3_1 each, so that bottom-plate parasitics load both sides alike.
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3 MF=1 m=1
+* cmfb_amp grounds its two nodes with 1.6 pF (its loop's dominant pole), 0.8 pF across the
+* pair, and the cells' drains and wires add to it, so on X the floating part is small; each
+* is two anti-parallel halves of cap_mim_m3_1, so that bottom-plate parasitics load both
+* sides alike.
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 MF=1 m=1
 
 * wire loads between blocks
 * Estimates from the floorplan sketch in doc/floorplan.md: metal2 at 0.3 um with one

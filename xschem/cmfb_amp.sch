@@ -36,8 +36,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -220 0 1 {name=MD1 W=23.2 L=2 nf=1 mult=
 C {lab_pin.sym} -120 -220 0 0 {name=l_MD1_B sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -220 0 0 {name=MD2 W=23.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -220 0 1 {name=l_MD2_B sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -680 0 0 0 {name=CCP W=25.5 L=25.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 0 0 0 {name=CCN W=25.5 L=25.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -680 0 0 0 {name=CCP W=28.3 L=28.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 0 0 0 {name=CCN W=28.3 L=28.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N -800 -320 -480 -320 {lab=vdd}
 N -480 -320 -120 -320 {lab=vdd}
 N -120 -320 120 -320 {lab=vdd}
@@ -112,5 +112,5 @@ T {M5, M6: 4 uA fixed, W=8 L=8,} -420 320 0 0 0.2 0.2 {}
 T {keeps the loop alive at code 0} -420 340 0 0 0.2 0.2 {}
 T {M7, M8: 12 I0 from vtrk, W=8 L=4,} 60 320 0 0 0.2 0.2 {}
 T {eight times bias_sf MRT} 60 340 0 0 0.2 0.2 {}
-T {1.3 pF each: dominant pole, sized for} -800 60 0 0 0.2 0.2 {}
-T {loop X at ss_cold, code 31; semlina takes C/2 off C1, C2} -800 80 0 0 0.2 0.2 {}
+T {1.6 pF each: dominant pole, sized for} -800 60 0 0 0.2 0.2 {}
+T {loop X at ss_cold, code 31, low MIM; C/2 adds to C1, C2} -800 80 0 0 0.2 0.2 {}

@@ -177,7 +177,7 @@ must make the cutoff row fail, and `tests/faults/quad_unit_on_inp.patch` (one un
 input quad wired to the other input in the layout script) must make LVS fail.
 `tests/faults/trim_reset_code.patch` (the trim register's reset code written as 5'b00001)
 must make the logic_failures row fail. `tests/faults/c2_digits_swapped.patch` (one half of
-C2 in the macro drawn 23.5 um square instead of 25.3 um) must make the model_fc row fail.
+C2 in the macro drawn 26.4 um square instead of 24.6 um) must make the model_fc row fail.
 
 | Bench | File | What it measures |
 |---|---|---|

@@ -200,16 +200,9 @@ not a row.
 
 ## Planted fault
 
-`tests/faults/c2_digits_swapped.patch` draws one anti-parallel half of C2 in the macro 21.4 um
-square instead of 24.1 um, two digits swapped. The trim still finds a code (7 at tt instead
-of 12), so the cutoff row does not see the slip, but the transistors' cutoff at that code no
-longer matches the model, which keeps the design's C2: model_fc reads -8.45 % at tt (run on
-the patched tree with `signoff sim signoff/semlina.toml model --corner tt`; the clean tree
-reads -0.34 %). The `[[fault]]` `c2_digits_swapped` in `signoff/semlina.toml` expects
-`spec:model_fc` to fail.
-
-## CPU
-
-The model bench takes 159 s of CPU at tt, where the transistor transient alone is about
-120 s, and 37 to 55 s at the other corners (trim 6 AC runs, .op and AC, one sweep deck, the
-model runs under a second each).
+`tests/faults/c2_digits_swapped.patch` draws one anti-parallel half of C2 in the macro 26.4 um
+square instead of 24.6 um, two digits swapped. The trim still finds a code, so the cutoff row
+does not see the slip, but the transistors' cutoff at that code no longer matches the model,
+which keeps the design's C2. The `[[fault]]` `c2_digits_swapped` in `signoff/semlina.toml`
+expects `spec:model_fc` to fail; its result is in the sign-off run (README). On the earlier
+four-cell core the same slip (21.4 um for 24.1 um) read model_fc -8.45 % at tt.
