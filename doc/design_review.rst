@@ -319,8 +319,8 @@ Repairs of the dual-cell revision (RD-1 to RD-7)
    * - RD-3
      - cmfb_pm 53.6 deg on loop X at ss_cold and code 31 (run D4; E4 53.57 deg)
      - binding row missed
-     - CMFB capacitors from 1.0 to 1.3 pF (25.5 um square) on each sensed node (doc/notes/cmfb-phase-margin.md)
-     - E5 57.4 deg (1.2 pF), E6 59.3 deg (1.3 pF) on the schematic; R8 cmfb_pm 58.0 deg at ss_cold, code 31, on the drawn core
+     - CMFB capacitors from 1.0 to 1.3 pF on each sensed node, then to 1.6 pF (28.3 um square) when the crossing of ss at -40 C with low MIM read 53.98 deg (run X3); C1 and C2 set again (doc/notes/cmfb-phase-margin.md)
+     - E5 57.4 deg (1.2 pF), E6 59.3 deg (1.3 pF) on the schematic; R8 58.0 deg at ss_cold, code 31, on the drawn core (1.3 pF); X4 58.24 deg at the crossing (1.6 pF); R9 cmfb_pm at the four corners (README)
      - fixed, holds (design target 58 deg)
    * - RD-4
      - hd3 -40.85 dBc at ff_hot on the schematic (run D2), 0.85 dB from the row

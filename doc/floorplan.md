@@ -15,9 +15,9 @@ of `spice/semlina.spice`.
     |  gm_obccp    |  gm_obccp    |  gm_dual      |   99 x 130 (drawn)
     +--------------+--------------+---------------+
     +--------+---------------+----------------------+--------+---------+
-    | cmfb X | C1 2 x 8.8 um | C2 2 x 25.3 um       | cmfb Y | out_buf |
+    | cmfb X | C1 2 x 5.6 um | C2 2 x 24.6 um        | cmfb Y | out_buf |
     +--------+---------------+----------------------+--------+---------+
-     cmfb_amp 85 x 44 (drawn); inp, inn enter at the left (G1); outp, outn leave at the right
+     cmfb_amp 90 x 44 (drawn); inp, inn enter at the left (G1); outp, outn leave at the right
 ```
 
 A wire is metal2 at 0.3 um with one neighbour at minimum space: 0.15 fF/um from the kit's

@@ -19,9 +19,9 @@ Two nfet_01v8_lvt pairs, xp against vcm (M1, M2) and xn against vcm (M3, M4), W 
 1.5/23.2 = 0.065 of its current. The x-side drains go to vdd. A common mode above vcm takes
 current from the diode, vcmc rises and the loads give less: negative feedback with one
 high-impedance node (the integrating nodes); the diode node is low-impedance, so the loop has
-one dominant pole, set on purpose by CCP and CCN, 1.32 pF of MIM (25.5 um square) from each
+one dominant pole, set on purpose by CCP and CCN, 1.6 pF of MIM (28.3 um square) from each
 sensed node to vss. The floating C1 and C2 leave the common mode only parasitics, and the
-differential mode sees CCP and CCN as 0.66 pF in parallel with C1 or C2.
+differential mode sees CCP and CCN as 0.8 pF in parallel with C1 or C2.
 
 Each tail is 4 uA fixed (M5, M6 at vbn, W = 8, L = 8, 0.4 times the W/L of the 10 uA diode)
 plus 12 I0 from vtrk (M7, M8, W = 8, L = 4, eight times bias_sf's MRT, which carries the
@@ -34,9 +34,11 @@ the same W/L (3/2 became 8.4/5.6), which puts eight times the gate capacitance o
 device here therefore grew eight times in W (and the tails in current), so the diode's gm
 and the pairs' gm rise eight times too. The vcmc pole (gm of the diode over the gates on
 vcmc) and the loop gain through the loads stay where they were. The dominant-pole caps grew
-1.3 times (22.3 to 25.5 um square), which lifts loop X's phase margin at ss_cold and code 31
-from 53.6 deg (run D4, schematic, the dual cell with 1.0 pF caps) to about 58 deg on the
-schematic. The price is current: in its bench the cell draws 46.0 uA at tt (run L5), against
+from 1.0 to 1.6 pF (22.3 to 28.3 um square). At 1.3 pF loop X's margin at ss_cold and code 31
+went from 53.6 deg (run D4, schematic, the dual cell with 1.0 pF caps) to 58.0 deg on the
+drawn core (run R8), but the crossing of slow transistors at -40 C with low MIM capacitance
+read 53.98 deg (run X3), because the caps themselves were smaller there; at 1.6 pF it reads
+58.24 deg (run X4) (doc/notes/cmfb-phase-margin.md). The price is current: in its bench the cell draws 46.0 uA at tt (run L5), against
 the 10 uA budget above.
 
 ## What it measured
@@ -89,7 +91,7 @@ after the supply ramp (run R2, supply bench, core_cm), and the CMFB phase margin
 
 `layout/cmfb_amp.tcl` draws the cell in Magic with the kit's own device generators, and `make
 layout` runs it into `build/gds/cmfb_amp.gds` (picture: `doc/layout/cmfb_amp.png`, from
-`make layout-png`). The cell is 84.6 um by 43.8 um (3704 um2). The transistors sit in a
+`make layout-png`). The cell is 3949 um2 (run L7). The transistors sit in a
 column in the middle, with CCP on the left and CCN on the right. The fixed tails are the
 widest row, so they sit at the bottom and the caps stand on their guard ring.
 
@@ -118,8 +120,11 @@ reached on metal4 from the ends of the xp and xn lines. Their bottom plates drop
 short metal3 tabs onto the fixed-tail ring. The ring's metal1 covers only 90 % of each side,
 so the tabs must land inside that span, or the bottom plates float.
 
-Run L5: `make build/gds/cmfb_amp.gds` and `signoff run signoff/cmfb_amp.toml -j 2`, on top of
-commit 894ffd4 with the sizes above, end SIGNOFF PASS. DRC finds no violation in the kit's
+Run L7: `signoff run signoff/cmfb_amp.toml -j 3` at commit 3370ac4, with the caps at 28.3 um
+(placed 1.4 um further out so their inner edge stays where it was), ends SIGNOFF PASS with
+vcmc_bw 19.54 / 26.11 / 16.96 / 15.03 MHz at tt / ss_cold / ss_hot / ff_hot, the same as
+L5 within 0.01 MHz. Run L5: `make build/gds/cmfb_amp.gds` and `signoff run signoff/cmfb_amp.toml -j 2`, on top of
+commit 894ffd4 with 1.32 pF caps, ended SIGNOFF PASS. DRC finds no violation in the kit's
 KLayout deck or in Magic's full rules. LVS matches 12 devices and 8 ports. The extraction adds
 253.7 fF of wiring capacitance, of which 29.7 fF is on vcmc and 63 fF lies between each
 cap's top plate and vss.

@@ -16,4 +16,8 @@ them) and G3 and G4 on one front end, loop X at ss_cold and code 31 crossed at 1
 53.6 deg (run E4): the loop's gain rises with the code, as the loads' current does. The
 capacitors on each sensed node went from 1.0 to 1.2 pF (57.4 deg at 9.2 MHz, run E5) and
 then to 1.3 pF, W=L=25.5 um (59.3 deg, run E6); C1 and C2 were set again afterwards, since
-each capacitor adds half its value across its pair.
+each capacitor adds half its value across its pair. The crossings then showed the MIM corner against it: with slow transistors at
+-40 C and low MIM capacitance loop X read 53.98 deg at code 31 (run X3), since CCP and CCN
+shrink with the corner. At 1.6 pF (28.3 um square) it reads 58.24 deg there (run X4), and C1
+and C2 were set again for the larger share across each pair.
+
