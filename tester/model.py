@@ -341,6 +341,9 @@ class TranSettings:
     step: float = 5e-9
     settle: float = 20e-6
     periods: int = 10
+    # Gear-2 at a fixed step: the DFT needs a uniform step, and at 5 ns the cells' inner poles
+    # are stiff. The linear reference's floor bounds the method's own error; ringing is judged
+    # by the follower and cmloop rows and by the trapezoidal supply, offset and power decks.
     options: str = ".options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear maxord=2"
 
 
