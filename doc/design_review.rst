@@ -9,7 +9,7 @@ review of the model and register, V2-1 to V2-3 from the review of the dual-cell 
 this revision's own repairs (RD-1 to RD-7, R6-1 to R6-3). "Holds" means the named run was made
 and met its figure; "pending" gives the figure and corner and stands in ``signoff/pending``.
 Rows of the older tables name the runs of their time; the present figures are those of run
-R8 (README).
+R9, the clean-clone CI run at commit 3370ac4 (README).
 
 Runs: **R2** is ``signoff run signoff/semlina.toml`` at commit 87a81f9 (figures in the README, from its
 ``build/signoff/semlina/spec/table.md``); **C1** is ``python3 benches/cells/gm_obccp_char.py``
@@ -120,13 +120,13 @@ b1c9789. **X2** is ``make crossings`` at commit a3a8efc (doc/crossings.md).
      - binding row missed
      - a linear split by device group (``gm_obccp_char.py --offset``, doc/cells/gm_obccp.md): loads 47 %, followers and shifter sources 16 % each, controlled pair 11 %. ME went to 2.2/5. Larger loads cost the CM loop's second pole and smaller W/L its headroom, and six attempts are recorded in doc/notes/offset.md. The controlled pair and the followers alone take 3.53 of the 3.64 mV of sigma the row allows, and every lever at once would reach about 11.3 mV by the linear split (runs S1 to S5), which takes a new transconductor. Attempt 5 took them together on the schematic: 12.6 mV over the 50 seeds with the loads at eight times the area (run S8), 11.3 mV with every lever (run S11), which misses dac_loop_pm and leaves hd3 at ff_hot 0.35 dB from its limit at 0.667 mW, with common-mode ringing in some sizes (runs S10, S12; run D3 points to the trapezoidal method, not proven). Attempt 6 serves G3 and G4 from one front end (gm_dual): 8.3 mV on the schematic (run D1) but three other rows missed there (run D4), not drawn
      - R5 offset, 50 seeds on the extracted core: mean + 3 sigma +18.1 mV, mean - 3 sigma -15.9 mV (sigma 5.67 mV; run R4 at commit 6a9047b, with one DAC unit fewer and so other mismatch draws on the cells, gave 6.88 mV); the linear split at these sizes gives sigma 6.85 mV
-     - met by the dual-cell revision (V2 below): run R8 offset, 50 seeds on the drawn core, mean + 3 sigma +8.13 mV, mean - 3 sigma -7.45 mV
+     - met by the dual-cell revision (V2 below): run R9 offset, 50 seeds on the drawn core, mean + 3 sigma +8.13 mV, mean - 3 sigma -7.45 mV
    * - BR-2
      - HD3 -41.2 dBc at ff_hot, 1.2 dB from the row (R2)
      - thin margin on a binding row
      - ME 2.2/5 in slightly stronger inversion; the stronger-inversion lever costs offset, the other (a reference whose I R rises with temperature) needs a self-biased reference with start-up and was not started. Attempts in doc/notes/hd3-hot.md
      - R5 hd3 at every corner on the extracted core: -60.2 / -68.2 / -52.6 / -41.8 dBc at tt / ss_cold / ss_hot / ff_hot; noise 149.7 uVrms or less
-     - row met; the -43 dBc aim met in run R8 (-43.5 dBc at ff_hot, RD-4)
+     - row met; the -43 dBc aim met in run R9 (-44.1 dBc at ff_hot, RD-4)
    * - BR-3
      - cmloop measured at code 16 only
      - a loop at the trim extremes unchecked
@@ -258,8 +258,11 @@ G3 and G4 take their input from one front end, the cell gm_dual, so the front en
 leaves the output at DC (doc/notes/offset.md, attempts 6 and 7). A reviewer with no part in
 that change read it and reported three faults.
 
-Runs: **R8** is ``signoff run signoff/semlina.toml -j 8`` at commit 04647d2, with gm_obccp,
-gm_dual and cmfb_amp drawn and extracted in every instance (README). **E1** to **E18** are
+Runs: **R9** is ``bash .ci/run`` on a clean clone at commit 3370ac4 and **R8** is ``signoff run
+signoff/semlina.toml -j 8`` at commit 04647d2 (1.3 pF CMFB capacitors), both with gm_obccp,
+gm_dual and cmfb_amp drawn and extracted in every instance (README). **X3** and **X5** are
+``signoff run benches/crossings.toml`` before and after the 1.6 pF capacitors, **X4** its
+cmloop alone at ss_cold_rc_low (doc/crossings.md). **E1** to **E18** are
 ``signoff sim signoff/semlina.toml BENCH`` at one or two corners while the revision was built
 (doc/notes/, each named where it is used); **F1** to **F9** are the ringing runs of
 doc/notes/cm-ringing.md; **L3** to **L6** are the drawn cells' own sign-off runs.
@@ -277,19 +280,19 @@ doc/notes/cm-ringing.md; **L3** to **L6** are the drawn cells' own sign-off runs
      - bias_sf's replica follower (vtrk, both CMFB tails) was an undamped copy of the loop the cells needed damped; the unexplained common-mode ringing of runs D3, S10 and S12 tracked its size
      - a loop that oscillates feeds both CM loops
      - CRF, a MIM capacitor from rf to vss, 500 fF (15.8 um square), as CFA and CFB damp the cells' loops
-     - F3, F4 (D3's 220 MHz ring comes back without CRF, at the same frequency with the step halved) and F8, F9 (S10's 70 MHz oscillation likewise), so the ring was the circuit's, not the trapezoidal method's; F1, F2, F5 quiet with CRF; R8 follower_peak: the replica peaks 0.19 to 0.24 dB at the four corners
+     - F3, F4 (D3's 220 MHz ring comes back without CRF, at the same frequency with the step halved) and F8, F9 (S10's 70 MHz oscillation likewise), so the ring was the circuit's, not the trapezoidal method's; F1, F2, F5 quiet with CRF; R9 follower_peak: the replica peaks 0.19 to 0.24 dB at the four corners
      - fixed, holds
    * - V2-2
      - the pedestal cannot close both trim misses of the dual (span up 24.4 % at ss_cold, step under mismatch 2.05 %)
      - two binding rows missed
      - the shifter sources (and the vshp diode, MPC and MRS they mirror) at W=96 L=15, so that they stay saturated at code 31 with the core at 1.06 V (doc/notes/trim-span-shifter-headroom.md); the pedestal then moved to 42 for the drawn core's steeper law (RD-2)
-     - E3 24.53 % and E7 26.13 % at ss_cold on the schematic; the shifter sources' Vds at code 31 tabulated in doc/cells/gm_dual.md (run O2); R8 spans 26.5 % or more at every corner, trim_step_mismatch 1.915 %
+     - E3 24.53 % and E7 26.13 % at ss_cold on the schematic; the shifter sources' Vds at code 31 tabulated in doc/cells/gm_dual.md (run O2); R9 spans 26.5 % or more at every corner, trim_step_mismatch 1.909 %
      - fixed, holds
    * - V2-3
      - a 1 dB closed-loop peak is 53.6 deg, less margin than the loop rows' 55 deg
      - the follower row would pass a loop under the locked margin
      - the project's row follower_peak at 0.82 dB (55 deg), design target 0.28 dB (60 deg); benches/follower.py opens every follower loop inside a copy of the macro
-     - R8 follower_peak: 0.60 to 0.71 dB at the four corners on the drawn core (gm_obccp 0.71 dB at ff_hot)
+     - R9 follower_peak: 0.60 to 0.71 dB at the four corners on the drawn core (gm_obccp 0.71 dB at ff_hot)
      - row met; the 0.28 dB target missed by the drawn cells (RD-7)
 
 Repairs of the dual-cell revision (RD-1 to RD-7)
@@ -308,43 +311,43 @@ Repairs of the dual-cell revision (RD-1 to RD-7)
      - trim_span_up 24.4 % at ss_cold on the dual cell (run D4; E3 24.53 %)
      - binding row missed
      - as V2-2
-     - R8 trim_span_up 26.8 % at ss_cold, 26.9 % or more elsewhere
+     - R9 trim_span_up 26.9 % or more at every corner
      - fixed, holds
    * - RD-2
      - trim_step_mismatch 2.012 % on the drawn core with the pedestal at 40 (run R7); nominal step 1.98 % at ss_hot
      - binding row missed
      - the controlled pair drawn as W=1.2 units steepened the law (RD-6), and the spans had room, so the pedestal went to 42 units (doc/cells/trim_dac.md, note 7)
-     - E13 (19 of 20 seeds, 1.924 %); R8 trim_step_mismatch 1.915 % (mean 1.829 %, sigma 0.029 %), trim_step 1.90 % at ss_hot
-     - fixed, holds with 0.085 % of room
+     - E13 (19 of 20 seeds, 1.924 %); R9 trim_step_mismatch 1.909 % (mean 1.830 %, sigma 0.026 %), trim_step 1.91 % at ss_hot
+     - fixed, holds with 0.09 % of room
    * - RD-3
      - cmfb_pm 53.6 deg on loop X at ss_cold and code 31 (run D4; E4 53.57 deg)
      - binding row missed
      - CMFB capacitors from 1.0 to 1.3 pF on each sensed node, then to 1.6 pF (28.3 um square) when the crossing of ss at -40 C with low MIM read 53.98 deg (run X3); C1 and C2 set again (doc/notes/cmfb-phase-margin.md)
-     - E5 57.4 deg (1.2 pF), E6 59.3 deg (1.3 pF) on the schematic; R8 58.0 deg at ss_cold, code 31, on the drawn core (1.3 pF); X4 58.24 deg at the crossing (1.6 pF); R9 cmfb_pm at the four corners (README)
+     - E5 57.4 deg (1.2 pF), E6 59.3 deg (1.3 pF) on the schematic; R8 58.0 deg at ss_cold, code 31, on the drawn core (1.3 pF); X4 58.24 deg at the crossing (1.6 pF); R9 cmfb_pm 62.1 deg or more at the four corners; X5 at every crossing (doc/crossings.md)
      - fixed, holds (design target 58 deg)
    * - RD-4
      - hd3 -40.85 dBc at ff_hot on the schematic (run D2), 0.85 dB from the row
      - thin margin on a binding row
-     - C2 centres the trim at tt on the drawn core (code 15 to 16), which lifts ff's code from 2 to 7 and its Vb; the pedestal of 42 lifts every die's I_DAC; a reference shaped for temperature was not needed
-     - R8 hd3 -43.5 dBc at ff_hot, -57.0 dBc or lower elsewhere
-     - fixed, holds with 3.5 dB of room
+     - C2 centres the trim at tt on the drawn core (code 16), which lifts ff's code from 2 to 8 and its Vb; the pedestal of 42 lifts every die's I_DAC; a reference shaped for temperature was not needed
+     - R9 hd3 -44.1 dBc at ff_hot, -56.8 dBc or lower elsewhere
+     - fixed, holds with 4.1 dB of room
    * - RD-5
      - C1 and C2 set on the schematic left tt at code 24 and Q at 0.780 on the drawn core (run E11)
      - the trim off centre and Q 10 % high
-     - C2 set on the drawn core for the trim centre (at the -3 dB point of a Butterworth the gain does not depend on C1 to first order), then C1 for Q with the pairs' excess phase: C1 halves 8.8 um, C2 halves 25.3 um square; the cutoff bench prints Q
-     - E12 code 16, Q 0.714; R8 tt code 15, Q 0.716, and 0.715 to 0.717 at every corner
+     - C2 set on the drawn core for the trim centre (at the -3 dB point of a Butterworth the gain does not depend on C1 to first order), then C1 for Q with the pairs' excess phase: the cutoff bench prints Q
+     - E12 code 16, Q 0.714 (1.3 pF CMFB capacitors); E20 and R9 tt code 16, Q 0.708 at every corner (1.6 pF), C1 halves 5.6 um and C2 halves 24.6 um
      - fixed, holds
    * - RD-6
      - the controlled pair drawn as two W=1.2 units gave G 8.5 % under the schematic's single W=2.4 device (12.16 against 13.29 uS, run L3), which LVS cannot see
      - schematic and drawn core disagree
      - the schematic draws each ME as W=1.2 with mult=2 (bias_sf's replica MRE as three units) (doc/notes/me-narrow-units.md)
-     - L3, L4 LVS match with the new schematics; L6 G at code 16: 12.58 and 12.56 uS
+     - L3, L4 LVS match with the new schematics; R9 G at code 16: 12.58 and 12.56 uS
      - fixed
    * - RD-7
-     - the drawn cells' follower loops peak at 0.60 to 0.71 dB (R8), over the 0.28 dB design target
+     - the drawn cells' follower loops peak at 0.60 to 0.71 dB (R9), over the 0.28 dB design target
      - thin margin on a project row
      - 400 fF on fa and fb (14.1 um square) gives 0.24 dB or less at every corner on the schematic (doc/notes/cm-ringing.md, run V2); it needs gm_obccp and gm_dual redrawn and C1 set again
-     - R8 follower_peak 0.71 dB at ff_hot
+     - R9 follower_peak 0.71 dB at ff_hot
      - row met; the design target open (not in pending: it is not a row)
 
 Review of run R6 (R6-1 to R6-3)
@@ -374,6 +377,6 @@ Review of run R6 (R6-1 to R6-3)
    * - R6-3
      - README, datasheet and figures came from runs on the four-cell core
      - stale figures
-     - README and datasheet from run R8 on the drawn dual-cell core, each figure marked extracted or schematic; the plots, crossings and long model records that were not run again say so
+     - README and datasheet from run R9 on the drawn dual-cell core, each figure marked extracted or schematic; the plots, crossings and long model records that were not run again say so
      - README, doc/datasheet.md
-     - fixed for the rows; plots, crossings and long records not rerun
+     - fixed for the rows and the crossings (X5); plots and long records not rerun

@@ -42,94 +42,99 @@ trim register in SystemVerilog (doc/trim_reg.md) holds the trim word. The datash
 
 ## Results
 
-Run **R8** is `signoff run signoff/semlina.toml -j 8` at commit 04647d2 (16 minutes on 8
-cores). Its `spec/table.md` is copied here unchanged, and the per-corner table below comes
-from the same run's `spec/values.csv`. In R8 every instance of gm_obccp, gm_dual and cmfb_amp
-is its **extracted** netlist (Magic, capacitance), while bias_sf, trim_dac and out_buf are
-their **schematics** with the estimated wire loads. signoff marks a row "on the schematic"
-when any block in it is a schematic, so every analog row below reads so. Noise is a .noise
-estimate. R8 met every locked row but one and caught two of its three planted faults: the
-register's d_cosim check read 2 failures, because its 4 us windows were shorter than the
-settling of vshp, which now carries the gates of the larger shifter sources (about 110 pF).
-The bench's windows went to 12 us at commit a053464 (no circuit changed) and its run E18
-reads 0 failures and 0 unknown outputs; the trim_reset_code fault, which R8 could not judge
-while the row failed, runs in the CI run. Both stretch rows are missed and stand in
-`signoff/pending`.
+Run **R9** is the clean-clone CI run, `bash .ci/run` at commit 3370ac4 with an empty HOME
+(17.8 minutes on 8 cores for everything, of which `signoff run signoff/semlina.toml` took
+15). Its `spec/table.md` is copied here unchanged, and the per-corner table below comes from
+the same run's `spec/values.csv`. In R9 every instance of gm_obccp, gm_dual and cmfb_amp is
+its **extracted** netlist (Magic, capacitance), while bias_sf, trim_dac and out_buf are their
+**schematics** with the estimated wire loads. signoff marks a row "on the schematic" when any
+block in it is a schematic, so every analog row below reads so. Noise is a .noise estimate.
+R9 ends **SIGNOFF PASS** for the macro: every locked row and every row of the project's own
+met, all three planted faults of this configuration caught. The two stretch rows are missed;
+signoff notes them, and they stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HD3 of a 100 kHz tone at 200 mVppd differential output, at the trimmed code; drawn core extracted | at most -40 | -43.511 | dBc | ff_hot | -64.207 | -43.511 | met on the schematic |
-| stretch: HD3 of the same tone | at most -46 | -43.511 | dBc | ff_hot | -64.207 | -43.511 | missed on the schematic (stretch) |
-| -3 dB cutoff against 1.00 MHz; code chosen by the trim procedure at 1.8 V and 27 C for each process corner | at least -3, at most 3 | -2.0496 | % | ff_hot temp=27 vdd=1.62 | -2.0496 | 0.83991 | met on the schematic |
-| -3 dB cutoff against 1.00 MHz at typical, 1.8 V and 27 C, at the code the trim procedure chose | at least -3, at most 3 | -0.45601 | % | tt temp=27 vdd=1.8 | -0.45601 | -0.45601 | met on the schematic |
-| stretch: cutoff against 1.00 MHz over temperature, after the trim at 27 C | at least -10, at most 10 | 54.509 | % | ss_cold temp=-40 vdd=1.8 | -43.802 | 54.509 | missed on the schematic (stretch) |
-| 1 - fc(code 0)/fc(code 16) | at least 25 | 26.497 | % | ff_hot | 26.497 | 29.052 | met on the schematic |
-| fc(code 31)/fc(code 16) - 1 | at least 25 | 26.823 | % | ss_cold | 26.823 | 28.113 | met on the schematic |
-| largest step fc(c+1) - fc(c) between adjacent codes, as a share of fc(code 16) | at most 2 | 1.9046 | % | ss_hot | 1.7992 | 1.9046 | met on the schematic |
-| largest trim step as a share of fc(code 16), mean + 3 sigma over 20 fixed seeds | at most 2 | 1.9148 | % | tt, 3sigma of 20 samples | 1.7435 | 1.9148 | met on the schematic |
-| integrated differential output noise, 1 kHz to 2 MHz, at the trimmed code (.noise) | at most 250 | 140.19 | uVrms | ff_hot | 120.05 | 140.19 | met on the schematic |
-| phase margin of the common-mode feedback loop at each integrating node | at least 55 | 58.009 | deg | ss_cold | 58.009 | 66.093 | met on the schematic |
-| phase margin of the trim DAC's vshn copy loop, worst of codes 0, 16 and 31 | at least 55 | 70.859 | deg | ff_hot | 70.859 | 74.989 | met on the schematic |
-| output and integrator common modes within 10 mV of their final values after a 10 us supply ramp | at most 20 | 8.9304 | us | ss_hot | 5.6293 | 8.9304 | met on the schematic |
+| HD3 of a 100 kHz tone at 200 mVppd differential output, at the trimmed code; drawn core extracted | at most -40 | -44.126 | dBc | ff_hot | -69.395 | -44.126 | met on the schematic |
+| stretch: HD3 of the same tone | at most -46 | -44.126 | dBc | ff_hot | -69.395 | -44.126 | missed on the schematic (stretch) |
+| -3 dB cutoff against 1.00 MHz; code chosen by the trim procedure at 1.8 V and 27 C for each process corner | at least -3, at most 3 | 1.2762 | % | tt temp=27 vdd=1.98 | -1.2553 | 1.2762 | met on the schematic |
+| -3 dB cutoff against 1.00 MHz at typical, 1.8 V and 27 C, at the code the trim procedure chose | at least -3, at most 3 | 0.22076 | % | tt temp=27 vdd=1.8 | 0.22076 | 0.22076 | met on the schematic |
+| stretch: cutoff against 1.00 MHz over temperature, after the trim at 27 C | at least -10, at most 10 | 55.66 | % | tt temp=-40 vdd=1.8 | -43.322 | 55.66 | missed on the schematic (stretch) |
+| 1 - fc(code 0)/fc(code 16) | at least 25 | 26.497 | % | ff_hot | 26.497 | 29.058 | met on the schematic |
+| fc(code 31)/fc(code 16) - 1 | at least 25 | 26.858 | % | ss_cold | 26.858 | 28.109 | met on the schematic |
+| largest step fc(c+1) - fc(c) between adjacent codes, as a share of fc(code 16) | at most 2 | 1.9078 | % | ss_hot | 1.8029 | 1.9078 | met on the schematic |
+| largest trim step as a share of fc(code 16), mean + 3 sigma over 20 fixed seeds | at most 2 | 1.9094 | % | tt, 3sigma of 20 samples | 1.7513 | 1.9094 | met on the schematic |
+| integrated differential output noise, 1 kHz to 2 MHz, at the trimmed code (.noise) | at most 250 | 140.27 | uVrms | ff_hot | 119.91 | 140.27 | met on the schematic |
+| phase margin of the common-mode feedback loop at each integrating node | at least 55 | 62.069 | deg | ss_cold | 62.069 | 69.668 | met on the schematic |
+| phase margin of the trim DAC's vshn copy loop, worst of codes 0, 16 and 31 | at least 55 | 70.851 | deg | ff_hot | 70.851 | 74.982 | met on the schematic |
+| output and integrator common modes within 10 mV of their final values after a 10 us supply ramp | at most 20 | 8.9987 | us | ss_hot | 5.6786 | 8.9987 | met on the schematic |
 | output common mode into the 1 pF samplers | at least 0.3 | 0.39602 | V | ff_hot | 0.39602 | 0.56123 | met on the schematic |
-| differential output offset, mean and 3 sigma | at least -12, at most 12 | 8.1302 | mV | tt, 3sigma of 50 samples | -7.4542 | 8.1302 | met on the schematic |
+| differential output offset, mean and 3 sigma | at least -12, at most 12 | 8.1301 | mV | tt, 3sigma of 50 samples | -7.454 | 8.1301 | met on the schematic |
 | all supply current, the 10 uA bias included, times VDD | at most 0.75 | 0.5096 | mW | tt | 0.5096 | 0.5096 | met on the schematic |
-| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.56586 | % | tt | -0.56586 | -0.56586 | met on the schematic |
-| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | 1.1832 | dB | tt | 1.1832 | 1.1832 | met on the schematic |
-| failed checks of the trim register's self-checking bench | at most 0 | 2 |  | tt | 2 | 2 | missed on the schematic |
+| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.56596 | % | tt | -0.56596 | -0.56596 | met on the schematic |
+| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | 1.0028 | dB | tt | 1.0028 | 1.0028 | met on the schematic |
+| failed checks of the trim register's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst setup or hold slack of the routed register at the slow corner, 5 % derate | at least 0 | 1.7087 | ns | tt | 1.7087 | 1.7087 | met |
 | worst setup or hold slack of the routed register at the fast corner, 5 % derate | at least 0 | 0.3989 | ns | tt | 0.3989 | 0.3989 | met |
 | routing and DRC violations of the routed register | at most 0 | 0 |  | tt | 0 | 0 | met |
 | integrator common modes against vcm at the end of the supply ramp (worse of X and Y) | at least -50, at most 50 | 30.693 | mV | ss_hot | 5.8 | 30.693 | met on the schematic |
-| least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs | at least 0 | 6.3999 | % | tt | 6.3999 | 6.3999 | met on the schematic |
-| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.061036 | % | tt | 0.017169 | 0.061036 | met on the schematic |
-| worst closed-loop peak of the follower loops (gm_obccp, gm_dual, bias_sf's replica) in the macro at code 16 | at most 0.82 | 0.71408 | dB | ff_hot | 0.60377 | 0.71408 | met on the schematic |
+| least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs | at least 0 | 5.1269 | % | tt | 5.1269 | 5.1269 | met on the schematic |
+| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.05965 | % | tt | 0.015494 | 0.05965 | met on the schematic |
+| worst closed-loop peak of the follower loops (gm_obccp, gm_dual, bias_sf's replica) in the macro at code 16 | at most 0.82 | 0.7138 | dB | ff_hot | 0.60361 | 0.7138 | met on the schematic |
 
 Offset (tt, 50 seeds, code 16): mean +0.34 mV, sigma 2.60 mV, so mean + 3 sigma = +8.13 mV
 and mean - 3 sigma = -7.45 mV against +-12 mV. Largest trim step over 20 seeds at tt: mean
-1.829 %, sigma 0.029 %, mean + 3 sigma 1.915 % against 2 %. Power at tt, code 16:
+1.830 %, sigma 0.026 %, mean + 3 sigma 1.909 % against 2 %. Power at tt, code 16:
 0.510 mW. Untrimmed spread with res and cap at independent extremes (rc_spread): every die
-brackets 1.00 MHz, least margin 6.4 %.
+brackets 1.00 MHz, least margin 5.1 %.
 
-Per corner (R8, drawn cells extracted):
+Per corner (R9, drawn cells extracted):
 
 | Figure (row) | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| HD3 at 200 mVppd, 100 kHz, trimmed (hd3), dBc | -63.8 | -57.0 | -64.2 | -43.5 | <= -40 (stretch -46) |
-| cutoff error at 1.62 V after the trim (cutoff), % | -1.73 | -1.64 | -1.64 | -2.05 | +-3 |
-| cutoff error at 1.98 V after the trim (cutoff), % | +0.60 | +0.84 | +0.84 | +0.19 | +-3 |
-| Q of the trimmed response at 1.62 V (cutoff bench) | 0.716 | 0.717 | 0.717 | 0.715 | 0.707 +- 5 % (design) |
-| cutoff drift at -40 C, 1.8 V (drift, stretch), % | +54.4 | +54.5 | +54.5 | +53.9 | +-10 |
-| cutoff drift at 125 C, 1.8 V (drift, stretch), % | -43.0 | -41.8 | -41.8 | -43.8 | +-10 |
+| HD3 at 200 mVppd, 100 kHz, trimmed (hd3), dBc | -62.5 | -56.8 | -69.4 | -44.1 | <= -40 (stretch -46) |
+| cutoff error at 1.62 V after the trim (cutoff), % | -1.06 | -1.26 | -1.26 | -1.11 | +-3 |
+| cutoff error at 1.98 V after the trim (cutoff), % | +1.28 | +1.23 | +1.23 | +1.15 | +-3 |
+| Q of the trimmed response at 1.62 V (cutoff bench) | 0.708 | 0.708 | 0.708 | 0.708 | 0.707 +- 5 % (design) |
+| cutoff drift at -40 C, 1.8 V (drift, stretch), % | +55.7 | +55.3 | +55.3 | +55.6 | +-10 |
+| cutoff drift at 125 C, 1.8 V (drift, stretch), % | -42.7 | -41.5 | -41.5 | -43.3 | +-10 |
 | trim span down (trim_span_down), % | 27.9 | 29.1 | 27.6 | 26.5 | >= 25 |
-| trim span up (trim_span_up), % | 26.9 | 26.8 | 28.1 | 27.1 | >= 25 |
-| largest trim step (trim_step), % | 1.80 | 1.83 | 1.90 | 1.84 | <= 2 |
-| output noise 1 kHz to 2 MHz, .noise estimate (noise), uVrms | 128.0 | 120.1 | 139.3 | 140.2 | <= 250 |
-| CMFB phase margin, worst loop and code (cmfb_pm), deg | 58.5 | 58.0 | 66.1 | 61.6 | >= 55 |
+| trim span up (trim_span_up), % | 26.9 | 26.9 | 28.1 | 27.1 | >= 25 |
+| largest trim step (trim_step), % | 1.80 | 1.83 | 1.91 | 1.83 | <= 2 |
+| output noise 1 kHz to 2 MHz, .noise estimate (noise), uVrms | 128.0 | 119.9 | 139.3 | 140.3 | <= 250 |
+| CMFB phase margin, worst loop and code (cmfb_pm), deg | 62.9 | 62.1 | 69.7 | 65.7 | >= 55 |
 | trim DAC vshn loop phase margin, worst code (dac_loop_pm), deg | 73.2 | 75.0 | 72.5 | 70.9 | >= 55 |
-| CM settling after the supply ramp (cm_settle), us | 5.63 | 7.18 | 8.93 | 6.20 | <= 20 |
+| CM settling after the supply ramp (cm_settle), us | 5.68 | 7.19 | 9.00 | 6.25 | <= 20 |
 | output common mode (out_cm), V | 0.484 | 0.561 | 0.439 | 0.396 | >= 0.3 |
 | integrator CM against vcm (core_cm, own row), mV | +10.4 | +5.8 | +30.7 | +26.4 | +-50 |
 | follower loops' worst closed-loop peak (follower_peak, own row), dB | 0.66 | 0.65 | 0.60 | 0.71 | <= 0.82 (design 0.28) |
-| of which gm_obccp / gm_dual / bias_sf's replica, dB | 0.66 / 0.61 / 0.24 | 0.65 / 0.55 / 0.19 | 0.60 / 0.58 / 0.22 | 0.71 / 0.68 / 0.24 | |
-| model's cubic fit residual (model_fit, own row), % | 0.061 | 0.017 | 0.034 | 0.042 | <= 0.15 |
-| cells' share of HD3, from their cubic fits (hd3 bench), dBc | -63.5 | -60.3 | -62.8 | -41.7 | |
-| buffer's share of HD3 (hd3 bench), dBc | -111.3 | -121.2 | -97.1 | -92.7 | |
-| trimmed code (trim procedure at the process, 1.8 V, 27 C) | 15 | 24 | 24 | 7 | |
+| of which gm_obccp / gm_dual / bias_sf's replica, dB | 0.66 / 0.61 / 0.24 | 0.65 / 0.55 / 0.19 | 0.60 / 0.57 / 0.22 | 0.71 / 0.68 / 0.24 | |
+| model's cubic fit residual (model_fit, own row), % | 0.060 | 0.015 | 0.035 | 0.037 | <= 0.15 |
+| cells' share of HD3, from their cubic fits (hd3 bench), dBc | -62.4 | -60.0 | -65.7 | -42.2 | |
+| buffer's share of HD3 (hd3 bench), dBc | -111.3 | -121.1 | -96.9 | -92.5 | |
+| trimmed code (trim procedure at the process, 1.8 V, 27 C) | 16 | 25 | 25 | 8 | |
 
-The drawn cells, each on its own (both at commit a053464, run L6):
+Run **R8** (`signoff run signoff/semlina.toml -j 8` at commit 04647d2) had the CMFB
+capacitors at 1.3 pF and the register bench's d_cosim windows at 4 us. It met every other
+locked row (cmfb_pm 58.0 deg at ss_cold, hd3 -43.5 dBc at ff_hot), and its d_cosim check read
+2 failures because vshp, which now carries the gates of the larger shifter sources (about
+110 pF), had not settled; the windows are 12 us since commit a053464. The crossing of ss at
+-40 C with low MIM then read 53.98 deg for loop X, which the 1.6 pF capacitors of R9 mended
+(doc/crossings.md).
 
-| Cell | Run | DRC (KLayout deck, Magic) | LVS | Wiring C | Area | Own row |
+The drawn cells, each on its own (in run R9):
+
+| Cell | Config | DRC (KLayout deck, Magic) | LVS | Wiring C | Area | Own row |
 |---|---|---|---|---|---|---|
-| gm_obccp | `signoff run signoff/gm_obccp.toml` | 0, 0 | match | 1268 fF | 12038 um2 | G at code 16, tt: 12.58 uS (9.9 to 17.6); planted LVS fault caught |
-| gm_dual | `signoff run signoff/gm_dual.toml` | 0, 0 | match | 1364 fF | 12816 um2 | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
-| cmfb_amp | `signoff run signoff/cmfb_amp.toml` | 0, 0 | match | 254 fF | 3704 um2 | vcmc bandwidth, worst 15.0 MHz at ff_hot (>= 10) |
+| gm_obccp | `signoff/gm_obccp.toml` | 0, 0 | match | 1268 fF | 12038 um2 | G at code 16, tt: 12.58 uS (9.9 to 17.6); planted LVS fault caught |
+| gm_dual | `signoff/gm_dual.toml` | 0, 0 | match | 1364 fF | 12816 um2 | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
+| cmfb_amp | `signoff/cmfb_amp.toml` | 0, 0 | match | 254 fF (run L5, 1.32 pF caps) | 3949 um2 | vcmc bandwidth, worst 15.0 MHz at ff_hot (>= 10) |
 
-The crossings of the specification's ranges (run X2, doc/crossings.md) were run on the
-earlier four-cell core and were not run again on this one.
+Each ends SIGNOFF PASS. The crossings of the specification's ranges (doc/crossings.md) were
+run again on this core (run X5).
 
-In R8 the model rows read model_fc -0.57 % and model_hd3 +1.18 dB at tt (limits +-2 % and
+In R9 the model rows read model_fc -0.57 % and model_hd3 +1.00 dB at tt (limits +-2 % and
 +-3 dB). The model's long records (run M1S, doc/model.md) and the datasheet's plots are from
 the earlier four-cell core and were not run again.
 
@@ -210,8 +215,8 @@ Built: the six leaf cells and the macro on transistors; gm_obccp, gm_dual and cm
 LVS-clean and extracted into every instance; every transistor row's bench at every corner;
 the trim procedure and its tests; the Verilog-A model and its rows; and the trim register
 `rtl/trim_reg.sv` with its bench and routed flow (doc/trim_reg.md). Every locked row is met
-on the drawn core (run R8, the logic rows at run E18). Open, in `signoff/pending`: the two
-stretch rows (drift and hd3_stretch). bias_sf, trim_dac and out_buf are not drawn yet. The
+on the drawn core and the macro ends SIGNOFF PASS (run R9). Open, in `signoff/pending`: the
+two stretch rows (drift and hd3_stretch). bias_sf, trim_dac and out_buf are not drawn yet. The
 follower loops of the two drawn transconductors peak at up to 0.71 dB, inside the 0.82 dB row
 but over the 0.28 dB design target; 400 fF on fa and fb would meet it (doc/notes/cm-ringing.md)
 and needs both cells redrawn. The trim DAC departs from a plain binary-weighted DAC: its upper

@@ -38,8 +38,8 @@ chip's logic. It loads on a clock edge while `trim_we` is high and resets to cod
 
 With four equal transconductances G, w0 = G / sqrt(C1 C2) and Q = sqrt(C1 / C2), so Q is set
 by a capacitor ratio and the trim moves only w0. The pairs' excess phase raises Q by about a
-tenth, so C1 is set on the drawn core for Q = 0.707 with it included (0.715 to 0.717 at every
-corner, run R8). G is proportional to the shifters' overdrive, which is R I_DAC, so the
+tenth, so C1 is set on the drawn core for Q = 0.707 with it included (0.708 at every corner,
+run R9). G is proportional to the shifters' overdrive, which is R I_DAC, so the
 cutoff is close to linear in the trim code: each LSB moves it by about 1.8 % of its mid-scale
 value.
 
@@ -62,9 +62,8 @@ supply and temperature.
 
 ## Electrical characteristics
 
-Figures come from run **R8**, `signoff run signoff/semlina.toml -j 8` at commit 04647d2, and
-the register's logic rows from run E18 at commit a053464 (the logic bench with longer d_cosim
-windows, no circuit changed). The marks say what each figure was measured on:
+Figures come from run **R9**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
+on every configuration) at commit 3370ac4. The marks say what each figure was measured on:
 
 - **X**: the macro on transistors with the drawn core extracted (every gm_obccp, gm_dual and
   cmfb_amp is its extracted netlist; bias_sf, trim_dac and out_buf are schematics with
@@ -79,31 +78,31 @@ row is measured at the corner's supply and temperature.
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | Limit | Unit | Mark |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed code | trim at 1.8 V, 27 C | 15 | 24 | 24 | 7 | | | X |
-| Cutoff error | 1.8 V, 27 C | -0.46 | | | | +-3 | % | X |
-| Cutoff error | 1.62 V, 27 C | -1.73 | -1.64 | -1.64 | -2.05 | +-3 | % | X |
-| Cutoff error | 1.98 V, 27 C | +0.60 | +0.84 | +0.84 | +0.19 | +-3 | % | X |
-| Q of the response | 1.62 V, 27 C | 0.716 | 0.717 | 0.717 | 0.715 | 0.707 +- 5 % (design) | | X |
-| Cutoff drift (stretch) | -40 C, 1.8 V | +54.4 | +54.5 | +54.5 | +53.9 | +-10 | % | X |
-| Cutoff drift (stretch) | 125 C, 1.8 V | -43.0 | -41.8 | -41.8 | -43.8 | +-10 | % | X |
+| Trimmed code | trim at 1.8 V, 27 C | 16 | 25 | 25 | 8 | | | X |
+| Cutoff error | 1.8 V, 27 C | +0.22 | | | | +-3 | % | X |
+| Cutoff error | 1.62 V, 27 C | -1.06 | -1.26 | -1.26 | -1.11 | +-3 | % | X |
+| Cutoff error | 1.98 V, 27 C | +1.28 | +1.23 | +1.23 | +1.15 | +-3 | % | X |
+| Q of the response | 1.62 V, 27 C | 0.708 | 0.708 | 0.708 | 0.708 | 0.707 +- 5 % (design) | | X |
+| Cutoff drift (stretch) | -40 C, 1.8 V | +55.7 | +55.3 | +55.3 | +55.6 | +-10 | % | X |
+| Cutoff drift (stretch) | 125 C, 1.8 V | -42.7 | -41.5 | -41.5 | -43.3 | +-10 | % | X |
 | Trim span down, 1 - fc(0)/fc(16) | | 27.9 | 29.1 | 27.6 | 26.5 | >= 25 | % | X |
-| Trim span up, fc(31)/fc(16) - 1 | | 26.9 | 26.8 | 28.1 | 27.1 | >= 25 | % | X |
-| Largest trim step | | 1.80 | 1.83 | 1.90 | 1.84 | <= 2 | % | X |
-| Largest trim step, mean + 3 sigma | 20 seeds | 1.915 | | | | <= 2 | % | X |
-| HD3 | 100 kHz, 200 mVppd out | -63.8 | -57.0 | -64.2 | -43.5 | <= -40 (stretch -46) | dBc | X |
-| Output noise | 1 kHz to 2 MHz | 128.0 | 120.1 | 139.3 | 140.2 | <= 250 | uVrms | N |
-| CMFB phase margin | worst loop, codes 0, 16, 31 | 58.5 | 58.0 | 66.1 | 61.6 | >= 55 | deg | X |
+| Trim span up, fc(31)/fc(16) - 1 | | 26.9 | 26.9 | 28.1 | 27.1 | >= 25 | % | X |
+| Largest trim step | | 1.80 | 1.83 | 1.91 | 1.83 | <= 2 | % | X |
+| Largest trim step, mean + 3 sigma | 20 seeds | 1.909 | | | | <= 2 | % | X |
+| HD3 | 100 kHz, 200 mVppd out | -62.5 | -56.8 | -69.4 | -44.1 | <= -40 (stretch -46) | dBc | X |
+| Output noise | 1 kHz to 2 MHz | 128.0 | 119.9 | 139.3 | 140.3 | <= 250 | uVrms | N |
+| CMFB phase margin | worst loop, codes 0, 16, 31 | 62.9 | 62.1 | 69.7 | 65.7 | >= 55 | deg | X |
 | DAC copy-loop phase margin | worst of codes 0, 16, 31 | 73.2 | 75.0 | 72.5 | 70.9 | >= 55 | deg | X |
 | Follower loops, worst closed-loop peak | code 16 | 0.66 | 0.65 | 0.60 | 0.71 | <= 0.82 (project) | dB | X |
-| Common-mode settling | 10 us supply ramp, to 10 mV | 5.63 | 7.18 | 8.93 | 6.20 | <= 20 | us | X |
+| Common-mode settling | 10 us supply ramp, to 10 mV | 5.68 | 7.19 | 9.00 | 6.25 | <= 20 | us | X |
 | Output common mode | into 1 pF | 0.484 | 0.561 | 0.439 | 0.396 | >= 0.3 | V | X |
 | Integrator common mode against vcm | end of the supply ramp | +10.4 | +5.8 | +30.7 | +26.4 | +-50 (project) | mV | X |
 | Output offset, mean + 3 sigma | code 16, 50 seeds | +8.13 (-7.45 at mean - 3 sigma) | | | | +-12 | mV | X |
 | Power | code 16, 10 uA bias included | 0.510 | | | | <= 0.75 | mW | X |
-| Untrimmed spread, least margin | 3 processes x 9 R/C pairs | 6.4 | | | | >= 0 (project) | % | X |
-| Model cutoff against transistors | trimmed code | -0.57 | -0.14 | -0.67 | -0.44 | +-2 (tt) | % | M |
-| Model HD3 against transistors | 100 kHz, 200 mVppd | +1.18 | | | | +-3 (tt) | dB | M |
-| Model fit residual | G1's peak input | 0.061 | 0.017 | 0.034 | 0.042 | <= 0.15 (project) | % | M |
+| Untrimmed spread, least margin | 3 processes x 9 R/C pairs | 5.1 | | | | >= 0 (project) | % | X |
+| Model cutoff against transistors | trimmed code | -0.57 | -0.14 | -0.67 | -0.46 | +-2 (tt) | % | M |
+| Model HD3 against transistors | 100 kHz, 200 mVppd | +1.00 | | | | +-3 (tt) | dB | M |
+| Model fit residual | G1's peak input | 0.060 | 0.015 | 0.035 | 0.037 | <= 0.15 (project) | % | M |
 | Register testbench failures | 7 dies, d_cosim on the macro | 0 | | | | 0 | | L |
 | Register outputs x or z after reset | Icarus | 0 | | | | 0 | | L |
 | Register worst slack, slow corner | 50 ns clock, 5 % derate | 1.71 (hold) | | | | >= 0 | ns | L |
@@ -138,22 +137,23 @@ looks for the code where their ratio is -3.01 dB. A higher code gives a higher c
    off that no code could reach 1 MHz (for example one with a swapped feedback sign).
 
 `tester/trim.py` implements these steps, and every bench that trims logs them. Here is the
-log of the typical die on the drawn core (run R8, cutoff bench at tt):
+log of the typical die on the drawn core (run R9, cutoff bench at tt):
 
 ```
 # step code  g_ref_dB  g_test_dB  ratio_dB  decision
-   1    16    -0.113     -3.036    -2.923  at or above target: clear bit 4 -> 0
-   2     8    -0.108     -4.141    -4.033  below target: keep bit 3 (code must rise) -> 8
-   3    12    -0.110     -3.537    -3.427  below target: keep bit 2 (code must rise) -> 12
-   4    14    -0.111     -3.275    -3.163  below target: keep bit 1 (code must rise) -> 14
-   5    15    -0.112     -3.152    -3.040  below target: keep bit 0 (code must rise) -> 15
-compare code 15 (-3.040 dB, 0.030 dB off) with code 16 (-2.923 dB, 0.087 dB off): keep 15
-FINAL code 15 ratio -3.040 dB after 5 measurements
+   1    16    -0.113     -3.109    -2.996  at or above target: clear bit 4 -> 0
+   2     8    -0.108     -4.198    -4.089  below target: keep bit 3 (code must rise) -> 8
+   3    12    -0.110     -3.603    -3.493  below target: keep bit 2 (code must rise) -> 12
+   4    14    -0.111     -3.344    -3.233  below target: keep bit 1 (code must rise) -> 14
+   5    15    -0.112     -3.224    -3.112  below target: keep bit 0 (code must rise) -> 15
+compare code 15 (-3.112 dB, 0.102 dB off) with code 16 (-2.996 dB, 0.014 dB off): keep 16
+FINAL code 16 ratio -2.996 dB after 5 measurements
 ```
 
-Code 15 is then loaded and read back. The search on the trim register itself, including
-the two dies of MR-5 and both out-of-range ends, is checked by the register's testbench
-(doc/trim_reg.md).
+Code 16 is then loaded and read back; here the search's last trial (15) is not the chosen
+code, which is why the write-back matters (MR-5). The search on the trim register itself,
+including the two dies of MR-5 and both out-of-range ends, is checked by the register's
+testbench (doc/trim_reg.md).
 
 ## Plots
 
@@ -187,14 +187,14 @@ fifth-order cards refitted at each amplitude, doc/model.md).
 `model/obccp.va` and `model/out_buf.va` stand in for the transconductors and the buffer, with
 every parameter fitted from block sweeps at the macro's own operating point at the trimmed
 code of each corner (doc/model.md). Each pair of the dual cell (G3, G4) has its own card,
-fitted from the dual cell's own sweeps. Against the transistors at the same code (run R8):
+fitted from the dual cell's own sweeps. Against the transistors at the same code (run R9):
 
 | Corner | Code | Cutoff, model against transistors | HD3 of the model |
 |---|---|---|---|
-| tt | 15 | -0.57 % (row: within 2 %) | -62.65 against -63.84 dBc, +1.18 dB (row: within 3 dB) |
-| ss_cold | 24 | -0.14 % | -58.66 dBc (transistors -57.02 dBc in the hd3 bench) |
-| ss_hot | 24 | -0.67 % | -63.30 dBc (transistors -64.21 dBc) |
-| ff_hot | 7 | -0.44 % | -43.27 dBc (transistors -43.51 dBc) |
+| tt | 16 | -0.57 % (row: within 2 %) | -61.54 against -62.54 dBc, +1.00 dB (row: within 3 dB) |
+| ss_cold | 25 | -0.14 % | -58.42 dBc (transistors -56.80 dBc in the hd3 bench) |
+| ss_hot | 25 | -0.67 % | -66.31 dBc (transistors -69.40 dBc) |
+| ff_hot | 8 | -0.46 % | -43.84 dBc (transistors -44.13 dBc) |
 
 The model's long records (run M1S on the earlier four-cell core, `make model-sweeps`, not run
 again) give HD3 and HD5 from 50 to
@@ -207,13 +207,13 @@ HD3 at 200 mVppd reaches -38.6 dBc for a 200 kHz tone, above the -40 dBc that ho
 
 The two transconductor cells and the common-mode amplifier are drawn in Magic (`layout/`)
 and signed off on their own, DRC-clean in the kit's KLayout deck and in Magic's full rules
-and LVS-clean (run L6). Every instance of them in the macro simulates its extracted netlist.
+and LVS-clean (run R9). Every instance of them in the macro simulates its extracted netlist.
 
 | Cell | Size | Wiring capacitance | Own row |
 |---|---|---|---|
 | gm_obccp | 98.3 x 122.5 um (12038 um2) | 1268 fF | G at code 16, tt: 12.58 uS (9.9 to 17.6) |
 | gm_dual | 99.0 x 129.5 um (12816 um2) | 1364 fF | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
-| cmfb_amp | 84.6 x 43.8 um (3704 um2) | 254 fF | vcmc bandwidth 15.0 MHz at ff_hot (at least 10) |
+| cmfb_amp | 3949 um2 | 254 fF (with 1.32 pF caps, run L5) | vcmc bandwidth 15.0 MHz at ff_hot (at least 10) |
 
 ![gm_obccp](layout/gm_obccp.png)
 
@@ -228,9 +228,7 @@ wire loads estimated from the floorplan sketch in doc/floorplan.md.
 
 | Run | What was run | Tree |
 |---|---|---|
-| R8 | `signoff run signoff/semlina.toml -j 8`: every row at every corner, the planted faults | commit 04647d2 |
-| E18 | `signoff sim signoff/semlina.toml logic` (the register's rows) | commit a053464 |
-| L6 | `signoff run` on `signoff/gm_obccp.toml`, `signoff/gm_dual.toml` and `signoff/cmfb_amp.toml` | commit a053464 |
+| R9 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit 3370ac4 |
 | P1 | `signoff sim signoff/semlina.toml noise offset --corner tt`, then `tools/plots.py`, on the earlier four-cell core | commit 113c669 |
 | M1S | `make model-sweeps` on the earlier four-cell core (doc/model.md) | the circuits of commit ce6fc5e |
 | F1 | `signoff sim signoff/semlina.toml flow` (doc/trim_reg.md) | the register of commit ce6fc5e (unchanged since) |
