@@ -13,12 +13,34 @@ bench runs once at the crossings that the specification's ranges also allow.
 | ss_hot_rc_low | ss | 1.62 | 125 | low |
 
 `make crossings` runs `signoff run benches/crossings.toml` into `build/crossings`. It is kept
-out of `signoff/` and out of CI. The drawn cells (gm_obccp, cmfb_amp) are their extracted
-netlists, the other three blocks their schematics. Each row uses the limit of the block's own
+out of `signoff/` and out of CI. The drawn cells (gm_obccp, gm_dual, cmfb_amp) are their
+extracted netlists, the other three blocks their schematics. Each row uses the limit of the block's own
 row in `signoff/semlina.toml`, `signoff/cmfb_amp.toml` or the specification.
 
-The table below is run X2 on the earlier four-cell core; run X3 on the present dual-cell core
-follows it.
+Run X5: `signoff run benches/crossings.toml -j 6 --out build/crossings` at commit 3370ac4, on
+the present core (gm_obccp, gm_dual and cmfb_amp extracted), SIGNOFF PASS, 9 of 9 rows met.
+
+| Block (bench) | Figure | Limit | ss_cold_rc_typ | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low | ss_hot_rc_low | Holds |
+|---|---|---|---|---|---|---|---|---|
+| cmfb_amp (cmfb_gain) | vcmc bandwidth (MHz) | >= 10 | 26.1 | **15.0** | 15.0 | 26.1 | 17.0 | yes |
+| trim_dac (dacloop) | vshn loop phase margin, worst code (deg) | >= 55 | 75.0 | 71.1 | **70.8** | 75.0 | 72.5 | yes |
+| bias_sf and the loops (supply) | common modes settled after the ramp (us) | <= 20 | 6.31 | 7.55 | **8.37** | 5.35 | 6.70 | yes |
+| out_buf (supply) | output common mode (V) | >= 0.3 | 0.562 | **0.389** | 0.394 | 0.562 | 0.440 | yes |
+| integrators (supply) | common mode against vcm (mV) | within +-50 | 6.1 | 23.7 | 24.4 | 6.5 | **32.4** | yes |
+| trim_dac and the cells (trimscan) | span down (%) | >= 25 | 29.2 | **26.5** | 26.6 | 29.2 | 27.6 | yes |
+| | span up (%) | >= 25 | 26.7 | 27.2 | 27.0 | **26.3** | 28.3 | yes |
+| | largest step (%) | <= 2 | 1.84 | 1.85 | 1.83 | 1.84 | **1.92** | yes |
+| CM loops (cmloop) | phase margin, worst of codes 0, 16, 31 (deg) | >= 55 | 60.2 | 67.8 | 69.2 | **58.2** | 66.3 | yes |
+
+Run X3, the same at commit 22594b5 with the CMFB capacitors at 1.3 pF, missed
+one row: loop X at ss_cold_rc_low read 53.98 deg at code 31, because the capacitors that set
+its dominant pole are smallest at the low MIM corner. The capacitors went to 1.6 pF and the
+crossing reads 58.24 deg (run X4, cmloop alone, then X5); C1 and C2 were set again
+(doc/notes/cmfb-phase-margin.md). So no case was added to `signoff/semlina.toml` and none is
+pending. The cutoff, HD3 and noise benches were not run at the crossings, for the reason
+given under X2.
+
+The table below is run X2 on the earlier four-cell core.
 
 Run X2: `signoff run benches/crossings.toml -j 2 --out build/crossings` at commit a3a8efc
 (trim DAC pedestal 40), SIGNOFF PASS, 9 of 9 rows met. Run X1, at commit b1c9789 with a
