@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from probe_macro import NetlistError, instance_cell, subckt  # noqa: E402
+from probe_macro import NetlistError, instance_cell, renamed_copy, subckt  # noqa: E402
 from tester.bench import BenchError, deck, fixture, run_main  # noqa: E402
 from tester.measure import MeasureError, db, gain_at  # noqa: E402
 from tester.raw import find_plot, read_raw  # noqa: E402
@@ -101,30 +101,21 @@ def opened_cell(netlist_text, cell, ports):
 
 def macro_copy(macro_text):
     """The top level as semlina_follower with the opened cells; list of (instance, cell)."""
-    out, instances = [], []
-    for line in subckt(macro_text, TOP):
-        words = line.split()
-        low = [w.lower() for w in words]
-        if low and low[0] == ".subckt":
-            words[1] = TOP_COPY
-            out.append(" ".join(words))
-            head = len(out) - 1
-        elif low and low[0].startswith("x") and instance_cell(low) in CELLS:
-            cell = instance_cell(low)
-            index = len(low) - 1 - low[::-1].index(cell)
-            words[index] = copy_name(cell)
-            ports = CELLS[cell][0]
-            out.append(" ".join(words + [f"ac_{p}={{ac_{low[0]}_{p}}}" for p in ports]))
-            instances.append((low[0], cell))
-        elif low and low[0] == ".ends":
-            out.append(f".ends {TOP_COPY}")
-        else:
-            out.append(line)
+    instances = []
+
+    def opened(words, low):
+        cell = instance_cell(low)
+        index = len(low) - 1 - low[::-1].index(cell)
+        words[index] = copy_name(cell)
+        instances.append((low[0], cell))
+        return [" ".join(words + [f"ac_{p}={{ac_{low[0]}_{p}}}" for p in CELLS[cell][0]])]
+
+    out, _ = renamed_copy(macro_text, TOP, TOP_COPY, CELLS, opened)
     for cell in CELLS:
         if cell not in (c for _, c in instances):
             raise BenchError(f"no instance of {cell} in {TOP}")
     params = [f"ac_{inst}_{p}=0" for inst, cell in instances for p in CELLS[cell][0]]
-    out[head] += " " + " ".join(params)
+    out[0] += " " + " ".join(params)
     return out, instances
 
 

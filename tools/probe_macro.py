@@ -56,8 +56,10 @@ def instance_cell(words):
 
 
 def renamed_copy(text, name, new_name, cell, rewrite):
-    """Subcircuit name as new_name, each instance of cell replaced by rewrite(words, low),
-    a list of lines; returns the lines and how many instances were rewritten."""
+    """Subcircuit name as new_name, each instance of cell (a name, or a collection of names)
+    replaced by rewrite(words, low), a list of lines; returns the lines and how many
+    instances were rewritten."""
+    cells = {cell} if isinstance(cell, str) else set(cell)
     out, count = [], 0
     for line in subckt(text, name):
         words = line.split()
@@ -65,7 +67,7 @@ def renamed_copy(text, name, new_name, cell, rewrite):
         if low and low[0] == ".subckt":
             words[1] = new_name
             out.append(" ".join(words))
-        elif low and low[0].startswith("x") and instance_cell(low) == cell:
+        elif low and low[0].startswith("x") and instance_cell(low) in cells:
             out += rewrite(words, low)
             count += 1
         elif low and low[0] == ".ends":
