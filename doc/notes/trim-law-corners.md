@@ -24,3 +24,11 @@ threshold, and it moves with temperature; gm against Vb compresses more at cold.
 87a81f9): the margins are thin on both sides (step 1.92 % at ss_cold, span 26.5 % at
 ff_hot). A pedestal that tracks ME's threshold over temperature (MD biased at ME's own
 current density from a replica) would widen them; it belongs to the corner campaign.
+
+**Later, with the dual cell.** The drawn dual-cell core had a steeper law than the schematic,
+because the controlled pair drawn in W=1.2 units sits at a higher threshold
+(doc/notes/me-narrow-units.md): with the pedestal at 40 the largest step reached 1.98 % at
+ss_hot and 2.012 % at mean + 3 sigma over the 20 seeds at tt (run R7), while the spans grew
+to 27 % or more. The pedestal went to 42 units: 1.91 % at ss_hot and 1.909 % under mismatch,
+spans 26.5 % or more (run R9; doc/cells/trim_dac.md, note 7).
+
