@@ -123,35 +123,88 @@ proc next_row {row} { return [expr {[row_top $row] + [channel_height $row]}] }
 # for pfets) go down to the row's rail on metal1, the others reach up. Returns the next x.
 proc devices {row x y type w l nf ring units} {
     set cell [device $type $w $l $nf]
+    foreach unit $units {
+        lassign $unit d g s
+        set nets {}
+        for {set k 0} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $d : $s}] }
+        set x [unit_at $row $ring $cell $x $y $nf $l $g $nets]
+    }
+    lassign $::bbox($cell) llx lly urx ury
+    occupy $row $y [expr {$y + $ury - $lly}] $x
+    return [expr {$x + $::gap}]
+}
+
+# One unit of a generated cell at x: its stripes from the left carry nets (a "-" gets no
+# wire), its gate g. Nets on the ring go down to the row's rail on metal1, the others reach
+# up. Returns the x after the unit.
+proc unit_at {row ring cell x y nf l g nets} {
     lassign $::bbox($cell) llx lly urx ury
     set pitch [expr {$l + 0.29}]
+    lassign [put $cell $x $y] ox oy
+    set pad [expr {$oy + $ury - 0.51}]
+    set top [expr {$pad - 0.55}]
+    set k 0
+    foreach net $nets {
+        set xs [expr {$ox + ($k - $nf / 2.0) * $pitch}]
+        incr k
+        if {$net eq "-"} continue
+        if {$net eq $ring} {
+            # The ring's metal1 covers 80 % of each side, so a long-channel unit's
+            # outer stripe ends a hair from it: the second rect closes that gap.
+            rect metal1 [expr {$xs - 0.115}] [expr {$y - 0.7}] [expr {$xs + 0.115}] [expr {$oy - 0.155}]
+            rect metal1 [expr {min($xs - 0.115, $ox)}] [expr {$y - 0.115}] [expr {max($xs + 0.115, $ox)}] [expr {$y + 0.115}]
+        } else {
+            via1 $xs $top
+            reach $row $net $xs $top
+        }
+    }
+    set x0 [expr {$ox + (0.5 - $nf / 2.0) * $pitch}]
+    set x1 [expr {$ox + ($nf - 0.5 - $nf / 2.0) * $pitch}]
+    rect metal1 [expr {$x0 - $l / 2 + 0.02}] [expr {$pad - 0.115}] [expr {$x1 + $l / 2 - 0.02}] [expr {$pad + 0.115}]
+    if {$g eq $ring} {
+        set xs [expr {$ox - $nf / 2.0 * $pitch}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.2}] $x0 [expr {$pad + 0.115}]
+    } else {
+        via1 $x0 $pad h
+        reach $row $g $x0 $pad
+    }
+    rect metal1 [expr {$ox - 0.15}] [expr {$y - 0.7}] [expr {$ox + 0.15}] [expr {$oy + $lly + 0.1}]
+    return [expr {$x + $urx - $llx}]
+}
+
+# Short-channel transistors (L under about 1 um, where devices' gate via would touch the
+# stripes' reaches), one finger each, rings shared as in devices. Each ring stands 0.65 um
+# off the diffusion (set_x_to_guard), so a stripe steps out on a metal1 tab to a via 0.6 um
+# from the gate's; the ring's net goes down to the rail. The ring's sides get no metal1,
+# which on rings this small would come within 0.14 um of the top's at the corners. Units are {d g s} as in devices
+# (the drain on the right); returns the next x.
+proc shorts {row x y type w l ring units} {
+    set cell [generate "${::cell}_short_${type}_${w}_${l}" $type \
+        [list w $w l $l nf 1 topc 1 botc 0 set_x_to_guard 0.65 {*}$::rings viagl 0 viagr 0]]
+    lassign $::bbox($cell) llx lly urx ury
+    set half [expr {($l + 0.29) / 2}]
     foreach unit $units {
         lassign $unit d g s
         lassign [put $cell $x $y] ox oy
         set pad [expr {$oy + $ury - 0.51}]
         set top [expr {$pad - 0.55}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [expr {$ox + ($k - $nf / 2.0) * $pitch}]
-            set net [expr {$k % 2 ? $d : $s}]
+        foreach net [list $s $d] side {-1 1} {
+            set xs [expr {$ox + $side * $half}]
             if {$net eq $ring} {
-                # The ring's metal1 covers 80 % of each side, so a long-channel unit's
-                # outer stripe ends a hair from it: the second rect closes that gap.
                 rect metal1 [expr {$xs - 0.115}] [expr {$y - 0.7}] [expr {$xs + 0.115}] [expr {$oy - 0.155}]
-                rect metal1 [expr {min($xs - 0.115, $ox)}] [expr {$y - 0.115}] [expr {max($xs + 0.115, $ox)}] [expr {$y + 0.115}]
             } else {
-                via1 $xs $top
-                reach $row $net $xs $top
+                set xt [expr {$ox + $side * 0.6}]
+                rect metal1 [expr {min($xs, $xt) - 0.115}] [expr {$top - 0.16}] \
+                    [expr {max($xs, $xt) + 0.115}] [expr {$top + 0.16}]
+                via1 $xt $top
+                reach $row $net $xt $top
             }
         }
-        set x0 [expr {$ox + (0.5 - $nf / 2.0) * $pitch}]
-        set x1 [expr {$ox + ($nf - 0.5 - $nf / 2.0) * $pitch}]
-        rect metal1 [expr {$x0 - $l / 2 + 0.02}] [expr {$pad - 0.115}] [expr {$x1 + $l / 2 - 0.02}] [expr {$pad + 0.115}]
         if {$g eq $ring} {
-            set xs [expr {$ox - $nf / 2.0 * $pitch}]
-            rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.2}] $x0 [expr {$pad + 0.115}]
+            rect metal1 [expr {$ox - 0.115}] $pad [expr {$ox + 0.115}] [expr {$oy + $ury}]
         } else {
-            via1 $x0 $pad h
-            reach $row $g $x0 $pad
+            via1 $ox $pad h
+            reach $row $g $ox $pad
         }
         rect metal1 [expr {$ox - 0.15}] [expr {$y - 0.7}] [expr {$ox + 0.15}] [expr {$oy + $lly + 0.1}]
         set x [expr {$x + $urx - $llx}]
@@ -322,4 +375,98 @@ proc finish {} {
     puts "$::cell: Magic DRC count [drc list count total]"
     file mkdir build/gds
     gds write build/gds/$::cell.gds
+}
+
+# Series strings and isolated wells, as in out_buf.
+
+# Strings of fingers in one generated cell each, placed as devices places its units. A unit
+# is {gate net0 net1 ...}: the stripes from the left carry net0, net1 and so on, so a
+# two-finger string {g d - s} runs d to s through its inner node "-", which gets no wire.
+# Nets on the ring go down to the row's rail, the others reach up. Returns the next x.
+proc strings {row x y type w l ring units} {
+    set nf [expr {[llength [lindex $units 0]] - 2}]
+    set cell [device $type $w $l $nf]
+    foreach unit $units {
+        set x [unit_at $row $ring $cell $x $y $nf $l [lindex $unit 0] [lrange $unit 1 end]]
+    }
+    lassign $::bbox($cell) llx lly urx ury
+    occupy $row $y [expr {$y + $ury - $lly}] $x
+    return [expr {$x + $::gap}]
+}
+
+# A deep n-well with the n-well ring that its edge needs (0.4 um out, 1.03 um in) and an
+# n-tap ring at the n-well's centre line, which runs on (x1, y1) to (x2, y2). Only the top
+# side of the tap gets metal1. An isolated p-well is whatever lies inside with no n-well.
+proc isolation {x1 y1 x2 y2} {
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
+    set name [string map {. p} "${::cell}_dnw_${w}_${h}"]
+    cellname create $name
+    pushstack $name
+    tech unlock *
+    box values 0 0 0 0
+    sky130::guard_ring $w $h [dict merge $sky130::ruleset {
+        plus_diff_type nsd plus_contact_type nsc guard_sub_type nwell guard_sub_surround 0.63
+        sub_type dnwell sub_surround 0.23 full_metal 1 viagt 90}]
+    tech revert
+    popstack
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Folded and paired resistors, as in bias_sf.
+
+# res_high_po_0p35 strips lying down as in resistors, listed top to bottom: vss for a dummy
+# strip, else {left right}. At each end, neighbouring strips on one net are joined on
+# metal1 across their heads, so {a -m} {-n -m} {-n b} is one resistor folded from a to b.
+# A name starting with "-" is such an inner node and gets no other wire, vss goes to the
+# ring beside its head, and every other net takes a via1 on the first head of each joined
+# run, one column a net along each end, and reaches up. Returns the next x.
+proc folds {row x y l strips} {
+    set n [llength $strips]
+    set cell [generate "${::cell}_fold_${l}_${n}" res_high_po_0p35 [list l $l nx $n {*}$::rings]]
+    lassign $::bbox($cell) llx lly urx ury
+    set ox [expr {$x - $lly}]
+    set oy [expr {$y + $urx}]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [um $ox] [um $oy]
+    set right [expr {$x + $ury - $lly}]
+    foreach end {0 1} x_end [list $x $right] dir {1 -1} {
+        set columns {}
+        set last ""
+        set k 0
+        foreach strip $strips {
+            set ys [expr {$oy - ($k - ($n - 1) / 2.0) * 0.83}]
+            incr k
+            if {$strip eq "vss"} {
+                if {$end == 0} { rect metal1 $x [expr {$ys - 0.125}] $right [expr {$ys + 0.125}] }
+                set last ""
+                continue
+            }
+            set net [lindex $strip $end]
+            if {$net eq $last} {
+                rect metal1 [expr {$x_end + $dir * 0.595}] [expr {$ys - 0.125}] \
+                    [expr {$x_end + $dir * 2.7}] [expr {$ys + 0.955}]
+            } elseif {$net eq "vss"} {
+                rect metal1 $x_end [expr {$ys - 0.125}] [expr {$x_end + $dir * 0.7}] [expr {$ys + 0.125}]
+            } elseif {[string index $net 0] ne "-"} {
+                if {$net ni $columns} { lappend columns $net }
+                set xs [expr {$x_end + $dir * (0.76 + 0.6 * [lsearch $columns $net])}]
+                via1 $xs $ys h
+                lappend at($end,$net) $ys
+                set column($end,$net) $xs
+            }
+            set last $net
+        }
+        foreach net $columns {
+            set xs $column($end,$net)
+            set lo [tcl::mathfunc::min {*}$at($end,$net)]
+            set hi [tcl::mathfunc::max {*}$at($end,$net)]
+            wire metal2 0.28 $xs $lo $xs $hi
+            reach $row $net $xs $hi
+        }
+    }
+    rect metal1 [expr {$ox - 0.15}] [expr {$y - 0.7}] [expr {$ox + 0.15}] [expr {$y + 0.1}]
+    occupy $row $y [expr {$y + $urx - $llx}] $right
+    return [expr {$right + $::gap}]
 }

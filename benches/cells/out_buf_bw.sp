@@ -1,12 +1,11 @@
-* out_buf ac: differential gain, -3 dB bandwidth, input capacitance (doc/cells/out_buf.md)
-* Differential drive, 0.5 V ac on each side in antiphase about the 0.90 V core CM; each
-* output into 1 pF. gain is |v(outp,outn)| / |v(inp,inn)| at 1 kHz; f3db_mhz where it has
-* fallen 3.01 dB from that; cin_ff is Im(I)/(w V) of the inp source at 1 MHz (per side, as
-* the Y node pair sees it: part of C2).
-* Corner: edit the three lines below (tt 1.8 27 | ss 1.62 -40 | ss 1.62 125 | ff 1.98 125).
+* out_buf bandwidth: differential gain, -3 dB bandwidth into 1 pF and input capacitance
+* signoff/out_buf.toml sets the corner (the deck keeps no .temp of its own). Each input swings 0.5 V ac in antiphase about 0.90 V, vbn comes from the W=5 L=2
+* reference diode at 10 uA, and each output drives 1 pF. gain is |v(outp,outn)| over
+* |v(inp,inn)| at 1 kHz, f3db_mhz where that has fallen 3.01 dB, and cin_ff is Im(I)/(w V)
+* of the inp source at 1 MHz.
+* Standalone: ngspice -b out_buf_bw.sp in benches/cells (tt, 1.8 V, 27 C).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .include ../../build/netlist/out_buf.spice
 
 vdd vdd 0 {vdd}

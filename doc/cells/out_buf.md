@@ -1,7 +1,8 @@
 # out_buf: source-follower output buffer
 
-Source `xschem/out_buf.sch` (leaf cell); benches `benches/cells/out_buf_*.sp`. All figures are
-from the schematic (no layout yet); noise is a `.noise` estimate.
+Source `xschem/out_buf.sch` (leaf cell), layout `layout/out_buf.tcl`; benches
+`benches/cells/out_buf_*.sp`. The tables under "Must hold, and measured" are from the
+schematic, and the extracted cell's figures are under "Layout". Noise is a `.noise` estimate.
 
 Ports `inp inn outp outn vbn vdd vss`. `inp`/`inn` come from the Y node pair (core CM 0.90 V
 +-50 mV). `outp`/`outn` go to the pins, and the 1 pF loads are outside the cell. `vbn` is the gate of
@@ -56,6 +57,55 @@ and `.temp` lines, for example ss_cold:
 ss_hot is `ss`, 1.62, 125 and ff_hot is `ff`, 1.98, 125. At ff_hot the kit prints "Eta0 is negative"
 warnings. They come from its models, not from the decks.
 
+## Layout
+
+`layout/out_buf.tcl` draws the cell in 50.2 x 25.3 um (1269 um2, `doc/layout/out_buf.png`).
+The two followers sit side by side in the top row with the same orientation. Each is one
+generated 12-finger device (W = 10 um a finger) in its own guard ring, and that ring is the
+p-well tap, tied to the follower's source. One deep n-well lies under both. It is tied to vdd
+through an n-tap in the n-well ring around its edge. A 0.9 um strip of n-well between the
+followers splits the p-well into two pockets of 23.22 x 11.86 um (275 um2 and 70.2 um of edge
+each), so each body sits on its own output. The sinks form the row below. Each string is a
+two-finger device that runs from its output through its inner node to vss, and the strings
+are placed in the order A B B D A A B (A on outp, B on outn, D a dummy with every terminal on
+vss), so both sides share one centroid.
+
+Run B1 (`signoff run signoff/out_buf.toml -j 2`, working tree) ended SIGNOFF PASS with zero
+DRC markers (the kit's KLayout deck and Magic), an LVS match and the f3db row met on the
+extracted cell. The bench is `out_buf_bw.sp`, which sets no temperature of its own, so that
+signoff sets each corner's.
+
+| Figure, extracted cell (run B1) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| -3 dB bandwidth into 1 pF (MHz), row f3db >= 10 | 33.5 | 38.5 | **27.0** | 27.3 |
+| input capacitance per side, 1 MHz (fF), <= 50 | 48.3 | 48.2 | 47.7 | **49.1** |
+| gain, 1 kHz, differential | 0.989 | 0.988 | 0.989 | 0.989 |
+
+The bandwidth is 4 % below the schematic's. Cin rises by 9 fF, mostly the li beside the gates
+on the drain side (Magic puts 7.1 fF from inp to vdd), which leaves 0.9 fF of the budget at
+ff_hot. The row's limit is the bandwidth at which the buffer's pole lowers the filter's
+1.00 MHz cutoff by 0.5 %.
+
+Magic has no device for the p-well to deep n-well junction. Its extraction carries the
+junction only as a linear area capacitance of 0.12 fF/um2 over the p-well that it derives
+from the taps and diffusions (269 um2 a side). That is 33.1 fF of the 42.3 fF it puts from outp
+to vdd (42.9 fF for outn). The remaining 9.2 fF is wiring, which is what Magic gives for the
+same GDS with that one capacitance line taken out of a copy of its tech file. The kit's pw2dn
+model gives the whole junction of one drawn pocket at the reverse bias of each corner, which
+is vdd less the output level (run B2: `out_buf_well.sp` at the four corners).
+
+| Junction of one pocket | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| reverse bias (V) | 1.33 | 1.22 | 1.11 | 1.42 |
+| kit pw2dn, bottom and edge (fF) | 90.1 | 105.5 | 115.2 | 70.6 |
+| of which the bottom (fF) | 70.5 | 82.0 | 90.4 | 55.1 |
+| left out of the extraction (fF) | 57.0 | 72.5 | **82.2** | 37.5 |
+
+So the extraction holds about a third of the junction. Once the macro simulates the extracted
+cell, its 150 fF estimate (`cjoutp`, `cjoutn`) can become the part left out, 82 fF, which is
+its largest value (ss_hot). With 82 fF added from each output to vdd in run B1's ss_hot deck, the
+bandwidth is 25.4 MHz (run B3).
+
 ## Design notes (failures, cause, fix)
 
 - **Body on vss** (the first cut). At ss_cold the same follower gives 0.341 V out at
@@ -71,6 +121,11 @@ warnings. They come from its models, not from the decks.
   schematic, but in ngspice 45 that moved the followers' operating point (output CM 0.471 to
   0.441 V at tt, 13 uA more through MFP, while the diode itself reported 1.4 pA), so the
   junction is carried as its capacitance at the bias it sees.
+- **Drain metal along the follower fingers** (the first layout). Cin read 51.3 fF at tt on the
+  extracted cell, over the 50 fF budget, with 10.1 fF from inp to vdd in Magic's netlist
+  (run B0: `signoff sim signoff/out_buf.toml` at tt on that layout). The generator runs metal1
+  along the whole of every drain stripe, beside the gates. Fix: the drains keep metal1 only at
+  the top of each stripe, where the via to the vdd track lands. This gives 7.1 fF and 48.3 fF.
 - **Single L=2 sinks** (3 x W=2.5 L=2 a side, 13 uA). Sink 1/f noise gave 29.8 uVrms at tt and
   36.2 uVrms at ss_hot. Earlier one W=5 L=2 sink at 10 uA gave 33.7 uVrms at tt. Fix: 2-in-series
   strings of the diode's W=5 L=2 device: 22.2 / 28.5 uVrms at the same current and headroom.
@@ -82,9 +137,10 @@ warnings. They come from its models, not from the decks.
 - Gain is 0.989, not 0.85. For 200 mVppd at the pins the Y pair swings 202 mVppd, not 235. The
   buffer's HD3 is under -106 dBc, at most G3/G1 = 1.9e-3 V^-2 on the differential input (ss_cold). The model
   can hold the buffer as a gain alone (DR-12 expected -53 to -55 dBc from it).
-- Cin of 39 to 40 fF per side is part of C2. Across the pair it is about 20 fF differential.
+- Cin of 39 to 40 fF per side (48 to 49 fF extracted) is part of C2. Across the pair it is
+  about half that, differential.
 - Each output sinks only 13 uA. It slews down at 13 V/us into 1 pF, so a sampler's kickback
   recovers at that rate.
-- Layout: the p-well/DNW junction is not in the schematic. At about 0.29 fF/um2 at zero bias and
-  a well near 700 um2 it adds an estimated 0.1 to 0.25 pF from each output to vdd. With 0.25 pF
-  the bandwidth at ss_hot is 23.4 MHz (ac deck with the capacitors added).
+- Layout: each drawn p-well is 275 um2 with 70.2 um of edge, and its junction to the deep
+  n-well on vdd is 71 to 115 fF over the corners, of which the extraction carries 33 fF (see
+  "Layout").
