@@ -31,6 +31,12 @@ DAC, DAC_COPY = "trim_dac", "trim_dac_loopbreak"
 TOP, TOP_COPY = "semlina", "semlina_dacloop"
 
 
+def is_mng(words):
+    """MNG by topology, because extraction renumbers devices: the nfet from vgp with its gate on vx."""
+    return (len(words) > 5 and words[0].startswith("x") and "nfet" in words[5]
+            and words[1] == "vgp" and words[2] == "vx")
+
+
 def loop_broken_dac(netlist_text):
     out, broken = [], False
     for line in subckt(netlist_text, DAC):
@@ -38,9 +44,9 @@ def loop_broken_dac(netlist_text):
         name = words[0].lower() if words else ""
         if name == ".subckt":
             words[1] = DAC_COPY
-        elif name == "xmng":
-            if words[2].lower() != "vx":
-                raise BenchError(f"MNG's gate is on {words[2]}, not on vx")
+        elif is_mng([w.lower() for w in words]):
+            if broken:
+                raise BenchError(f"two nfets in {DAC} have their gate on vx and drain on vgp")
             words[2] = "vxb"
             broken = True
         elif name == ".ends":
@@ -48,7 +54,7 @@ def loop_broken_dac(netlist_text):
             continue
         out.append(" ".join(words))
     if not broken:
-        raise BenchError(f"no device XMNG in {DAC}")
+        raise BenchError(f"no nfet in {DAC} with its gate on vx and drain on vgp (MNG)")
     return out
 
 

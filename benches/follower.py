@@ -14,7 +14,7 @@ right-half-plane poles; the bench then fails with no figure.
 
 Followers are found by topology, because extraction renumbers devices: an nfet whose gate
 is on the loop's input port, and a second nfet whose gate is on the first one's drain and
-whose drain is on its source.  Prints peak_db (worst of all loops), peak_obccp_db,
+whose drain is on its source; diodes (bias_sf's vcm stack, drawn as units) take no part.  Prints peak_db (worst of all loops), peak_obccp_db,
 peak_dual_db and peak_replica_db.
 """
 
@@ -55,7 +55,9 @@ def is_nfet(words):
 
 def find_loops(lines, ports):
     """{port: (followers, drain, source)} for each follower loop on an input port."""
-    devices = [w for w in ([x.lower() for x in line.split()] for line in lines) if is_nfet(w)]
+    # a diode (gate on its own drain) is never a follower, nor its feedback device
+    devices = [w for w in ([x.lower() for x in line.split()] for line in lines)
+               if is_nfet(w) and w[1] != w[2]]
     loops = {}
     for words in devices:
         name, d, g, s = words[:4]
