@@ -21,10 +21,28 @@ of the power row (at most 0.75 mW).
   tt. It follows the threshold, so the buffer's output (vcm minus one body-tied Vgs) keeps its
   common mode at ss and cold, and the followers of the cells (vcm minus one Vgs) keep sa near
   0.3 V at every corner.
-- DAC reference: MVI (as MV1, gate on vcm) leaves MV2's Vgs on RREF (res_high_po_0p35, L =
-  206 um, 225 kOhm): I_ref = Vgs/RREF, about 2 uA, copied into viref by MPR/MP1 (L = 8).
-  RREF is the same poly as the cells' shifter resistors, so R cancels from Vb = R I_DAC and
-  the cutoff goes as K Vgs / C (doc/notes/rc-spread.md).
+- DAC reference: I_ref into viref is the sum of two shares (run T1 below).
+  - MVI (as MV1, gate on vcm) leaves MV2's Vgs on RREF (res_high_po_0p35, L = 206 um,
+    225 kOhm), so MPR carries Vgs/RREF, about 2.05 uA. MP1 (W = 4.5 against MPR's W = 8,
+    both L = 16) copies 0.56 of it into viref, 1.15 uA at tt. This share keeps the threshold
+    term: Vgs is about 5 % higher at ss and lower at ff, which holds the three processes
+    closer together untrimmed (doc/notes/rc-spread.md).
+  - A PTAT core adds the rest. MT1 and MT2 (nfet_01v8_lvt W = 20, L = 4, MT2 eight units) run
+    the same current from the mirror MT3/MT4 in weak inversion, so RT (L = 125 um, 140 kOhm)
+    carries their Vgs difference, n kT/q ln 8, and the core runs 0.54 uA at tt. MT5
+    (W = 13.5, L = 16) copies 1.7 times that, 0.95 uA, into viref.
+  - RREF and RT are the same poly as the cells' shifter resistors, so R cancels from
+    Vb = R I_DAC (design review SR-3). Vgs/RREF alone fell 19 % from 27 to 125 C and left
+    the cells at their lowest Vb where HD3 was thinnest. With the PTAT share I_ref moves
+    +3.2 % at -40 C and -2.7 % at 125 C, which lifts Vb at 125 C by a fifth
+    (doc/notes/drift.md has why it stops there).
+  - The mirrors are L = 16 because MPR against MP1 sets most of I_ref's mismatch: sigma is
+    0.67 % at tt (run M2), and the spread bench takes 3 sigma at both signs.
+  - Start-up: MSU1 to MSU4 (pfet_01v8 W = 0.42, L = 15 in series, gates on vss) pull su up
+    by about 0.1 uA; MSS (nfet_01v8_lvt W = 40, L = 0.5) holds su low once nt1 rises; while the
+    core is off, su is high and MSI pulls nt2 down, which turns the mirror on. The core
+    current (0.54 uA) is set so that nt1 and nt2, about 6 pF each, settle within 1 % in 5 us
+    of power-up (doc/notes/ptat-startup.md); the ref_startup row checks it.
 - Replica: MRF1/MRF2 (W = 16, L = 2 each), MRP, MRB copy one side of the cells' flipped
   voltage follower with its input at vcm; MRS (W = 96, L = 15), RRA and RRB (L = 61 each, in
   parallel), MRN, MRI (W = 8, L = 16) and MRD (nfet_01v8 W = 14, L = 4) copy its level shifter
@@ -64,5 +82,66 @@ again; the present currents are those of the README's rows):
 | CMFB X diode (uA) | 2.136 | 3.554 | 1.260 | 1.169 |
 | supply current (uA) | 228.329 | 252.012 | 199.766 | 205.088 |
 
-I_ref falls from 2.22 uA (ss_cold) to 1.58 uA (ss_hot): Vgs/RREF is CTAT, which with the mobility makes the cutoff drift over temperature (the drift stretch row, README); a reference nearer PTAT is the next step for drift.
+That table is of the earlier reference (Vgs/RREF alone): I_ref then fell from 2.22 uA
+(ss_cold) to 1.58 uA (ss_hot).
 
+The reference against temperature, at 1.8 V with nominal R and C (run T1:
+`python3 benches/cells/bias_sf_temp.py`, schematic; run T0 the same on the earlier cell at
+commit 9380627):
+
+| process | I_ref -40 C (uA) | 27 C | 125 C | ratio -40 C | ratio 125 C |
+|---|---|---|---|---|---|
+| tt | 2.167 | 2.100 | 2.043 | 1.032 | 0.973 |
+| ss | 2.271 | 2.203 | 2.143 | 1.031 | 0.973 |
+| ff | 2.063 | 1.998 | 1.946 | 1.033 | 0.974 |
+| tt, Vgs/RREF alone (T0) | 2.354 | 2.050 | 1.655 | 1.148 | 0.807 |
+
+ss stands 4.9 % and ff 4.9 % from tt (the earlier cell: +7.2 % and -6.9 %). Run M2
+(`ngspice -b bias_sf_mc.sp` in benches/cells, 50 fixed-seed samples at tt_mm): I_ref mean
+2.095 uA, sigma 0.67 %, largest excursion 1.38 %. The cell draws 3.8 uA more than before, the
+PTAT core and its start-up.
+
+
+## Layout
+
+`layout/bias_sf.tcl` draws the cell on the row procedures of `layout/draw.tcl`, as in
+gm_obccp (`doc/layout/bias_sf.png`). Six nfet rows sit at the bottom and five pfet rows above
+them under one n-well. The cell is 98.5 um by 174.5 um (17,192 um2). MRS with its channel
+takes the top 29 um, and the metal2 spines of the nets that run on more than one track take
+13 um on the left.
+
+| Row | Left to right | Matching |
+|---|---|---|
+| 0 | RRA RRB lying down; MRN | resistors on adjacent strips in the same direction, between dummy strips tied to vss |
+| 1 | RREF in four strips of 51.5 um; MN1; MN0 | none |
+| 2 | RT in two strips of 62.5 um; MSI | none |
+| 3 | four MT2 units, MT1, four MT2 units, all W = 20; MSS in two units of W = 20 | MT1 on the centroid of MT2, dummies at both ends |
+| 4 | MV1 MV2 MVI MVI MV2 MV1 in units of W = 30; CRF; MRD | one centroid for all three, dummies at both ends |
+| 5 | MRF1 MRF2 MRF2 MRF1 in units of W = 8; MRB; MRE in three units; MRT | follower halves common-centroid with dummies at both ends |
+| 6 | MP0 half; MP2 MP2 in units of W = 4; MP0 half; MRP in units of W = 8 | vbp mirror symmetric |
+| 7 | MPR MP1 MP1 MPR, MPR in units of W = 4 and MP1 in units of W = 2.25; MRL MRM | I_ref mirror common-centroid |
+| 8 | MT5 MT3 MT4 MT5, MT5 in units of W = 6.75 | PTAT mirror symmetric, MT3 and MT4 side by side |
+| 9 | MSU4 to MSU1 as one string of four fingers | none |
+| 10 | MRS in units of W = 24; MRI | none |
+
+The PTAT voltage is the Vgs difference of MT1 and MT2, so MT1 is placed in the middle of
+MT2's eight units. A gradient along the row then moves MT1 and the mean of MT2 alike, and
+the dummies give the outer MT2 units the same neighbours as the inner ones.
+
+RREF and RT are folded, because single strips would make the cell about twice as wide. The
+`folds` procedure joins the strips end to end on metal1 across their heads, and LVS merges
+the series pieces into the schematic's single devices. Each fold adds one end resistance
+(590 Ohm in the model), so the drawn RREF is 0.8 % and RT 0.4 % above the schematic's.
+
+The model gives narrow pfets a little more current per um than wide ones at the same gate
+voltage (2.4 % from W = 8 to W = 4 at L = 16). MP1 is drawn in two units against MPR's units
+of W = 4, which keeps the drawn ratio within about 1 % of the schematic's. MP2 is drawn as
+two units of W = 4, so vcm rises by 4 mV. vshn has a single pin, so its track is lengthened by
+1 um to meet metal3's minimum area.
+
+Run S5: `signoff run signoff/bias_sf.toml -j 2` on the working tree over commit 9380627 ends
+SIGNOFF PASS, with no DRC violation in the kit's KLayout deck or in Magic's full rules and an
+LVS match. The cell's row `iref_tt` (`benches/cells/bias_sf_iref.sp`, viref into a copy of the
+DAC's diode and 10 uA into ibias) reads 2.103 uA against 2.05 to 2.15 uA, 0.2 % above the
+schematic's 2.100 uA. It is checked at tt only, because I_ref moves with the resistor corners,
+which the macro's rows cover.

@@ -42,3 +42,14 @@ lifted ff's code from 2 (on the schematic of run D2) to 7, and the pedestal of 4
 code's I_DAC by two units, so ff_hot runs at a higher Vb: hd3 reads -43.5 dBc there on the
 drawn core (run R8), 3.5 dB inside the row. The reference shaped for temperature was not
 needed for the row; the stretch row's -46 dBc is still missed.
+
+**The stretch row, with the reference shaped for temperature.** Before building it, we held
+the earlier reference's own shape and multiplied it by (1 + k (T - 27 C)) with a behavioural
+source in a scratch copy of bias_sf, which leaves the trim at 27 C alone and lifts Vb at
+125 C by 1 + 98 k: at ff_hot hd3 read -44.2 dBc with k = 0 and -48.6 dBc with k = 0.0024,
+a fifth more Vb (scratch runs K0 and K24 of the hd3 bench). The built reference (a PTAT share
+beside part of Vgs/RREF, doc/cells/bias_sf.md) holds I_ref within -2.7 % at 125 C where
+Vgs/RREF alone fell 19 %: hd3 reads -48.6 dBc at ff_hot and -54.7 dBc or lower elsewhere in
+run R11, with every cell extracted, which meets the -46 dBc stretch row and its -47 dBc design
+target at every corner. It costs upward trim span at ff_hot (25.96 %, doc/design_review.rst
+TR-6).
