@@ -47,10 +47,20 @@ deps:
 test: deps netlist $(PROBED)
 	python3 -m pytest -q tests
 
-# Every configuration in signoff/, the drawn cells before the macro; each ends on its verdict.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Every configuration in signoff/, each ending on its verdict. The drawn cells' own runs are
+# short and run beside the macro's, one core each, their output printed after it.
+MACRO_CONFIG := signoff/semlina.toml
+CELL_CONFIGS := $(filter-out %.limits.toml $(MACRO_CONFIG),$(wildcard signoff/*.toml))
+CELL_LOGS := build/signoff-cells
 signoff: deps netlist layout $(PROBED)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@rm -rf $(CELL_LOGS); mkdir -p $(CELL_LOGS); status=0; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	    signoff run -j 1 $$config > $(CELL_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MACRO_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do cat $(CELL_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI).
 crossings: deps netlist layout $(PROBED)

@@ -5,11 +5,12 @@ Design review
 The project's record of the faults found in its design reviews, each with its failing case,
 what shows the fix and whether it holds now: DR-1 to DR-12 from the first design review,
 SR-1 to SR-3 from the second, BR-1 to BR-10 from the review of run R2, MR-1 to MR-7 from the
-review of the model and register, V2-1 to V2-3 from the review of the dual-cell revision, and
-this revision's own repairs (RD-1 to RD-7, R6-1 to R6-3). "Holds" means the named run was made
+review of the model and register, V2-1 to V2-3 from the review of the dual-cell revision,
+that revision's own repairs (RD-1 to RD-7, R6-1 to R6-3), R-1 to R-3 from the review of the
+reference shaped for temperature and that revision's repairs (TR-1 to TR-9). "Holds" means the named run was made
 and met its figure; "pending" gives the figure and corner and stands in ``signoff/pending``.
-Rows of the older tables name the runs of their time; the present figures are those of run
-R9, the clean-clone CI run at commit 3370ac4 (README).
+Rows of the older tables name the runs of their time; the present figures are those of the
+README's run.
 
 Runs: **R2** is ``signoff run signoff/semlina.toml`` at commit 87a81f9 (figures in the README, from its
 ``build/signoff/semlina/spec/table.md``); **C1** is ``python3 benches/cells/gm_obccp_char.py``
@@ -380,3 +381,107 @@ Review of run R6 (R6-1 to R6-3)
      - README and datasheet from run R9 on the drawn dual-cell core, each figure marked extracted or schematic; the plots, crossings and long model records that were not run again say so
      - README, doc/datasheet.md
      - fixed for the rows and the crossings (X5); plots and long records not rerun
+
+Review of the reference shaped for temperature (R-1 to R-3)
+-----------------------------------------------------------
+
+Runs: **F1** to **F4** are ``python3 benches/cells/ref_slope.py`` (the macro with the drawn
+cells extracted and viref fed from a bench current, doc/notes/drift.md) on the working tree
+over commit 9380627; **R11** is ``signoff run signoff/semlina.toml -j 8`` with all six leaf
+cells drawn and extracted and the reference of this revision (SIGNOFF PASS, 4 of 4 faults
+caught); **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and ``bias_sf_mc.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Fault
+     - Failing case
+     - Fix
+     - Shown by
+     - Status
+   * - R-1
+     - the slope came from K ~ T^-1.5, not from the macro
+     - the cutoff goes as I_DAC less about 0.18 uA, so T^-1.5 overshoots
+     - the shape read from the macro: F1 finds 0.750 to 0.763 of the 27 C current at -40 C and 1.375 to 1.391 at 125 C for the three processes, close to T - 21 K; a plain PTAT shape gives drift +3.4 / -4.7 %
+     - F1 (doc/notes/drift.md)
+     - holds as a finding; no reference of that shape was built (TR-1)
+   * - R-2
+     - holding G moves the low-Vb point from the hot corners to ss_cold
+     - a full PTAT shape drops ss_cold's Vb by a quarter, into ME's moderate inversion
+     - not needed by the shape built: I_ref moves +3.2 % at -40 C and -2.7 % at 125 C (T1), so ss_cold keeps its Vb; ME and R1 are unchanged
+     - R11 hd3 at ss_cold -58.7 dBc, and -48.6 dBc at ff_hot (hd3_stretch met at every corner)
+     - holds
+   * - R-3
+     - a reference without a threshold term spreads the processes further apart untrimmed
+     - rc_spread fails at tt codes above 17
+     - 0.56 of Vgs/RREF stays in I_ref beside the PTAT share: ss and ff stand 4.9 % from tt (7 % before, T1); rc_spread takes the reference's own 3 sigma (0.67 %, M2, times the law's slope: 2.1 %) at both signs
+     - R11 rc_spread 3.70 % with the reference's error (tt code 14)
+     - holds (design margin 3 %)
+
+Repairs of the reference revision (TR-1 to TR-9)
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - TR-1
+     - a reference with the drift row's shape costs the upward span at the hot corners: F1 (PTAT) 23.0 % at ss_hot and 17.1 % at ff_hot; F2 (vcm held at 0.9 V) 24.2 % at ss_hot; F3 (125 C ratio 1.29) 24.7 % at ss_hot with ff's drift at -10.9 %
+     - a binding row (trim_span_up) against a stretch row
+     - the flattest shape that keeps the span: I_ref within +3.2 / -2.7 % over temperature; the drift row's next lever is the transconductor's linear range in Vb and a vcm held over temperature (doc/notes/drift.md)
+     - R11 drift +38.4 % at -40 C and -31.0 % at 125 C (ff_hot), from +55.7 / -43.3 % (R9)
+     - pending (drift_stretch), three recorded attempts
+   * - TR-2
+     - the PTAT core settled 4.3 % off 5 us after VDD passed 1.62 V (run ST1, core at 0.27 uA)
+     - a project row (ref_startup) missed
+     - core at 0.54 uA (RT 125 um) and MT5 at W = 13.5, so nt2 carries half the gate (doc/notes/ptat-startup.md)
+     - R11 ref_startup -0.86 % at ff_hot, +0.18 % or less elsewhere
+     - fixed, then TR-8
+   * - TR-3
+     - ngspice stopped at ss on the start-up's pfet_01v8 W = 0.42 L = 20 ("Pclm is not positive" in its ss bin)
+     - no figure at ss
+     - MSU1 to MSU4 at L = 15, a bin that passes at every process
+     - R11 ss_cold and ss_hot rows measured
+     - fixed
+   * - TR-4
+     - I_ref sigma 1.27 % at tt with the mirrors at L = 8 (50 samples), 3.8 % at 3 sigma
+     - eats rc_spread's margin
+     - MPR, MP1 and the PTAT mirror at L = 16
+     - M2 sigma 0.67 %
+     - fixed
+   * - TR-5
+     - dacloop and follower gave no value once trim_dac and bias_sf were extracted (run R10)
+     - two rows not measured
+     - both find their devices by topology, with diodes left out of the follower search (doc/notes/extracted-bench-names.md)
+     - R11 dac_loop_pm 65.7 deg, follower_peak 0.67 dB
+     - fixed
+   * - TR-6
+     - the flat reference lifts Vb at ff_hot, where G bends at code 31: trim_span_up 25.96 % at ff_hot (27.1 % in R9)
+     - a binding row above its limit but under the 26 % design target
+     - none in this revision; the shape was chosen not to rise at 125 C for this reason (TR-1)
+     - R11
+     - row met; design target missed by 0.04 %
+   * - TR-7
+     - the PTAT core's mirror sees the supply across one side: I_ref moves -1.0 / +1.0 % from 1.8 to 1.62 / 1.98 V (the earlier reference -0.5 / +0.5 %)
+     - thin margin on a binding row
+     - none in this revision; a cascoded core mirror is the next lever
+     - R11 cutoff -2.45 % at ss_cold, 1.62 V (design target +-2.5 %)
+     - row met with 0.55 % of room
+   * - TR-8
+     - on the drawn bias_sf the start-up node su couples into nt1 and nt2 (tens of fF), so the core came up later: ref_startup -0.86 % at ff_hot in R11
+     - thin margin on a project row
+     - MSI at W = 2 kicks the core on earlier in the ramp
+     - cell-level ramp on the extracted cell within 0.2 % at five corners (scratch); the README's run
+     - fixed
+   * - TR-9
+     - Magic's extraction carries the followers' p-well junction only as an area capacitance (33 fF a side, no edge, no bias)
+     - the macro would lose 38 to 82 fF a side
+     - the macro keeps the rest at its largest, 82 fF from each output to vdd (doc/cells/out_buf.md)
+     - out_buf's own row at ss_hot with it: 25.4 MHz (>= 10)
+     - fixed

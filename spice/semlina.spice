@@ -50,24 +50,27 @@ cwyn yn vss 45f
 * CMFB outputs to the loads: three pairs of loads on X (320 um), one on Y (150 um)
 cwvcmx vcmx vss 48f
 cwvcmy vcmy vss 23f
-* trim DAC to the three transconductor cells' shifters (350 um); vshp also runs 130 um along the DAC's units
-cwvshp vshp vss 72f
-cwvshn vshn vss 53f
-* bias to the cells, the CMFBs, the DAC and the buffer; viref also runs 130 um along the
-* DAC's unit gates
+* trim DAC to the three transconductor cells' shifters (400 um); the runs inside the DAC are
+* in its extraction
+cwvshp vshp vss 60f
+cwvshn vshn vss 60f
+* bias to the cells, the CMFBs, the DAC and the buffer; viref only across the abutting edge
+* of bias_sf and trim_dac (60 um)
 cwvbp vbp vss 53f
 cwvbn ibias vss 68f
 cwvcm vcm vss 45f
 cwvtrk vtrk vss 45f
-cwviref viref vss 29f
+cwviref viref vss 9f
 * pins to G1 (50 um)
 cwinp inp vss 8f
 cwinn inn vss 8f
 * buffer to the pins (50 um)
 cwoutp outp vss 8f
 cwoutn outn vss 8f
-* out_buf's followers sit in isolated p-wells (on outp, outn) in deep n-well (on vdd): the
-* kit's pw2dn junction over 420 um2 and 88 um of edge, 150 fF at 1.3 V reverse
-cjoutp outp vdd 150f
-cjoutn outn vdd 150f
+* out_buf's followers sit in isolated p-wells (on outp, outn) in deep n-well (on vdd). The
+* extraction carries that junction only as a linear area capacitance (33 fF a side); the
+* kit's pw2dn junction of the drawn pocket (275 um2, 70 um of edge) is 71 to 115 fF over the
+* corners, so the part left out is added here at its largest (ss_hot, doc/cells/out_buf.md)
+cjoutp outp vdd 82f
+cjoutn outn vdd 82f
 .ends semlina
