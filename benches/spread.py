@@ -3,8 +3,9 @@
 
 G rests on R * I_DAC, so with a DAC current from the bench the untrimmed cutoff goes as
 K R / C.  The locked corners pair high R with high C, where the two errors cancel, but on
-silicon they vary apart (design review SR-3).  The DAC reference is now Vgs/RREF on the same
-poly, so R should cancel, and this bench checks that it does.  It takes each process
+silicon they vary apart (design review SR-3).  The DAC reference is a voltage over RREF (part
+of a Vgs plus a PTAT share, bias_sf) on the same poly, so R should cancel, and this bench
+checks that it does.  It takes each process
 (tt, ss, ff) at 1.8 V and 27 C (where the trim runs) with res and cap each at low, nominal
 and high, nine pairs a process, and measures the -3 dB frequency at codes 0, 16 and 31.
 A die can be trimmed when fc(0) <= 1 MHz <= fc(31).

@@ -389,7 +389,10 @@ Runs: **F1** to **F4** are ``python3 benches/cells/ref_slope.py`` (the macro wit
 cells extracted and viref fed from a bench current, doc/notes/drift.md) on the working tree
 over commit 9380627; **R11** is ``signoff run signoff/semlina.toml -j 8`` with all six leaf
 cells drawn and extracted and the reference of this revision (SIGNOFF PASS, 4 of 4 faults
-caught); **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and ``bias_sf_mc.sp``.
+caught); **R12** is the clean-clone CI run at commit ef63891 with the start-up's MSI widened
+(TR-8) and the DAC wire loads re-estimated, whose figures the README gives (SIGNOFF PASS on all
+seven configurations); **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and
+``bias_sf_mc.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +480,7 @@ Repairs of the reference revision (TR-1 to TR-9)
      - on the drawn bias_sf the start-up node su couples into nt1 and nt2 (tens of fF), so the core came up later: ref_startup -0.86 % at ff_hot in R11
      - thin margin on a project row
      - MSI at W = 2 kicks the core on earlier in the ramp
-     - cell-level ramp on the extracted cell within 0.2 % at five corners (scratch); the README's run
+     - cell-level ramp on the extracted cell within 0.2 % at five corners (scratch); R12 ref_startup -0.45 % at ff_hot
      - fixed
    * - TR-9
      - Magic's extraction carries the followers' p-well junction only as an area capacitance (33 fF a side, no edge, no bias)

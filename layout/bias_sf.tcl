@@ -120,9 +120,9 @@ devices 6 $x $y pfet_01v8_lvt [expr {$w_rp / 4}] $l_rp 1 vdd \
     {{rf vbp vdd} {rf vbp vdd} {rf vbp vdd} {rf vbp vdd}}
 
 # row 7: the I_ref mirror as MPR MP1 MP1 MPR in units of W/2, then the 1.5 I0 mirror MRL
-# and MRM. At L = 16 the model gives W = 4 2.4 % more current per um than W = 8, and the
-# schematic's MP1 and MPR keep that, so one MP1 unit of W = 4 would read 2.4 % low. Two
-# units of W = 2 read 1.1 % high.
+# and MRM. At L = 16 the model gives narrow units a little more current per um (2.4 % from
+# W = 8 to W = 4), and the schematic's single MP1 and MPR keep that difference, so both are
+# drawn in units of half their width.
 set y [next_row 6]
 set mpr {{vir vir vdd}}
 set mp1 {viref vir vdd}

@@ -44,101 +44,104 @@ trim register in SystemVerilog (doc/trim_reg.md) holds the trim word. The datash
 
 ## Results
 
-Run **R9** is the clean-clone CI run, `bash .ci/run` at commit 3370ac4 with an empty HOME
-(17.8 minutes on 8 cores for everything, of which `signoff run signoff/semlina.toml` took
-15). Its `spec/table.md` is copied here unchanged, and the per-corner table below comes from
-the same run's `spec/values.csv`. In R9 every instance of gm_obccp, gm_dual and cmfb_amp is
-its **extracted** netlist (Magic, capacitance), while bias_sf, trim_dac and out_buf are their
-**schematics** with the estimated wire loads. signoff marks a row "on the schematic" when any
-block in it is a schematic, so every analog row below reads so. Noise is a .noise estimate.
-R9 ends **SIGNOFF PASS** for the macro: every locked row and every row of the project's own
-met, all three planted faults of this configuration caught. The two stretch rows are missed;
-signoff notes them, and they stand in `signoff/pending`.
+Run **R12** is the clean-clone CI run, `bash .ci/run` at commit ef63891 with an empty HOME
+(25.6 minutes on 8 cores for everything; in `signoff run signoff/semlina.toml` the rows took
+21.7 minutes and the planted faults 3.8, with the six cells' own sign-offs running beside it). Its `spec/table.md` is copied here
+unchanged, and the per-corner table below comes from the same run's `spec/values.csv` and
+bench logs. In R12 every instance of every leaf cell is its **extracted** netlist (Magic,
+capacitance); the wires between the blocks and C1, C2 carry estimated loads. Noise is a
+.noise estimate. R12 ends **SIGNOFF PASS** for the macro: every locked row and every row of
+the project's own met, all four planted faults of this configuration caught. The hd3 stretch
+row is met at every corner; the drift stretch row is missed, and it stands in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HD3 of a 100 kHz tone at 200 mVppd differential output, at the trimmed code; drawn core extracted | at most -40 | -44.126 | dBc | ff_hot | -69.395 | -44.126 | met on the schematic |
-| stretch: HD3 of the same tone | at most -46 | -44.126 | dBc | ff_hot | -69.395 | -44.126 | missed on the schematic (stretch) |
-| -3 dB cutoff against 1.00 MHz; code chosen by the trim procedure at 1.8 V and 27 C for each process corner | at least -3, at most 3 | 1.2762 | % | tt temp=27 vdd=1.98 | -1.2553 | 1.2762 | met on the schematic |
-| -3 dB cutoff against 1.00 MHz at typical, 1.8 V and 27 C, at the code the trim procedure chose | at least -3, at most 3 | 0.22076 | % | tt temp=27 vdd=1.8 | 0.22076 | 0.22076 | met on the schematic |
-| stretch: cutoff against 1.00 MHz over temperature, after the trim at 27 C | at least -10, at most 10 | 55.66 | % | tt temp=-40 vdd=1.8 | -43.322 | 55.66 | missed on the schematic (stretch) |
-| 1 - fc(code 0)/fc(code 16) | at least 25 | 26.497 | % | ff_hot | 26.497 | 29.058 | met on the schematic |
-| fc(code 31)/fc(code 16) - 1 | at least 25 | 26.858 | % | ss_cold | 26.858 | 28.109 | met on the schematic |
-| largest step fc(c+1) - fc(c) between adjacent codes, as a share of fc(code 16) | at most 2 | 1.9078 | % | ss_hot | 1.8029 | 1.9078 | met on the schematic |
-| largest trim step as a share of fc(code 16), mean + 3 sigma over 20 fixed seeds | at most 2 | 1.9094 | % | tt, 3sigma of 20 samples | 1.7513 | 1.9094 | met on the schematic |
-| integrated differential output noise, 1 kHz to 2 MHz, at the trimmed code (.noise) | at most 250 | 140.27 | uVrms | ff_hot | 119.91 | 140.27 | met on the schematic |
-| phase margin of the common-mode feedback loop at each integrating node | at least 55 | 62.069 | deg | ss_cold | 62.069 | 69.668 | met on the schematic |
-| phase margin of the trim DAC's vshn copy loop, worst of codes 0, 16 and 31 | at least 55 | 70.851 | deg | ff_hot | 70.851 | 74.982 | met on the schematic |
-| output and integrator common modes within 10 mV of their final values after a 10 us supply ramp | at most 20 | 8.9987 | us | ss_hot | 5.6786 | 8.9987 | met on the schematic |
-| output common mode into the 1 pF samplers | at least 0.3 | 0.39602 | V | ff_hot | 0.39602 | 0.56123 | met on the schematic |
-| differential output offset, mean and 3 sigma | at least -12, at most 12 | 8.1301 | mV | tt, 3sigma of 50 samples | -7.454 | 8.1301 | met on the schematic |
-| all supply current, the 10 uA bias included, times VDD | at most 0.75 | 0.5096 | mW | tt | 0.5096 | 0.5096 | met on the schematic |
-| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.56596 | % | tt | -0.56596 | -0.56596 | met on the schematic |
-| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | 1.0028 | dB | tt | 1.0028 | 1.0028 | met on the schematic |
-| failed checks of the trim register's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| HD3 of a 100 kHz tone at 200 mVppd differential output, at the trimmed code; drawn core extracted | at most -40 | -48.632 | dBc | ff_hot | -62.782 | -48.632 | met |
+| stretch: HD3 of the same tone | at most -46 | -48.632 | dBc | ff_hot | -62.782 | -48.632 | met (stretch) |
+| -3 dB cutoff against 1.00 MHz; code chosen by the trim procedure at 1.8 V and 27 C for each process corner | at least -3, at most 3 | -2.4466 | % | ss_cold temp=27 vdd=1.62 | -2.4466 | 1.8198 | met |
+| -3 dB cutoff against 1.00 MHz at typical, 1.8 V and 27 C, at the code the trim procedure chose | at least -3, at most 3 | -0.54093 | % | tt temp=27 vdd=1.8 | -0.54093 | -0.54093 | met |
+| stretch: cutoff against 1.00 MHz over temperature, after the trim at 27 C | at least -10, at most 10 | 38.371 | % | ff_hot temp=-40 vdd=1.8 | -30.968 | 38.371 | missed (stretch) |
+| 1 - fc(code 0)/fc(code 16) | at least 25 | 27.985 | % | tt | 27.985 | 28.778 | met |
+| fc(code 31)/fc(code 16) - 1 | at least 25 | 25.958 | % | ff_hot | 25.958 | 27.918 | met |
+| largest step fc(c+1) - fc(c) between adjacent codes, as a share of fc(code 16) | at most 2 | 1.8745 | % | ss_hot | 1.7947 | 1.8745 | met |
+| largest trim step as a share of fc(code 16), mean + 3 sigma over 20 fixed seeds | at most 2 | 1.9188 | % | tt, 3sigma of 20 samples | 1.7358 | 1.9188 | met |
+| integrated differential output noise, 1 kHz to 2 MHz, at the trimmed code (.noise) | at most 250 | 147.37 | uVrms | ff_hot | 115.13 | 147.37 | met |
+| phase margin of the common-mode feedback loop at each integrating node | at least 55 | 62.824 | deg | tt | 62.824 | 68.678 | met |
+| phase margin of the trim DAC's vshn copy loop, worst of codes 0, 16 and 31 | at least 55 | 65.745 | deg | ff_hot | 65.745 | 71.091 | met |
+| output and integrator common modes within 10 mV of their final values after a 10 us supply ramp | at most 20 | 9.3158 | us | ss_hot | 5.7585 | 9.3158 | met |
+| output common mode into the 1 pF samplers | at least 0.3 | 0.38596 | V | ff_hot | 0.38596 | 0.56574 | met |
+| differential output offset, mean and 3 sigma | at least -12, at most 12 | 7.5331 | mV | tt, 3sigma of 50 samples | -6.6416 | 7.5331 | met |
+| all supply current, the 10 uA bias included, times VDD | at most 0.75 | 0.51963 | mW | tt | 0.51963 | 0.51963 | met |
+| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.57145 | % | tt | -0.57145 | -0.57145 | met |
+| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | 0.97576 | dB | tt | 0.97576 | 0.97576 | met |
+| failed checks of the trim register's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack of the routed register at the slow corner, 5 % derate | at least 0 | 1.7087 | ns | tt | 1.7087 | 1.7087 | met |
 | worst setup or hold slack of the routed register at the fast corner, 5 % derate | at least 0 | 0.3989 | ns | tt | 0.3989 | 0.3989 | met |
 | routing and DRC violations of the routed register | at most 0 | 0 |  | tt | 0 | 0 | met |
-| integrator common modes against vcm at the end of the supply ramp (worse of X and Y) | at least -50, at most 50 | 30.693 | mV | ss_hot | 5.8 | 30.693 | met on the schematic |
-| least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs | at least 0 | 5.1269 | % | tt | 5.1269 | 5.1269 | met on the schematic |
-| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.05965 | % | tt | 0.015494 | 0.05965 | met on the schematic |
-| worst closed-loop peak of the follower loops (gm_obccp, gm_dual, bias_sf's replica) in the macro at code 16 | at most 0.82 | 0.7138 | dB | ff_hot | 0.60361 | 0.7138 | met on the schematic |
+| integrator common modes against vcm at the end of the supply ramp (worse of X and Y) | at least -50, at most 50 | 20.112 | mV | ss_hot | 7.61 | 20.112 | met |
+| least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs, the reference 3 sigma off | at least 0 | 3.6955 | % | tt | 3.6955 | 3.6955 | met |
+| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.060067 | % | tt | 0.017954 | 0.060067 | met |
+| worst closed-loop peak of the follower loops (gm_obccp, gm_dual, bias_sf's replica) in the macro at code 16 | at most 0.82 | 0.66591 | dB | ff_hot | 0.57568 | 0.66591 | met |
+| DAC reference current 5 us after VDD passes 1.62 V on a 10 us ramp from 0 V, against the value it holds | at least -1, at most 1 | -0.44764 | % | ff_hot | -0.44764 | 0.13526 | met |
+| DAC reference current held after the supply ramp (design 2.09 uA at tt, +-20 %) | at least 1.67, at most 2.51 | 1.8671 | uA | ss_hot | 1.8671 | 2.3104 | met |
 
-Offset (tt, 50 seeds, code 16): mean +0.34 mV, sigma 2.60 mV, so mean + 3 sigma = +8.13 mV
-and mean - 3 sigma = -7.45 mV against +-12 mV. Largest trim step over 20 seeds at tt: mean
-1.830 %, sigma 0.026 %, mean + 3 sigma 1.909 % against 2 %. Power at tt, code 16:
-0.510 mW. Untrimmed spread with res and cap at independent extremes (rc_spread): every die
-brackets 1.00 MHz, least margin 5.1 %.
+Offset (tt, 50 seeds, code 16): mean +0.45 mV, sigma 2.36 mV, so mean + 3 sigma = +7.53 mV
+and mean - 3 sigma = -6.64 mV against +-12 mV. Largest trim step over 20 seeds at tt: mean
+1.827 %, sigma 0.031 %, mean + 3 sigma 1.919 % against 2 %. Power at tt, code 16:
+0.520 mW. Untrimmed spread with res and cap at independent extremes and the DAC reference
+2.1 % off at both signs (rc_spread): every die brackets 1.00 MHz, least margin 3.70 %.
 
-Per corner (R9, drawn cells extracted):
+Per corner (R12, every cell extracted):
 
 | Figure (row) | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| HD3 at 200 mVppd, 100 kHz, trimmed (hd3), dBc | -62.5 | -56.8 | -69.4 | -44.1 | <= -40 (stretch -46) |
-| cutoff error at 1.62 V after the trim (cutoff), % | -1.06 | -1.26 | -1.26 | -1.11 | +-3 |
-| cutoff error at 1.98 V after the trim (cutoff), % | +1.28 | +1.23 | +1.23 | +1.15 | +-3 |
-| Q of the trimmed response at 1.62 V (cutoff bench) | 0.708 | 0.708 | 0.708 | 0.708 | 0.707 +- 5 % (design) |
-| cutoff drift at -40 C, 1.8 V (drift, stretch), % | +55.7 | +55.3 | +55.3 | +55.6 | +-10 |
-| cutoff drift at 125 C, 1.8 V (drift, stretch), % | -42.7 | -41.5 | -41.5 | -43.3 | +-10 |
-| trim span down (trim_span_down), % | 27.9 | 29.1 | 27.6 | 26.5 | >= 25 |
-| trim span up (trim_span_up), % | 26.9 | 26.9 | 28.1 | 27.1 | >= 25 |
-| largest trim step (trim_step), % | 1.80 | 1.83 | 1.91 | 1.83 | <= 2 |
-| output noise 1 kHz to 2 MHz, .noise estimate (noise), uVrms | 128.0 | 119.9 | 139.3 | 140.3 | <= 250 |
-| CMFB phase margin, worst loop and code (cmfb_pm), deg | 62.9 | 62.1 | 69.7 | 65.7 | >= 55 |
-| trim DAC vshn loop phase margin, worst code (dac_loop_pm), deg | 73.2 | 75.0 | 72.5 | 70.9 | >= 55 |
-| CM settling after the supply ramp (cm_settle), us | 5.68 | 7.19 | 9.00 | 6.25 | <= 20 |
-| output common mode (out_cm), V | 0.484 | 0.561 | 0.439 | 0.396 | >= 0.3 |
-| integrator CM against vcm (core_cm, own row), mV | +10.4 | +5.8 | +30.7 | +26.4 | +-50 |
-| follower loops' worst closed-loop peak (follower_peak, own row), dB | 0.66 | 0.65 | 0.60 | 0.71 | <= 0.82 (design 0.28) |
-| of which gm_obccp / gm_dual / bias_sf's replica, dB | 0.66 / 0.61 / 0.24 | 0.65 / 0.55 / 0.19 | 0.60 / 0.57 / 0.22 | 0.71 / 0.68 / 0.24 | |
-| model's cubic fit residual (model_fit, own row), % | 0.060 | 0.015 | 0.035 | 0.037 | <= 0.15 |
-| cells' share of HD3, from their cubic fits (hd3 bench), dBc | -62.4 | -60.0 | -65.7 | -42.2 | |
-| buffer's share of HD3 (hd3 bench), dBc | -111.3 | -121.1 | -96.9 | -92.5 | |
-| trimmed code (trim procedure at the process, 1.8 V, 27 C) | 16 | 25 | 25 | 8 | |
+| HD3 at 200 mVppd, 100 kHz, trimmed (hd3), dBc | -62.8 | -58.7 | -54.7 | -48.6 | <= -40 (stretch -46) |
+| cutoff error at 1.62 V after the trim (cutoff), % | -2.32 | -2.45 | -2.45 | -1.42 | +-3 |
+| cutoff error at 1.98 V after the trim (cutoff), % | +0.99 | +1.03 | +1.03 | +1.82 | +-3 |
+| Q of the trimmed response at 1.62 V (cutoff bench) | 0.705 | 0.705 | 0.705 | 0.707 | 0.707 +- 5 % (design) |
+| cutoff drift at -40 C, 1.8 V (drift, stretch), % | +36.9 | +36.8 | +36.8 | +38.4 | +-10 |
+| cutoff drift at 125 C, 1.8 V (drift, stretch), % | -30.5 | -29.2 | -29.2 | -31.0 | +-10 |
+| trim span down (trim_span_down), % | 28.0 | 28.7 | 28.8 | 28.5 | >= 25 |
+| trim span up (trim_span_up), % | 26.8 | 27.4 | 27.9 | 26.0 | >= 25 |
+| largest trim step (trim_step), % | 1.79 | 1.84 | 1.87 | 1.82 | <= 2 |
+| output noise 1 kHz to 2 MHz, .noise estimate (noise), uVrms | 127.4 | 115.1 | 146.4 | 147.4 | <= 250 |
+| CMFB phase margin, worst loop and code (cmfb_pm), deg | 62.8 | 63.9 | 68.7 | 64.4 | >= 55 |
+| trim DAC vshn loop phase margin, worst code (dac_loop_pm), deg | 68.8 | 71.1 | 67.8 | 65.7 | >= 55 |
+| CM settling after the supply ramp (cm_settle), us | 5.76 | 8.28 | 9.32 | 7.58 | <= 20 |
+| output common mode (out_cm), V | 0.486 | 0.566 | 0.432 | 0.386 | >= 0.3 |
+| integrator CM against vcm (core_cm, own row), mV | +8.4 | +7.6 | +20.1 | +11.0 | +-50 |
+| follower loops' worst closed-loop peak (follower_peak, own row), dB | 0.66 | 0.66 | 0.58 | 0.67 | <= 0.82 (design 0.28) |
+| of which gm_obccp / gm_dual / bias_sf's replica, dB | 0.66 / 0.60 / 0.25 | 0.66 / 0.57 / 0.22 | 0.58 / 0.53 / 0.22 | 0.67 / 0.60 / 0.23 | |
+| DAC reference 5 us after VDD passes 1.62 V (ref_startup, own row), % | -0.01 | +0.07 | +0.14 | -0.45 | +-1 |
+| DAC reference held after the ramp (ref_current, own row), uA | 2.103 | 1.949 | 1.867 | 2.310 | 1.67 to 2.51 |
+| model's cubic fit residual (model_fit, own row), % | 0.060 | 0.031 | 0.041 | 0.018 | <= 0.15 |
+| cells' share of HD3, from their cubic fits (hd3 bench), dBc | -62.6 | -61.6 | -55.3 | -47.1 | |
+| buffer's share of HD3 (hd3 bench), dBc | -111.6 | -121.4 | -95.8 | -91.5 | |
+| trimmed code (trim procedure at the process, 1.8 V, 27 C) | 14 | 25 | 25 | 5 | |
 
-Run **R8** (`signoff run signoff/semlina.toml -j 8` at commit 04647d2) had the CMFB
-capacitors at 1.3 pF and the register bench's d_cosim windows at 4 us. It met every other
-locked row (cmfb_pm 58.0 deg at ss_cold, hd3 -43.5 dBc at ff_hot), and its d_cosim check read
-2 failures because vshp, which now carries the gates of the larger shifter sources (about
-110 pF), had not settled; the windows are 12 us since commit a053464. The crossing of ss at
--40 C with low MIM then read 53.98 deg for loop X, which the 1.6 pF capacitors of R9 mended
-(doc/crossings.md).
+The DAC reference now holds over temperature (doc/cells/bias_sf.md), which lifted HD3 at
+ff_hot from -44.1 dBc (run R9) to -48.6 dBc and cut the drift by about a third, but it moves with the
+supply twice as much as Vgs/RREF did: the cutoff at 1.62 V reads -2.45 % at ss_cold, inside
+the +-3 % row and at its +-2.5 % design target (doc/design_review.rst TR-7). The upward trim
+span at ff_hot is 25.96 %, under its 26 % design target (TR-6).
 
-The drawn cells, each on its own (in run R9):
+The drawn cells, each on its own (in run R12):
 
-| Cell | Config | DRC (KLayout deck, Magic) | LVS | Wiring C | Area | Own row |
-|---|---|---|---|---|---|---|
-| gm_obccp | `signoff/gm_obccp.toml` | 0, 0 | match | 1268 fF | 12038 um2 | G at code 16, tt: 12.58 uS (9.9 to 17.6); planted LVS fault caught |
-| gm_dual | `signoff/gm_dual.toml` | 0, 0 | match | 1364 fF | 12816 um2 | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
-| cmfb_amp | `signoff/cmfb_amp.toml` | 0, 0 | match | 254 fF (run L5, 1.32 pF caps) | 3949 um2 | vcmc bandwidth, worst 15.0 MHz at ff_hot (>= 10) |
+| Cell | Config | Size | Own row |
+|---|---|---|---|
+| gm_obccp | `signoff/gm_obccp.toml` | 98.3 x 122.5 um (12038 um2) | G at code 16, tt: 12.58 uS (9.9 to 17.6); planted LVS fault caught |
+| gm_dual | `signoff/gm_dual.toml` | 99.0 x 129.5 um (12816 um2) | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
+| cmfb_amp | `signoff/cmfb_amp.toml` | 3949 um2 | vcmc bandwidth, worst 15.0 MHz at ff_hot (>= 10) |
+| bias_sf | `signoff/bias_sf.toml` | 98.5 x 174.5 um (17192 um2) | I_ref at tt: 2.103 uA (2.05 to 2.15) |
+| trim_dac | `signoff/trim_dac.toml` | 263.9 x 177.6 um (46848 um2) | I_DAC at code 16, 2.0 uA in: 4.352 to 4.377 uA over the corners (4.3125 to 4.3875) |
+| out_buf | `signoff/out_buf.toml` | 50.2 x 25.3 um (1269 um2) | bandwidth into 1 pF, worst 27.0 MHz at ss_hot (>= 10) |
 
-Each ends SIGNOFF PASS. The crossings of the specification's ranges (doc/crossings.md) were
-run again on this core (run X5).
-
-In R9 the model rows read model_fc -0.57 % and model_hd3 +1.00 dB at tt (limits +-2 % and
-+-3 dB). The model's long records (run M1S, doc/model.md) and the datasheet's plots are from
-the earlier four-cell core and were not run again.
+Each ends SIGNOFF PASS with no DRC marker (the kit's KLayout deck and Magic's full rules) and
+an LVS match. The crossings of the specification's ranges (doc/crossings.md, run X5), the
+model's long records (run M1S, doc/model.md) and the datasheet's plots are from earlier
+cores and were not run again.
 
 ## Running it
 
@@ -155,7 +158,7 @@ ngspice (45), OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and
 with the stock flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3
 with numpy, and **`signoff`**, the project's sign-off tool. The last line of
 `signoff run` is its verdict, and only **SIGNOFF PASS** is signed off. Anything not yet met
-stands in `signoff/pending` with its figure and corner; today that is the two stretch rows,
+stands in `signoff/pending` with its figure and corner; today that is the drift stretch row,
 which signoff notes but does not fail.
 
 Other targets: `make layout` (the drawn cells into `build/gds/`), `make layout-png` (the
@@ -164,8 +167,10 @@ outside CI), `make model-sweeps` (the model's long records at the four corners, 
 into `build/model-sweeps/`), `make logic` and `make flow` (the trim register's benches alone),
 `make plots` (the datasheet's plots in `doc/plots/`, outside CI; it installs matplotlib). A bench at one corner, while designing: `signoff sim signoff/semlina.toml BENCH
 --corner tt`. Cell characterisation: `python3 benches/cells/gm_obccp_char.py` (with
-`--offset` for the offset split), `python3 benches/cells/macro_op.py`, and the plain decks
-`benches/cells/*.sp` (headers say how).
+`--offset` for the offset split), `python3 benches/cells/macro_op.py`,
+`python3 benches/cells/bias_sf_temp.py` (the reference against temperature),
+`python3 benches/cells/ref_slope.py` (the reference current the macro needs over temperature,
+doc/notes/drift.md), and the plain decks `benches/cells/*.sp` (headers say how).
 
 ## How it is checked
 
@@ -222,19 +227,23 @@ The trim procedure (`tester/`) works as a production tester would: gain at 1 kHz
 
 ## Status
 
-Built: the six leaf cells and the macro on transistors; gm_obccp, gm_dual and cmfb_amp drawn,
-LVS-clean and extracted into every instance; every transistor row's bench at every corner;
-the trim procedure and its tests; the Verilog-A model and its rows; and the trim register
+Built: the six leaf cells and the macro on transistors, every leaf cell drawn, LVS-clean and
+extracted into every instance; every transistor row's bench at every corner; the trim
+procedure and its tests; the Verilog-A model and its rows; and the trim register
 `rtl/trim_reg.sv` with its bench and routed flow (doc/trim_reg.md). Every locked row is met
-on the drawn core and the macro ends SIGNOFF PASS (run R9). Open, in `signoff/pending`: the
-two stretch rows (drift and hd3_stretch). bias_sf, trim_dac and out_buf are not drawn yet. The
-follower loops of the two drawn transconductors peak at up to 0.71 dB, inside the 0.82 dB row
-but over the 0.28 dB design target; 400 fF on fa and fb would meet it (doc/notes/cm-ringing.md)
-and needs both cells redrawn. The trim DAC departs from a plain binary-weighted DAC: its upper
-three bits are thermometer segments with the same binary code law, so that the 15-to-16 carry
-swaps 7 units instead of 31. Design failures met on the way, with their causes and fixes:
-`doc/notes/`. The project's design reviews: `doc/design_review.rst`. Per-cell notes:
-`doc/cells/`. The floorplan sketch behind the wire loads: `doc/floorplan.md`.
+with every cell extracted, the hd3 stretch row too, and the macro ends SIGNOFF PASS (run
+R12). Open, in `signoff/pending`: the drift stretch row, +38.4 / -31.0 % against +-10 %,
+where three recorded attempts show that a reference shaped for it costs the binding upward
+trim span at ss_hot on the present transconductor (doc/notes/drift.md). The macro's own
+layout (placement, C1, C2 and the wires between the cells) is not drawn; its nets carry
+estimated loads. The follower loops of the two transconductors peak at up to 0.67 dB, inside
+the 0.82 dB row but over the 0.28 dB design target; 400 fF on fa and fb would meet it
+(doc/notes/cm-ringing.md) and needs both cells redrawn. The trim DAC departs from a plain
+binary-weighted DAC: its upper three bits are thermometer segments with the same binary code
+law, so that the 15-to-16 carry swaps 7 units instead of 31. Design failures met on the way,
+with their causes and fixes: `doc/notes/`. The project's design reviews:
+`doc/design_review.rst`. Per-cell notes: `doc/cells/`. The floorplan sketch behind the wire
+loads: `doc/floorplan.md`.
 
 ## Folders
 

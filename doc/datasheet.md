@@ -14,7 +14,7 @@ holds the trim word.
 | Pin | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | differential input, common mode 0.9 V; the source has 1 kOhm per side |
-| `outp`, `outn` | out | buffered differential output, each into a 1 pF sampler; common mode 0.40 V or more |
+| `outp`, `outn` | out | buffered differential output, each into a 1 pF sampler; common mode 0.38 V or more |
 | `ibias` | in | 10 uA bias current into an NMOS diode (about 0.6 V) |
 | `trim0` to `trim4` | in | trim word, 0 V or VDD, `trim0` the LSB; code 16 is mid-scale |
 | `vdd` | supply | 1.62 to 1.98 V |
@@ -32,14 +32,14 @@ chip's logic. It loads on a clock edge while `trim_we` is high and resets to cod
                   X -->[G3]--> Y (C2) -->[out_buf]--> outp/outn (1 pF each)
                   G3 and G4: one cell (gm_dual) with one front end on X
 
-   cmfb_amp on X, cmfb_amp on Y        ibias -->[bias_sf]--> vbn, vbp, vcm, I_ref, vtrk
+   cmfb_amp on X, cmfb_amp on Y        ibias -->[bias_sf]--> vbn, vbp, vcm, I_ref (held over temperature), vtrk
    trim_reg --> trim0..4 -->[trim_dac]--> I_DAC = (42 + code) x 75 nA --> the three cells' level shifters
 ```
 
 With four equal transconductances G, w0 = G / sqrt(C1 C2) and Q = sqrt(C1 / C2), so Q is set
 by a capacitor ratio and the trim moves only w0. The pairs' excess phase raises Q by about a
-tenth, so C1 is set on the drawn core for Q = 0.707 with it included (0.708 at every corner,
-run R9). G is proportional to the shifters' overdrive, which is R I_DAC, so the
+tenth, so C1 is set on the drawn core for Q = 0.707 with it included (0.705 to 0.707 at every
+corner, run R12). G is proportional to the shifters' overdrive, which is R I_DAC, so the
 cutoff is close to linear in the trim code: each LSB moves it by about 1.8 % of its mid-scale
 value.
 
@@ -62,12 +62,11 @@ supply and temperature.
 
 ## Electrical characteristics
 
-Figures come from run **R9**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
-on every configuration) at commit 3370ac4. The marks say what each figure was measured on:
+Figures come from run **R12**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
+on every configuration) at commit ef63891. The marks say what each figure was measured on:
 
-- **X**: the macro on transistors with the drawn core extracted (every gm_obccp, gm_dual and
-  cmfb_amp is its extracted netlist; bias_sf, trim_dac and out_buf are schematics with
-  estimated wire loads).
+- **X**: the macro on transistors with every leaf cell drawn and extracted (Magic,
+  capacitance); the wires between the blocks and C1, C2 carry estimated loads.
 - **N**: the same netlist, noise from ngspice's .noise analysis (an estimate; the transistors
   are silent in a transient).
 - **M**: the Verilog-A model against the X netlist at the same code.
@@ -78,31 +77,33 @@ row is measured at the corner's supply and temperature.
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_hot | Limit | Unit | Mark |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed code | trim at 1.8 V, 27 C | 16 | 25 | 25 | 8 | | | X |
-| Cutoff error | 1.8 V, 27 C | +0.22 | | | | +-3 | % | X |
-| Cutoff error | 1.62 V, 27 C | -1.06 | -1.26 | -1.26 | -1.11 | +-3 | % | X |
-| Cutoff error | 1.98 V, 27 C | +1.28 | +1.23 | +1.23 | +1.15 | +-3 | % | X |
-| Q of the response | 1.62 V, 27 C | 0.708 | 0.708 | 0.708 | 0.708 | 0.707 +- 5 % (design) | | X |
-| Cutoff drift (stretch) | -40 C, 1.8 V | +55.7 | +55.3 | +55.3 | +55.6 | +-10 | % | X |
-| Cutoff drift (stretch) | 125 C, 1.8 V | -42.7 | -41.5 | -41.5 | -43.3 | +-10 | % | X |
-| Trim span down, 1 - fc(0)/fc(16) | | 27.9 | 29.1 | 27.6 | 26.5 | >= 25 | % | X |
-| Trim span up, fc(31)/fc(16) - 1 | | 26.9 | 26.9 | 28.1 | 27.1 | >= 25 | % | X |
-| Largest trim step | | 1.80 | 1.83 | 1.91 | 1.83 | <= 2 | % | X |
-| Largest trim step, mean + 3 sigma | 20 seeds | 1.909 | | | | <= 2 | % | X |
-| HD3 | 100 kHz, 200 mVppd out | -62.5 | -56.8 | -69.4 | -44.1 | <= -40 (stretch -46) | dBc | X |
-| Output noise | 1 kHz to 2 MHz | 128.0 | 119.9 | 139.3 | 140.3 | <= 250 | uVrms | N |
-| CMFB phase margin | worst loop, codes 0, 16, 31 | 62.9 | 62.1 | 69.7 | 65.7 | >= 55 | deg | X |
-| DAC copy-loop phase margin | worst of codes 0, 16, 31 | 73.2 | 75.0 | 72.5 | 70.9 | >= 55 | deg | X |
-| Follower loops, worst closed-loop peak | code 16 | 0.66 | 0.65 | 0.60 | 0.71 | <= 0.82 (project) | dB | X |
-| Common-mode settling | 10 us supply ramp, to 10 mV | 5.68 | 7.19 | 9.00 | 6.25 | <= 20 | us | X |
-| Output common mode | into 1 pF | 0.484 | 0.561 | 0.439 | 0.396 | >= 0.3 | V | X |
-| Integrator common mode against vcm | end of the supply ramp | +10.4 | +5.8 | +30.7 | +26.4 | +-50 (project) | mV | X |
-| Output offset, mean + 3 sigma | code 16, 50 seeds | +8.13 (-7.45 at mean - 3 sigma) | | | | +-12 | mV | X |
-| Power | code 16, 10 uA bias included | 0.510 | | | | <= 0.75 | mW | X |
-| Untrimmed spread, least margin | 3 processes x 9 R/C pairs | 5.1 | | | | >= 0 (project) | % | X |
-| Model cutoff against transistors | trimmed code | -0.57 | -0.14 | -0.67 | -0.46 | +-2 (tt) | % | M |
-| Model HD3 against transistors | 100 kHz, 200 mVppd | +1.00 | | | | +-3 (tt) | dB | M |
-| Model fit residual | G1's peak input | 0.060 | 0.015 | 0.035 | 0.037 | <= 0.15 (project) | % | M |
+| Trimmed code | trim at 1.8 V, 27 C | 14 | 25 | 25 | 5 | | | X |
+| Cutoff error | 1.8 V, 27 C | -0.54 | | | | +-3 | % | X |
+| Cutoff error | 1.62 V, 27 C | -2.32 | -2.45 | -2.45 | -1.42 | +-3 | % | X |
+| Cutoff error | 1.98 V, 27 C | +0.99 | +1.03 | +1.03 | +1.82 | +-3 | % | X |
+| Q of the response | 1.62 V, 27 C | 0.705 | 0.705 | 0.705 | 0.707 | 0.707 +- 5 % (design) | | X |
+| Cutoff drift (stretch) | -40 C, 1.8 V | +36.9 | +36.8 | +36.8 | +38.4 | +-10 | % | X |
+| Cutoff drift (stretch) | 125 C, 1.8 V | -30.5 | -29.2 | -29.2 | -31.0 | +-10 | % | X |
+| Trim span down, 1 - fc(0)/fc(16) | | 28.0 | 28.7 | 28.8 | 28.5 | >= 25 | % | X |
+| Trim span up, fc(31)/fc(16) - 1 | | 26.8 | 27.4 | 27.9 | 26.0 | >= 25 | % | X |
+| Largest trim step | | 1.79 | 1.84 | 1.87 | 1.82 | <= 2 | % | X |
+| Largest trim step, mean + 3 sigma | 20 seeds | 1.919 | | | | <= 2 | % | X |
+| HD3 | 100 kHz, 200 mVppd out | -62.8 | -58.7 | -54.7 | -48.6 | <= -40 (stretch -46) | dBc | X |
+| Output noise | 1 kHz to 2 MHz | 127.4 | 115.1 | 146.4 | 147.4 | <= 250 | uVrms | N |
+| CMFB phase margin | worst loop, codes 0, 16, 31 | 62.8 | 63.9 | 68.7 | 64.4 | >= 55 | deg | X |
+| DAC copy-loop phase margin | worst of codes 0, 16, 31 | 68.8 | 71.1 | 67.8 | 65.7 | >= 55 | deg | X |
+| Follower loops, worst closed-loop peak | code 16 | 0.66 | 0.66 | 0.58 | 0.67 | <= 0.82 (project) | dB | X |
+| Common-mode settling | 10 us supply ramp, to 10 mV | 5.76 | 8.28 | 9.32 | 7.58 | <= 20 | us | X |
+| Output common mode | into 1 pF | 0.486 | 0.566 | 0.432 | 0.386 | >= 0.3 | V | X |
+| Integrator common mode against vcm | end of the supply ramp | +8.4 | +7.6 | +20.1 | +11.0 | +-50 (project) | mV | X |
+| DAC reference at start-up | 5 us after VDD passes 1.62 V, against its held value | -0.01 | +0.07 | +0.14 | -0.45 | +-1 (project) | % | X |
+| DAC reference, held | after the supply ramp | 2.103 | 1.949 | 1.867 | 2.310 | 1.67 to 2.51 (project) | uA | X |
+| Output offset, mean + 3 sigma | code 16, 50 seeds | +7.53 (-6.64 at mean - 3 sigma) | | | | +-12 | mV | X |
+| Power | code 16, 10 uA bias included | 0.520 | | | | <= 0.75 | mW | X |
+| Untrimmed spread, least margin | 3 processes x 9 R/C pairs, reference 3 sigma off | 3.70 | | | | >= 0 (project) | % | X |
+| Model cutoff against transistors | trimmed code | -0.57 | -0.32 | -0.74 | -0.65 | +-2 (tt) | % | M |
+| Model HD3 against transistors | 100 kHz, 200 mVppd | +0.98 | | | | +-3 (tt) | dB | M |
+| Model fit residual | G1's peak input | 0.060 | 0.031 | 0.041 | 0.018 | <= 0.15 (project) | % | M |
 | Register testbench failures | 7 dies, d_cosim on the macro | 0 | | | | 0 | | L |
 | Register outputs x or z after reset | Icarus | 0 | | | | 0 | | L |
 | Register worst slack, slow corner | 50 ns clock, 5 % derate | 1.71 (hold) | | | | >= 0 | ns | L |
@@ -110,12 +111,14 @@ row is measured at the corner's supply and temperature.
 | Register routing and DRC violations | | 0 | | | | 0 | | L |
 
 The model's cutoff error at ss_cold, ss_hot and ff_hot is printed by the model bench; the
-locked model rows are judged at tt. The output offset is 8.13 mV at mean + 3 sigma: with G3
+locked model rows are judged at tt. The output offset is 7.53 mV at mean + 3 sigma: with G3
 and G4 on one front end its offset leaves the output at DC, and the loads, followers and
-controlled pairs are sized for matching (doc/notes/offset.md). The cutoff drift over
-temperature is a stretch goal and is missed because the DAC reference is CTAT
-(doc/notes/drift.md), so an application that needs the cutoff held over temperature must
-retrim or follow the die temperature.
+controlled pairs are sized for matching (doc/notes/offset.md). The DAC reference holds over
+temperature, so the cells' Vb no longer falls at 125 C, which is what meets the HD3 stretch
+row at ff_hot. The cutoff drift over temperature is a stretch goal and is still missed: a
+reference shaped to cancel it costs the upward trim span at the hot corners on the present
+transconductor (doc/notes/drift.md), so an application that needs the cutoff held over
+temperature must retrim or follow the die temperature.
 
 ## Trim procedure
 
@@ -137,20 +140,20 @@ looks for the code where their ratio is -3.01 dB. A higher code gives a higher c
    off that no code could reach 1 MHz (for example one with a swapped feedback sign).
 
 `tester/trim.py` implements these steps, and every bench that trims logs them. Here is the
-log of the typical die on the drawn core (run R9, cutoff bench at tt):
+log of the typical die (run R12, cutoff bench at tt):
 
 ```
 # step code  g_ref_dB  g_test_dB  ratio_dB  decision
-   1    16    -0.113     -3.109    -2.996  at or above target: clear bit 4 -> 0
-   2     8    -0.108     -4.198    -4.089  below target: keep bit 3 (code must rise) -> 8
-   3    12    -0.110     -3.603    -3.493  below target: keep bit 2 (code must rise) -> 12
-   4    14    -0.111     -3.344    -3.233  below target: keep bit 1 (code must rise) -> 14
-   5    15    -0.112     -3.224    -3.112  below target: keep bit 0 (code must rise) -> 15
-compare code 15 (-3.112 dB, 0.102 dB off) with code 16 (-2.996 dB, 0.014 dB off): keep 16
-FINAL code 16 ratio -2.996 dB after 5 measurements
+   1    16    -0.111     -2.930    -2.819  at or above target: clear bit 4 -> 0
+   2     8    -0.106     -3.970    -3.864  below target: keep bit 3 (code must rise) -> 8
+   3    12    -0.109     -3.401    -3.292  below target: keep bit 2 (code must rise) -> 12
+   4    14    -0.110     -3.155    -3.045  below target: keep bit 1 (code must rise) -> 14
+   5    15    -0.111     -3.040    -2.929  at or above target: clear bit 0 -> 14
+compare code 14 (-3.045 dB, 0.034 dB off) with code 15 (-2.929 dB, 0.081 dB off): keep 14
+FINAL code 14 ratio -3.045 dB after 5 measurements
 ```
 
-Code 16 is then loaded and read back; here the search's last trial (15) is not the chosen
+Code 14 is then loaded and read back; here the search's last trial (15) is not the chosen
 code, which is why the write-back matters (MR-5). The search on the trim register itself,
 including the two dies of MR-5 and both out-of-range ends, is checked by the register's
 testbench (doc/trim_reg.md).
@@ -158,8 +161,7 @@ testbench (doc/trim_reg.md).
 ## Plots
 
 The plots below come from runs on the earlier four-cell core (runs P1 and M1S) and were not
-made again for the dual-cell core; the shapes hold, and the figures in the table above are
-the present ones.
+made again since; the shapes hold, and the figures in the table above are the present ones.
 
 The magnitude response at codes 0, 16 and 31, on the drawn core at tt (run P1). The trim
 moves the cutoff from 778 kHz to 1382 kHz without changing the response's shape, because Q
@@ -187,14 +189,14 @@ fifth-order cards refitted at each amplitude, doc/model.md).
 `model/obccp.va` and `model/out_buf.va` stand in for the transconductors and the buffer, with
 every parameter fitted from block sweeps at the macro's own operating point at the trimmed
 code of each corner (doc/model.md). Each pair of the dual cell (G3, G4) has its own card,
-fitted from the dual cell's own sweeps. Against the transistors at the same code (run R9):
+fitted from the dual cell's own sweeps. Against the transistors at the same code (run R12):
 
 | Corner | Code | Cutoff, model against transistors | HD3 of the model |
 |---|---|---|---|
-| tt | 16 | -0.57 % (row: within 2 %) | -61.54 against -62.54 dBc, +1.00 dB (row: within 3 dB) |
-| ss_cold | 25 | -0.14 % | -58.42 dBc (transistors -56.80 dBc in the hd3 bench) |
-| ss_hot | 25 | -0.67 % | -66.31 dBc (transistors -69.40 dBc) |
-| ff_hot | 8 | -0.46 % | -43.84 dBc (transistors -44.13 dBc) |
+| tt | 14 | -0.57 % (row: within 2 %) | -61.81 against -62.78 dBc, +0.98 dB (row: within 3 dB) |
+| ss_cold | 25 | -0.32 % | -60.17 dBc (transistors -58.73 dBc in the hd3 bench) |
+| ss_hot | 25 | -0.74 % | -54.79 dBc (transistors -54.73 dBc) |
+| ff_hot | 5 | -0.65 % | -48.73 dBc (transistors -48.63 dBc) |
 
 The model's long records (run M1S on the earlier four-cell core, `make model-sweeps`, not run
 again) give HD3 and HD5 from 50 to
@@ -205,15 +207,20 @@ HD3 at 200 mVppd reaches -38.6 dBc for a 200 kHz tone, above the -40 dBc that ho
 
 ## Layout
 
-The two transconductor cells and the common-mode amplifier are drawn in Magic (`layout/`)
-and signed off on their own, DRC-clean in the kit's KLayout deck and in Magic's full rules
-and LVS-clean (run R9). Every instance of them in the macro simulates its extracted netlist.
+Every leaf cell is drawn in Magic (`layout/`) and signed off on its own, DRC-clean in the
+kit's KLayout deck and in Magic's full rules and LVS-clean (run R12). Every instance in the
+macro simulates its extracted netlist. The macro itself (the placement of the cells, C1, C2
+and the wires between them) is not drawn; its nets carry wire loads estimated from the
+floorplan sketch in doc/floorplan.md.
 
-| Cell | Size | Wiring capacitance | Own row |
-|---|---|---|---|
-| gm_obccp | 98.3 x 122.5 um (12038 um2) | 1268 fF | G at code 16, tt: 12.58 uS (9.9 to 17.6) |
-| gm_dual | 99.0 x 129.5 um (12816 um2) | 1364 fF | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
-| cmfb_amp | 3949 um2 | 254 fF (with 1.32 pF caps, run L5) | vcmc bandwidth 15.0 MHz at ff_hot (at least 10) |
+| Cell | Size | Own row (run R12) |
+|---|---|---|
+| gm_obccp | 98.3 x 122.5 um (12038 um2) | G at code 16, tt: 12.58 uS (9.9 to 17.6) |
+| gm_dual | 99.0 x 129.5 um (12816 um2) | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
+| cmfb_amp | 3949 um2 | vcmc bandwidth 15.0 MHz at ff_hot (at least 10) |
+| bias_sf | 98.5 x 174.5 um (17192 um2) | I_ref at tt: 2.103 uA (2.05 to 2.15) |
+| trim_dac | 263.9 x 177.6 um (46848 um2) | I_DAC at code 16 from 2.0 uA: 4.352 to 4.377 uA (4.3125 to 4.3875) |
+| out_buf | 50.2 x 25.3 um (1269 um2) | bandwidth into 1 pF: 27.0 MHz at ss_hot (at least 10) |
 
 ![gm_obccp](layout/gm_obccp.png)
 
@@ -221,14 +228,17 @@ and LVS-clean (run R9). Every instance of them in the macro simulates its extrac
 
 ![cmfb_amp](layout/cmfb_amp.png)
 
-The rest of the macro (bias_sf, trim_dac, out_buf, C1, C2) is not drawn yet. Its nets carry
-wire loads estimated from the floorplan sketch in doc/floorplan.md.
+![bias_sf](layout/bias_sf.png)
+
+![trim_dac](layout/trim_dac.png)
+
+![out_buf](layout/out_buf.png)
 
 ## Runs
 
 | Run | What was run | Tree |
 |---|---|---|
-| R9 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit 3370ac4 |
+| R12 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit ef63891 |
 | P1 | `signoff sim signoff/semlina.toml noise offset --corner tt`, then `tools/plots.py`, on the earlier four-cell core | commit 113c669 |
 | M1S | `make model-sweeps` on the earlier four-cell core (doc/model.md) | the circuits of commit ce6fc5e |
 | F1 | `signoff sim signoff/semlina.toml flow` (doc/trim_reg.md) | the register of commit ce6fc5e (unchanged since) |

@@ -41,7 +41,7 @@ so G into a floating capacitor is (I1 - I2) / (2 vin) = a G1, and the cell's HD3
 input Vp is (G3/G1) (2 a Vp)^2 / 4. MD1 is sized so that its Vgs at I_f sits at
 ME's extrapolated threshold, so Vb = R1 I_DAC plus a small pedestal: G then goes linearly with
 the DAC current (the trim law), independent of the mobility and of the poly's sheet
-resistance once I_DAC itself is Vgs / RREF (bias_sf).
+resistance once I_DAC itself is a voltage over RREF, the same poly (bias_sf).
 
 Sizing, in the order it was done (the runs are in the tables below and in doc/notes/):
 

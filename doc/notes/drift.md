@@ -45,11 +45,13 @@ So with the present transconductor, any shape that meets the drift row at ff cos
 binding upward span at ss_hot. The reference cannot close this alone.
 
 **Built.** bias_sf now sums a PTAT share (0.95 uA) with part of Vgs/RREF (1.15 uA). I_ref then
-moves +3.2 % at -40 C and -2.7 % at 125 C (doc/cells/bias_sf.md). That is the flattest shape
-that keeps the upward span at ff_hot above its row with room (F4: 26.2 % at a ratio of 1.00;
-a transistor run of the nearly flat shape read 25.4 %). It lifts Vb at 125 C by about a fifth,
-which meets the hd3 stretch row (doc/notes/hd3-hot.md). It halves the drift, which stays a
-miss, listed in `signoff/pending` under drift_stretch with its figures.
+moves +3.2 % at -40 C and -2.7 % at 125 C (doc/cells/bias_sf.md). We kept it from rising at
+125 C because the upward span at ff_hot has little room: F4 reads 26.2 % at a ratio of 1.00,
+a transistor run of a nearly flat shape read 25.4 % (run N1, a scratch copy with bias_sf on its
+schematic), and run R12 reads 25.96 % with this one. The shape lifts Vb at 125 C by about a
+fifth, which meets the hd3 stretch row (doc/notes/hd3-hot.md), and cuts the drift by about a
+third, to +38.4 % at -40 C and -31.0 % at 125 C (ff, run R12). The row stays a miss, listed in
+`signoff/pending` under drift_stretch.
 
 **Next lever.** A transconductor whose G stays linear in Vb over 3.2 to 1 at ss_hot, the
 range that drift and the trim together ask for (0.76 to 1.39 of the 27 C value, times the

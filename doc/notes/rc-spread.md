@@ -11,4 +11,6 @@ high, cap low); five of 27 dies could not be trimmed, worst margin -17.9 %.
 current density leaves one diode's Vgs on RREF, the same poly as the cells' R), so R cancels
 from Vb = R I_DAC and fc goes as K Vgs / C; a slow process also has the higher Vgs. spread
 afterwards: 807 to 1134 kHz at code 16 (first run), every die trimmable with at least 7.7 %
-margin. The row rc_spread keeps it.
+margin. The row rc_spread keeps it. The reference later became part of that Vgs plus a PTAT
+share over the same poly (doc/cells/bias_sf.md), and the row now also takes the reference's own
+3 sigma at both signs.
