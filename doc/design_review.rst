@@ -390,8 +390,8 @@ cells extracted and viref fed from a bench current, doc/notes/drift.md) on the w
 over commit 9380627; **R11** is ``signoff run signoff/semlina.toml -j 8`` with all six leaf
 cells drawn and extracted and the reference of this revision (SIGNOFF PASS, 4 of 4 faults
 caught); **R12** is the clean-clone CI run at commit ef63891 with the start-up's MSI widened
-(TR-8) and the DAC wire loads re-estimated, whose figures the README gives (SIGNOFF PASS on all
-seven configurations); **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and
+and the DAC wire loads re-estimated (SIGNOFF PASS on all seven configurations); **R13** is the
+clean-clone CI run with the current-sensing start-up (TR-8), whose figures the README gives; **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and
 ``bias_sf_mc.sp``.
 
 .. list-table::
@@ -477,10 +477,10 @@ Repairs of the reference revision (TR-1 to TR-9)
      - R11 cutoff -2.45 % at ss_cold, 1.62 V (design target +-2.5 %)
      - row met with 0.55 % of room
    * - TR-8
-     - on the drawn bias_sf the start-up node su couples into nt1 and nt2 (tens of fF), so the core came up later: ref_startup -0.86 % at ff_hot in R11
-     - thin margin on a project row
-     - MSI at W = 2 kicks the core on earlier in the ramp
-     - cell-level ramp on the extracted cell within 0.2 % at five corners (scratch); R12 ref_startup -0.45 % at ff_hot
+     - the start-up sensed nt1's voltage through an lvt device, which leaks at ff and 125 C: with every cell extracted ref_startup read -0.86 % at ff_hot (R11), and at the crossing of ff, 1.62 V and 125 C the reference came up on leakage alone, -6.8 % at the check (run X6)
+     - a project row missed at a crossing inside the specification's ranges
+     - the start-up senses current: MSP copies the core into su against MSD, a small copy of the ibias diode, and MSK feeds nt1 only while su is low (doc/notes/ptat-startup.md)
+     - R13 ref_startup within 0.05 % at every corner; run X7 at the crossings
      - fixed
    * - TR-9
      - Magic's extraction carries the followers' p-well junction only as an area capacitance (33 fF a side, no edge, no bias)

@@ -22,9 +22,9 @@ set w_rt 1.0;    set l_rt 4.0
 set w_t 20.0;    set l_t 4.0
 set w_tp 8.0;    set l_tp 16.0
 set w_t5 13.5
-set w_ss 40.0;   set l_ss 0.5
-set w_si 2.0;    set l_si 1.0
-set w_su 0.42;   set l_su 15.0
+set w_sd 0.42;   set l_sd 15.0
+set w_sp 4.0
+set w_sk 0.42;   set l_sk 1.0
 set l_ref 206.0
 set l_r 61.0
 set l_ptat 125.0
@@ -57,30 +57,19 @@ set x [folds 1 $x_left $y [expr {$l_ref / 4}] {vss {vr -a} {-b -a} {-b -c} {vss 
 set x [devices 1 $x $y nfet_01v8 $w_n1 $l_n1 1 vss {{vbp ibias vss}}]
 devices 1 $x $y nfet_01v8 $w_n0 $l_n0 1 vss {{ibias ibias vss}}
 
-# row 2: RT in two strips of 62.5 um in series, ntr to vss, and the start-up's MSI. The
+# row 2: RT in two strips of 62.5 um in series, ntr to vss, and the start-up's MSD. The
 # fold adds one end resistance, 0.4 % of RT, which takes as much off MT5's current.
 set y [next_row 1]
 set x [folds 2 $x_left $y [expr {$l_ptat / 2}] {vss {ntr -a} {vss -a} vss}]
-devices 2 $x $y nfet_01v8 $w_si $l_si 1 vss {{nt2 su vss}}
+devices 2 $x $y nfet_01v8 $w_sd $l_sd 1 vss {{su ibias vss}}
 
 # row 3: the PTAT pair as four units of MT2, MT1, four units of MT2, so MT1 sits on the
-# centroid of MT2's eight, dummies at both ends; then MSS in two units of W/2
+# centroid of MT2's eight, dummies at both ends
 set y [next_row 2]
 set mt1 {nt1 nt1 vss}
 set mt2 {nt2 nt1 ntr}
-set x [devices 3 $x_left $y nfet_01v8_lvt $w_t $l_t 1 vss \
-    [list $dn $mt2 $mt2 $mt2 $mt2 $mt1 $mt2 $mt2 $mt2 $mt2 $dn]]
-shorts 3 $x $y nfet_01v8_lvt [expr {$w_ss / 2}] $l_ss vss {{su nt1 vss} {su nt1 vss}}
-
-# At L = 0.5 the source stripe's drop to the rail ends 0.13 um from the ring's strap
-# beside it, under metal1's spacing, so the gap between them is filled.
-set ss_cell ${cell}_short_nfet_01v8_lvt_[string map {. p} [expr {$w_ss / 2}]]_[string map {. p} $l_ss]
-lassign $::bbox($ss_cell) llx lly urx ury
-foreach k {0 1} {
-    set ox [expr {$x + $k * ($urx - $llx) - $llx}]
-    set xs [expr {$ox - ($l_ss + 0.29) / 2}]
-    rect metal1 [expr {$xs - 0.115}] [expr {$y - 0.7}] [expr {$ox + 0.15}] [expr {$y + 0.1}]
-}
+devices 3 $x_left $y nfet_01v8_lvt $w_t $l_t 1 vss \
+    [list $dn $mt2 $mt2 $mt2 $mt2 $mt1 $mt2 $mt2 $mt2 $mt2 $dn]
 
 # row 4: the vcm diodes and MVI in units of W/2 as MV1 MV2 MVI MVI MV2 MV1, so all three
 # share one centroid, then CRF and the shifter diode
@@ -102,12 +91,6 @@ set x [devices 5 $x_left $y nfet_01v8_lvt [expr {$w_rf / 2}] $l_rf 1 vss \
 set x [devices 5 $x $y nfet_01v8_lvt $w_rb $l_rb 1 vss {{rs rf vss}}]
 set x [devices 5 $x $y nfet_01v8 $w_re $l_re 1 vss {{rd rg rs} {rd rg rs} {rd rg rs}}]
 devices 5 $x $y nfet_01v8 $w_rt $l_rt 1 vss {{vtrk vtrk vss}}
-
-# The start-up's gates (vss) have a track in row 9 only, so a reach from row 5's rail
-# gives vss a second track and the router joins both on a spine.
-set y_rail [expr {$y - 0.7}]
-via1 [expr {$x_left - 0.25}] $y_rail h
-reach 5 vss [expr {$x_left - 0.25}] $y_rail
 
 # row 6: the vbp mirror as MP0 MP2 MP2 MP0 in units of W/2, then MRP in units of W/4
 set y [next_row 5]
@@ -138,11 +121,12 @@ set mt4 {nt1 nt2 vdd}
 set mt5 {{viref nt2 vdd}}
 set x [devices 8 $x_left $y pfet_01v8_lvt [expr {$w_t5 / 2}] $l_tp 1 vdd $mt5]
 set x [devices 8 $x $y pfet_01v8_lvt $w_tp $l_tp 1 vdd [list $mt3 $mt4]]
-devices 8 $x $y pfet_01v8_lvt [expr {$w_t5 / 2}] $l_tp 1 vdd $mt5
+set x [devices 8 $x $y pfet_01v8_lvt [expr {$w_t5 / 2}] $l_tp 1 vdd $mt5]
+devices 8 $x $y pfet_01v8_lvt $w_sp $l_tp 1 vdd {{su nt2 vdd}}
 
-# row 9: MSU4 to MSU1 as one string of four fingers from vdd to su
+# row 9: the start-up's kick MSK into nt1
 set y [next_row 8]
-strings 9 $x_left $y pfet_01v8 $w_su $l_su vdd {{vss vdd - - - su}}
+devices 9 $x_left $y pfet_01v8 $w_sk $l_sk 1 vdd {{nt1 su vdd}}
 
 # row 10: MRS in units of W/4, MRI
 set y [next_row 9]

@@ -167,7 +167,7 @@ C {lab_pin.sym} 620 90 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {bias_sf} -1200 -760 0 0 0.6 0.6 {}
 T {Bias generator. The diode MN0 sinks the bench's 10 uA (its gate is the macro's vbn); MN1 and MP0 make vbp, the gate of every PMOS source.} -1200 -700 0 0 0.25 0.25 {}
 T {vcm comes from two stacked lvt diodes fed 2 uA, so it follows the threshold and the output buffer (vcm minus one Vgs) keeps its common mode.} -1200 -675 0 0 0.25 0.25 {}
-T {MVI copies MV2's Vgs onto RREF: half of Vgs / RREF goes to the DAC through MPR and MP1. R cancels from Vb = R I_DAC, so fc goes as K Vgs / C} -1200 -650 0 0 0.25 0.25 {}
+T {MVI copies MV2's Vgs onto RREF: 0.56 of Vgs / RREF goes to the DAC through MPR and MP1. R cancels from Vb = R I_DAC, so fc goes as K Vgs / C} -1200 -650 0 0 0.25 0.25 {}
 T {and a slow process (low K) has a high Vgs. The replica on the right copies one side of gm_obccp's follower and shifter at the DAC's current,} -1200 -625 0 0 0.25 0.25 {}
 T {so MRE (1.5 times ME) carries 1.5 I0 at every code and corner, and MRL, MRM and MRT turn it into vtrk for the CMFB amplifiers' tracking tails.} -1200 -600 0 0 0.25 0.25 {}
 C {lab_pin.sym} -1100 300 0 0 {name=l1 sig_type=std_logic lab=vshp}
@@ -242,7 +242,8 @@ C {lab_pin.sym} 1620 -300 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {vtrk diode: cmfb_amp's tails are W=8 L=4, eight times it} 1500 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 0 0 0 {name=l49 sig_type=std_logic lab=vss}
 N -1200 700 -980 700 {lab=vdd}
-N -980 700 -520 700 {lab=vdd}
+N -980 700 -780 700 {lab=vdd}
+N -780 700 -520 700 {lab=vdd}
 N -520 700 -280 700 {lab=vdd}
 N -280 700 -80 700 {lab=vdd}
 C {lab_pin.sym} -1200 700 0 0 {name=lt1 sig_type=std_logic lab=vdd}
@@ -251,40 +252,29 @@ N -980 1250 -780 1250 {lab=vss}
 N -780 1250 -520 1250 {lab=vss}
 N -520 1250 -280 1250 {lab=vss}
 C {lab_pin.sym} -1200 1250 0 0 {name=lt2 sig_type=std_logic lab=vss}
-N -980 700 -980 730 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 760 0 0 {name=MSU4 W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1020 760 0 1 {name=lt3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -980 760 0 0 {name=lt4 sig_type=std_logic lab=vdd}
-N -980 790 -980 820 {lab=su3}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 850 0 0 {name=MSU3 W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1020 850 0 1 {name=lt5 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -980 850 0 0 {name=lt6 sig_type=std_logic lab=vdd}
-N -980 880 -980 910 {lab=su2}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 940 0 0 {name=MSU2 W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1020 940 0 1 {name=lt7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -980 940 0 0 {name=lt8 sig_type=std_logic lab=vdd}
-N -980 970 -980 1000 {lab=su1}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 1030 0 0 {name=MSU1 W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1020 1030 0 1 {name=lt9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -980 1030 0 0 {name=lt10 sig_type=std_logic lab=vdd}
-N -980 1060 -980 1090 {lab=su}
-N -980 1090 -980 1120 {lab=su}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 1150 0 0 {name=MSS W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -1020 1150 0 1 {name=lt11 sig_type=std_logic lab=nt1}
-C {lab_pin.sym} -980 1150 0 0 {name=lt12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 800 0 0 {name=MSP W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1020 800 0 1 {name=lt3 sig_type=std_logic lab=nt2}
+C {lab_pin.sym} -980 800 0 0 {name=lt4 sig_type=std_logic lab=vdd}
+N -980 700 -980 770 {lab=vdd}
+N -980 830 -980 900 {lab=su}
+N -980 900 -980 1120 {lab=su}
+C {lab_pin.sym} -980 900 0 1 {name=lt5 sig_type=std_logic lab=su}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 1150 0 0 {name=MSD W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1020 1150 0 1 {name=lt6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -980 1150 0 0 {name=lt7 sig_type=std_logic lab=vss}
 N -980 1180 -980 1250 {lab=vss}
-N -980 1090 -880 1090 {lab=su}
-N -880 1090 -880 1000 {lab=su}
-N -880 1000 -820 1000 {lab=su}
-C {sky130_fd_pr/nfet_01v8.sym} -800 1000 0 0 {name=MSI W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -780 1000 0 0 {name=lt13 sig_type=std_logic lab=vss}
-N -780 1030 -780 1250 {lab=vss}
-N -780 970 -780 940 {lab=nt2}
-C {lab_pin.sym} -780 940 0 1 {name=lt14 sig_type=std_logic lab=nt2}
+C {sky130_fd_pr/pfet_01v8.sym} -800 800 0 0 {name=MSK W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 800 0 0 {name=lt8 sig_type=std_logic lab=vdd}
+N -780 700 -780 770 {lab=vdd}
+N -820 800 -880 800 {lab=su}
+N -880 800 -880 900 {lab=su}
+N -880 900 -980 900 {lab=su}
+N -780 830 -780 880 {lab=nt1}
+C {lab_pin.sym} -780 880 0 1 {name=lt9 sig_type=std_logic lab=nt1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 800 0 1 {name=MT4 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 800 0 0 {name=MT3 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -520 800 0 1 {name=lt15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -280 800 0 0 {name=lt16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -520 800 0 1 {name=lt10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 800 0 0 {name=lt11 sig_type=std_logic lab=vdd}
 N -520 700 -520 770 {lab=vdd}
 N -280 700 -280 770 {lab=vdd}
 N -480 800 -400 800 {lab=nt2}
@@ -298,8 +288,8 @@ N -520 830 -520 1000 {lab=nt1}
 N -520 1000 -520 1070 {lab=nt1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 1100 0 1 {name=MT1 W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 1100 0 0 {name=MT2 W=20 L=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -520 1100 0 1 {name=lt17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 1100 0 0 {name=lt18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 1100 0 1 {name=lt12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 1100 0 0 {name=lt13 sig_type=std_logic lab=vss}
 N -480 1100 -400 1100 {lab=nt1}
 N -400 1100 -320 1100 {lab=nt1}
 N -400 1100 -400 1000 {lab=nt1}
@@ -307,27 +297,26 @@ N -400 1000 -520 1000 {lab=nt1}
 N -520 1130 -520 1250 {lab=vss}
 N -280 1130 -280 1145 {lab=ntr}
 N -280 1145 -280 1160 {lab=ntr}
-C {lab_pin.sym} -520 1000 0 1 {name=lt19 sig_type=std_logic lab=nt1}
-C {lab_pin.sym} -280 860 0 0 {name=lt20 sig_type=std_logic lab=nt2}
-C {lab_pin.sym} -980 1090 0 1 {name=lt21 sig_type=std_logic lab=su}
-C {lab_pin.sym} -280 1145 0 0 {name=lt22 sig_type=std_logic lab=ntr}
+C {lab_pin.sym} -520 1000 0 1 {name=lt14 sig_type=std_logic lab=nt1}
+C {lab_pin.sym} -280 860 0 0 {name=lt15 sig_type=std_logic lab=nt2}
+C {lab_pin.sym} -280 1145 0 0 {name=lt16 sig_type=std_logic lab=ntr}
 C {sky130_fd_pr/res_high_po_0p35.sym} -280 1190 0 0 {name=RT L=125 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -300 1190 0 1 {name=lt23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 1190 0 1 {name=lt17 sig_type=std_logic lab=vss}
 N -280 1220 -280 1250 {lab=vss}
 N -400 740 -160 740 {lab=nt2}
 N -160 740 -160 800 {lab=nt2}
 N -160 800 -120 800 {lab=nt2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 800 0 0 {name=MT5 W=13.5 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 800 0 0 {name=lt24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 800 0 0 {name=lt18 sig_type=std_logic lab=vdd}
 N -80 700 -80 770 {lab=vdd}
 N -80 830 -80 880 {lab=viref}
-C {lab_pin.sym} -80 880 0 0 {name=lt25 sig_type=std_logic lab=viref}
+C {lab_pin.sym} -80 880 0 0 {name=lt19 sig_type=std_logic lab=viref}
 T {Temperature shaping. MT1 and MT2 (eight times MT1) run the same current in weak inversion, so RT carries their Vgs difference, n kT/q ln 8,} -1200 560 0 0 0.25 0.25 {}
 T {and MT5 adds that PTAT current to MP1's share of Vgs / RREF in viref (0.95 and 1.15 uA at 27 C): I_ref then moves -3 % to 125 C, where Vgs / RREF alone} -1200 585 0 0 0.25 0.25 {}
-T {fell 19 % by 125 C and left the cells at their lowest Vb when hot. RT is the cells' poly, so R still cancels from Vb. MSU1..4, MSS and MSI start it.} -1200 610 0 0 0.25 0.25 {}
-T {weak pull-up, about 0.1 uA; L=15, the longest pfet_01v8 whose ss model passes its check} -1180 800 0 0 0.2 0.2 {}
-T {senses the core: su low once it runs} -1200 1190 0 0 0.2 0.2 {}
-T {kicks nt2 down while su is high; W=2 so the core is up early in the ramp} -760 1030 0 0 0.2 0.2 {}
+T {fell 19 % and left the cells at their lowest Vb when hot. RT is the cells' poly, so R still cancels from Vb. MSP, MSD and MSK start the core.} -1200 610 0 0 0.25 0.25 {}
+T {core current into su, 0.27 uA} -1180 740 0 0 0.2 0.2 {}
+T {1/90 of the ibias diode, 0.11 uA: su low only while the core is off} -1200 1190 0 0 0.2 0.2 {}
+T {feeds nt1 while su is low} -760 740 0 0 0.2 0.2 {}
 T {core mirror: 0.54 uA a side at tt, L=16 as MT5} -640 720 0 0 0.2 0.2 {}
 T {x1 and x8 in weak inversion; L=4 for matching} -660 1160 0 0 0.2 0.2 {}
 T {125 um, 140 kOhm: 0.54 uA at tt, so the core settles within 1 % in 5 us of power-up} -250 1200 0 0 0.2 0.2 {}

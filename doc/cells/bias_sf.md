@@ -38,11 +38,14 @@ of the power row (at most 0.75 mW).
     (doc/notes/drift.md has why it stops there).
   - The mirrors are L = 16 because MPR against MP1 sets most of I_ref's mismatch: sigma is
     0.67 % at tt (run M2), and the spread bench takes 3 sigma at both signs.
-  - Start-up: MSU1 to MSU4 (pfet_01v8 W = 0.42, L = 15 in series, gates on vss) pull su up
-    by about 0.1 uA; MSS (nfet_01v8_lvt W = 40, L = 0.5) holds su low once nt1 rises; while the
-    core is off, su is high and MSI pulls nt2 down, which turns the mirror on. The core
-    current (0.54 uA) is set so that nt1 and nt2, about 6 pF each, settle within 1 % in 5 us
-    of power-up (doc/notes/ptat-startup.md); the ref_startup row checks it.
+  - Start-up: MSP (pfet_01v8_lvt W = 4, L = 16, half of MT3) copies the core's current,
+    0.27 uA, into su against MSD (nfet_01v8 W = 0.42, L = 15), a small copy of the ibias diode
+    that sinks about 0.11 uA. With the core running su sits near vdd and MSK (pfet_01v8
+    W = 0.42, L = 1, from vdd into nt1) is off; with the core off, MSD holds su low and MSK
+    feeds nt1 until the mirror turns on. Nothing senses a voltage, so leakage at ff and 125 C
+    cannot hold the start-up off (doc/notes/ptat-startup.md). The core current (0.54 uA) is set
+    so that nt1 and nt2, about 6 pF each, settle within 1 % in 5 us of power-up; the
+    ref_startup row checks it.
 - Replica: MRF1/MRF2 (W = 16, L = 2 each), MRP, MRB copy one side of the cells' flipped
   voltage follower with its input at vcm; MRS (W = 96, L = 15), RRA and RRB (L = 61 each, in
   parallel), MRN, MRI (W = 8, L = 16) and MRD (nfet_01v8 W = 14, L = 4) copy its level shifter
@@ -97,16 +100,17 @@ commit 9380627):
 | tt, Vgs/RREF alone (T0) | 2.354 | 2.050 | 1.655 | 1.148 | 0.807 |
 
 ss stands 4.9 % and ff 4.9 % from tt (the earlier cell: +7.2 % and -6.9 %). Run M2
-(`ngspice -b bias_sf_mc.sp` in benches/cells, 50 fixed-seed samples at tt_mm): I_ref mean
-2.095 uA, sigma 0.67 %, largest excursion 1.38 %. The cell draws 3.8 uA more than before, the
-PTAT core and its start-up.
+(`ngspice -b bias_sf_mc.sp` in benches/cells, 50 fixed-seed samples at tt_mm, with the
+earlier start-up, which carries no current of the reference): I_ref mean 2.095 uA, sigma
+0.67 %, largest excursion 1.38 %. The reference draws 3.2 uA of supply current more than
+before (the PTAT core and MT5, less what MP1 gave up), and the start-up 0.11 uA.
 
 
 ## Layout
 
 `layout/bias_sf.tcl` draws the cell on the row procedures of `layout/draw.tcl`, as in
 gm_obccp (`doc/layout/bias_sf.png`). Six nfet rows sit at the bottom and five pfet rows above
-them under one n-well. The cell is 98.5 um by 174.5 um (17,192 um2). MRS with its channel
+them under one n-well. The cell is 105.5 um by 173.8 um (18,339 um2). MRS with its channel
 takes the top 29 um, and the metal2 spines of the nets that run on more than one track take
 13 um on the left.
 
@@ -114,14 +118,14 @@ takes the top 29 um, and the metal2 spines of the nets that run on more than one
 |---|---|---|
 | 0 | RRA RRB lying down; MRN | resistors on adjacent strips in the same direction, between dummy strips tied to vss |
 | 1 | RREF in four strips of 51.5 um; MN1; MN0 | none |
-| 2 | RT in two strips of 62.5 um; MSI | none |
-| 3 | four MT2 units, MT1, four MT2 units, all W = 20; MSS in two units of W = 20 | MT1 on the centroid of MT2, dummies at both ends |
+| 2 | RT in two strips of 62.5 um; MSD | none |
+| 3 | four MT2 units, MT1, four MT2 units, all W = 20 | MT1 on the centroid of MT2, dummies at both ends |
 | 4 | MV1 MV2 MVI MVI MV2 MV1 in units of W = 30; CRF; MRD | one centroid for all three, dummies at both ends |
 | 5 | MRF1 MRF2 MRF2 MRF1 in units of W = 8; MRB; MRE in three units; MRT | follower halves common-centroid with dummies at both ends |
 | 6 | MP0 half; MP2 MP2 in units of W = 4; MP0 half; MRP in units of W = 8 | vbp mirror symmetric |
 | 7 | MPR MP1 MP1 MPR, MPR in units of W = 4 and MP1 in units of W = 2.25; MRL MRM | I_ref mirror common-centroid |
-| 8 | MT5 MT3 MT4 MT5, MT5 in units of W = 6.75 | PTAT mirror symmetric, MT3 and MT4 side by side |
-| 9 | MSU4 to MSU1 as one string of four fingers | none |
+| 8 | MT5 MT3 MT4 MT5, MT5 in units of W = 6.75; MSP | PTAT mirror symmetric, MT3 and MT4 side by side |
+| 9 | MSK | none |
 | 10 | MRS in units of W = 24; MRI | none |
 
 The PTAT voltage is the Vgs difference of MT1 and MT2, so MT1 is placed in the middle of
@@ -139,7 +143,7 @@ of W = 4, which keeps the drawn ratio within about 1 % of the schematic's. MP2 i
 two units of W = 4, so vcm rises by 4 mV. vshn has a single pin, so its track is lengthened by
 1 um to meet metal3's minimum area.
 
-Run S5: `signoff run signoff/bias_sf.toml -j 2` on the working tree over commit 9380627 ends
+Run S7: `signoff run signoff/bias_sf.toml -j 2` on the working tree over commit a515fb0 ends
 SIGNOFF PASS, with no DRC violation in the kit's KLayout deck or in Magic's full rules and an
 LVS match. The cell's row `iref_tt` (`benches/cells/bias_sf_iref.sp`, viref into a copy of the
 DAC's diode and 10 uA into ibias) reads 2.103 uA against 2.05 to 2.15 uA, 0.2 % above the

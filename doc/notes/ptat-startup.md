@@ -1,4 +1,4 @@
-# The PTAT core settled 4 % off 5 us after power-up
+# The PTAT core settled late after power-up
 
 **Seen.** First cut of the temperature-shaped reference in bias_sf (core at 0.27 uA, RT
 250 um, MT3 to MT5 at L = 16 with MT5 W = 31): the startup bench at tt read the reference
@@ -18,3 +18,18 @@ accept.
 nt2's gate and doubles the gm that charges it; the PTAT and Vgs/RREF shares were set again for
 the same I_ref. The cell-level ramp then reads within 0.17 % at the check at five corners
 (scratch runs). MSU1 to MSU4 are L = 15, which passes the check at every process.
+
+**Seen again, on the drawn cell.** With every cell extracted the start-up node su coupled
+into nt1 and nt2 by tens of fF, and ref_startup read -0.86 % at ff_hot (run R11); a wider
+kick device (MSI W = 2) brought that to -0.45 % (run R12). The crossings then showed the
+scheme itself was weak: at ff, 1.62 V and 125 C the reference was still 46 % low at the
+ramp's end and -6.8 % at the check (run X6, `make crossings`). There MSS, the lvt sense
+device on nt1 (W = 40, L = 0.5), leaks about as much with the core off as the 0.1 uA pull-up
+supplies, so su never rose far enough to kick the core, which came up on leakage alone.
+
+**Fix.** The start-up now senses current, not voltage. MSP copies the core's current into su
+(0.27 uA) against MSD, a copy of the ibias diode at 0.11 uA; only while the core is off does
+su fall, and MSK, a pfet from vdd into nt1, then feeds the core. Running, su sits near vdd and
+MSK is off. On the cell alone (schematic) the ramp reads within 0.08 % at the check at tt,
+ss at -40 C (1.62 and 1.98 V), ss at 125 C, ff at 125 C (1.62 and 1.98 V) and ff at -40 C
+(scratch runs); the macro's figures are in the README's run and doc/crossings.md.
