@@ -139,9 +139,10 @@ The drawn cells, each on its own (in run R12):
 | out_buf | `signoff/out_buf.toml` | 50.2 x 25.3 um (1269 um2) | bandwidth into 1 pF, worst 27.0 MHz at ss_hot (>= 10) |
 
 Each ends SIGNOFF PASS with no DRC marker (the kit's KLayout deck and Magic's full rules) and
-an LVS match. The crossings of the specification's ranges (doc/crossings.md, run X5), the
-model's long records (run M1S, doc/model.md) and the datasheet's plots are from earlier
-cores and were not run again.
+an LVS match. The crossings of the specification's ranges were run again with every cell
+drawn (run X7, doc/crossings.md: 11 of 11 rows met, the reference's rows among them). The
+model's long records (run M1S, doc/model.md) and the datasheet's plots are from earlier cores
+and were not run again.
 
 ## Running it
 
