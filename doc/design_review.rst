@@ -390,8 +390,8 @@ cells extracted and viref fed from a bench current, doc/notes/drift.md) on the w
 over commit 9380627; **R11** is ``signoff run signoff/semlina.toml -j 8`` with all six leaf
 cells drawn and extracted and the reference of this revision (SIGNOFF PASS, 4 of 4 faults
 caught); **R12** is the clean-clone CI run at commit ef63891 with the start-up's MSI widened
-and the DAC wire loads re-estimated (SIGNOFF PASS on all seven configurations); **R13** is the
-clean-clone CI run with the current-sensing start-up (TR-8), whose figures the README gives; **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and
+and the DAC wire loads re-estimated (SIGNOFF PASS on all seven configurations); **R14** is the
+clean-clone CI run at commit 5f1355e with the current-sensing start-up (TR-8), whose figures the README gives; **T1** and **M2** are ``benches/cells/bias_sf_temp.py`` and
 ``bias_sf_mc.sp``.
 
 .. list-table::
@@ -480,7 +480,7 @@ Repairs of the reference revision (TR-1 to TR-9)
      - the start-up sensed nt1's voltage through an lvt device, which leaks at ff and 125 C: with every cell extracted ref_startup read -0.86 % at ff_hot (R11), and at the crossing of ff, 1.62 V and 125 C the reference came up on leakage alone, -6.8 % at the check (run X6)
      - a project row missed at a crossing inside the specification's ranges
      - the start-up senses current: MSP copies the core into su against MSD, a small copy of the ibias diode, and MSK feeds nt1 only while su is low (doc/notes/ptat-startup.md)
-     - R13 ref_startup within 0.05 % at every corner; run X7 at the crossings
+     - R14 ref_startup within 0.05 % at every corner; run X7 at the crossings
      - fixed
    * - TR-9
      - Magic's extraction carries the followers' p-well junction only as an area capacitance (33 fF a side, no edge, no bias)

@@ -39,7 +39,7 @@ chip's logic. It loads on a clock edge while `trim_we` is high and resets to cod
 With four equal transconductances G, w0 = G / sqrt(C1 C2) and Q = sqrt(C1 / C2), so Q is set
 by a capacitor ratio and the trim moves only w0. The pairs' excess phase raises Q by about a
 tenth, so C1 is set on the drawn core for Q = 0.707 with it included (0.705 to 0.707 at every
-corner, run R12). G is proportional to the shifters' overdrive, which is R I_DAC, so the
+corner, run R14). G is proportional to the shifters' overdrive, which is R I_DAC, so the
 cutoff is close to linear in the trim code: each LSB moves it by about 1.8 % of its mid-scale
 value.
 
@@ -62,8 +62,8 @@ supply and temperature.
 
 ## Electrical characteristics
 
-Figures come from run **R12**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
-on every configuration) at commit ef63891. The marks say what each figure was measured on:
+Figures come from run **R14**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
+on every configuration) at commit 5f1355e. The marks say what each figure was measured on:
 
 - **X**: the macro on transistors with every leaf cell drawn and extracted (Magic,
   capacitance); the wires between the blocks and C1, C2 carry estimated loads.
@@ -86,19 +86,19 @@ row is measured at the corner's supply and temperature.
 | Cutoff drift (stretch) | 125 C, 1.8 V | -30.5 | -29.2 | -29.2 | -31.0 | +-10 | % | X |
 | Trim span down, 1 - fc(0)/fc(16) | | 28.0 | 28.7 | 28.8 | 28.5 | >= 25 | % | X |
 | Trim span up, fc(31)/fc(16) - 1 | | 26.8 | 27.4 | 27.9 | 26.0 | >= 25 | % | X |
-| Largest trim step | | 1.79 | 1.84 | 1.87 | 1.82 | <= 2 | % | X |
-| Largest trim step, mean + 3 sigma | 20 seeds | 1.919 | | | | <= 2 | % | X |
+| Largest trim step | | 1.79 | 1.85 | 1.87 | 1.82 | <= 2 | % | X |
+| Largest trim step, mean + 3 sigma | 20 seeds | 1.911 | | | | <= 2 | % | X |
 | HD3 | 100 kHz, 200 mVppd out | -62.8 | -58.7 | -54.7 | -48.6 | <= -40 (stretch -46) | dBc | X |
 | Output noise | 1 kHz to 2 MHz | 127.4 | 115.1 | 146.4 | 147.4 | <= 250 | uVrms | N |
 | CMFB phase margin | worst loop, codes 0, 16, 31 | 62.8 | 63.9 | 68.7 | 64.4 | >= 55 | deg | X |
 | DAC copy-loop phase margin | worst of codes 0, 16, 31 | 68.8 | 71.1 | 67.8 | 65.7 | >= 55 | deg | X |
 | Follower loops, worst closed-loop peak | code 16 | 0.66 | 0.66 | 0.58 | 0.67 | <= 0.82 (project) | dB | X |
-| Common-mode settling | 10 us supply ramp, to 10 mV | 5.76 | 8.28 | 9.32 | 7.58 | <= 20 | us | X |
+| Common-mode settling | 10 us supply ramp, to 10 mV | 7.39 | 10.40 | 9.89 | 6.13 | <= 20 | us | X |
 | Output common mode | into 1 pF | 0.486 | 0.566 | 0.432 | 0.386 | >= 0.3 | V | X |
 | Integrator common mode against vcm | end of the supply ramp | +8.4 | +7.6 | +20.1 | +11.0 | +-50 (project) | mV | X |
-| DAC reference at start-up | 5 us after VDD passes 1.62 V, against its held value | -0.01 | +0.07 | +0.14 | -0.45 | +-1 (project) | % | X |
-| DAC reference, held | after the supply ramp | 2.103 | 1.949 | 1.867 | 2.310 | 1.67 to 2.51 (project) | uA | X |
-| Output offset, mean + 3 sigma | code 16, 50 seeds | +7.53 (-6.64 at mean - 3 sigma) | | | | +-12 | mV | X |
+| DAC reference at start-up | 5 us after VDD passes 1.62 V, against its held value | +0.00 | -0.04 | -0.05 | -0.05 | +-1 (project) | % | X |
+| DAC reference, held | after the supply ramp | 2.103 | 1.949 | 1.867 | 2.310 | 1.6 to 2.8 (project) | uA | X |
+| Output offset, mean + 3 sigma | code 16, 50 seeds | +9.02 (-7.62 at mean - 3 sigma) | | | | +-12 | mV | X |
 | Power | code 16, 10 uA bias included | 0.520 | | | | <= 0.75 | mW | X |
 | Untrimmed spread, least margin | 3 processes x 9 R/C pairs, reference 3 sigma off | 3.70 | | | | >= 0 (project) | % | X |
 | Model cutoff against transistors | trimmed code | -0.57 | -0.32 | -0.74 | -0.65 | +-2 (tt) | % | M |
@@ -111,7 +111,7 @@ row is measured at the corner's supply and temperature.
 | Register routing and DRC violations | | 0 | | | | 0 | | L |
 
 The model's cutoff error at ss_cold, ss_hot and ff_hot is printed by the model bench; the
-locked model rows are judged at tt. The output offset is 7.53 mV at mean + 3 sigma: with G3
+locked model rows are judged at tt. The output offset is 9.02 mV at mean + 3 sigma: with G3
 and G4 on one front end its offset leaves the output at DC, and the loads, followers and
 controlled pairs are sized for matching (doc/notes/offset.md). The DAC reference holds over
 temperature, so the cells' Vb no longer falls at 125 C, which is what meets the HD3 stretch
@@ -140,7 +140,7 @@ looks for the code where their ratio is -3.01 dB. A higher code gives a higher c
    off that no code could reach 1 MHz (for example one with a swapped feedback sign).
 
 `tester/trim.py` implements these steps, and every bench that trims logs them. Here is the
-log of the typical die (run R12, cutoff bench at tt):
+log of the typical die (run R14, cutoff bench at tt):
 
 ```
 # step code  g_ref_dB  g_test_dB  ratio_dB  decision
@@ -189,7 +189,7 @@ fifth-order cards refitted at each amplitude, doc/model.md).
 `model/obccp.va` and `model/out_buf.va` stand in for the transconductors and the buffer, with
 every parameter fitted from block sweeps at the macro's own operating point at the trimmed
 code of each corner (doc/model.md). Each pair of the dual cell (G3, G4) has its own card,
-fitted from the dual cell's own sweeps. Against the transistors at the same code (run R12):
+fitted from the dual cell's own sweeps. Against the transistors at the same code (run R14):
 
 | Corner | Code | Cutoff, model against transistors | HD3 of the model |
 |---|---|---|---|
@@ -208,17 +208,17 @@ HD3 at 200 mVppd reaches -38.6 dBc for a 200 kHz tone, above the -40 dBc that ho
 ## Layout
 
 Every leaf cell is drawn in Magic (`layout/`) and signed off on its own, DRC-clean in the
-kit's KLayout deck and in Magic's full rules and LVS-clean (run R12). Every instance in the
+kit's KLayout deck and in Magic's full rules and LVS-clean (run R14). Every instance in the
 macro simulates its extracted netlist. The macro itself (the placement of the cells, C1, C2
 and the wires between them) is not drawn; its nets carry wire loads estimated from the
 floorplan sketch in doc/floorplan.md.
 
-| Cell | Size | Own row (run R12) |
+| Cell | Size | Own row (run R14) |
 |---|---|---|
 | gm_obccp | 98.3 x 122.5 um (12038 um2) | G at code 16, tt: 12.58 uS (9.9 to 17.6) |
 | gm_dual | 99.0 x 129.5 um (12816 um2) | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
 | cmfb_amp | 3949 um2 | vcmc bandwidth 15.0 MHz at ff_hot (at least 10) |
-| bias_sf | 98.5 x 174.5 um (17192 um2) | I_ref at tt: 2.103 uA (2.05 to 2.15) |
+| bias_sf | 105.5 x 173.8 um (18339 um2) | I_ref at tt: 2.103 uA (2.05 to 2.15) |
 | trim_dac | 263.9 x 177.6 um (46848 um2) | I_DAC at code 16 from 2.0 uA: 4.352 to 4.377 uA (4.3125 to 4.3875) |
 | out_buf | 50.2 x 25.3 um (1269 um2) | bandwidth into 1 pF: 27.0 MHz at ss_hot (at least 10) |
 
@@ -238,7 +238,7 @@ floorplan sketch in doc/floorplan.md.
 
 | Run | What was run | Tree |
 |---|---|---|
-| R12 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit ef63891 |
+| R14 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit 5f1355e |
 | P1 | `signoff sim signoff/semlina.toml noise offset --corner tt`, then `tools/plots.py`, on the earlier four-cell core | commit 113c669 |
 | M1S | `make model-sweeps` on the earlier four-cell core (doc/model.md) | the circuits of commit ce6fc5e |
 | F1 | `signoff sim signoff/semlina.toml flow` (doc/trim_reg.md) | the register of commit ce6fc5e (unchanged since) |
