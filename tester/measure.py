@@ -16,7 +16,7 @@ import numpy as np
 __all__ = [
     "MeasureError", "FilterRefused", "TARGET_DB", "F_REF", "F_TEST", "F_TARGET",
     "db", "diff_gain", "gain_at", "f3db", "harmonics", "integrated_noise_uvrms",
-    "flicker_share_pct", "butterworth_fc", "check_filter", "phase_margin",
+    "flicker_share_pct", "butterworth_fc", "check_filter", "phase_margin", "pair_q",
 ]
 
 #: the -3 dB point: |H| = 1/sqrt(2), -3.0103 dB (the "-3.01 dB" of the specification)
@@ -118,19 +118,56 @@ def f3db(freq, h, f_ref=F_REF, drop_db=TARGET_DB):
     raise MeasureError(f"f3db: the gain does not fall by {-drop_db:.2f} dB up to {freq[-1]:g} Hz")
 
 
-def q_factor(freq, h, f_ref=F_REF):
-    """Q of a second-order lowpass: |H| where its phase has fallen by 90 degrees from
-    f_ref, over |H(f_ref)| (at w0 a second-order lowpass gives Q H0, -90 degrees)."""
-    freq, h = _sweep("q_factor", freq, h, "gain", 3)
-    g_ref = gain_at(freq, h, f_ref)
-    lag = -np.degrees(np.unwrap(np.angle(h / g_ref)))
-    past = np.nonzero((freq > f_ref) & (lag >= 90.0))[0]
-    if past.size == 0 or past[0] == 0:
-        raise MeasureError(f"q_factor: the phase does not fall by 90 degrees up to {freq[-1]:g} Hz")
-    i = past[0]
-    w = (90.0 - lag[i - 1]) / (lag[i] - lag[i - 1])
-    f90 = 10 ** (math.log10(freq[i - 1]) + w * (math.log10(freq[i]) - math.log10(freq[i - 1])))
-    return float(abs(gain_at(freq, h, f90)) / abs(g_ref))
+def pair_q(freq, h, f_max=3e6, f_norm=F_TARGET, max_resid=0.02, iterations=30):
+    """Q and natural frequency of the complex pole pair of a lowpass response.
+
+    The sweep up to f_max is fitted by H(s) = (b0 + b1 s) / (1 + a1 s + a2 s^2 + a3 s^3),
+    s normalised to f_norm, in the Sanathanan-Koerner iteration with each point weighted
+    by 1/|H| (relative error).  The third pole and the zero take up the pairs' excess
+    phase and the next stage, so the pair is read alone: a |H| reading at -90 degrees
+    would credit that excess phase to Q.  Returns (Q, f0 in Hz, largest relative residual).
+    Raises MeasureError when the fit leaves more than max_resid, when the denominator has
+    no complex pair or more than one, or when the pair is not in the left half plane.
+    """
+    freq, h = _sweep("pair_q", freq, h, "gain", 8)
+    keep = freq <= f_max * (1 + 1e-9)
+    if np.count_nonzero(keep) < 8:
+        raise MeasureError(f"pair_q: fewer than 8 points up to {f_max:g} Hz")
+    f, hk = freq[keep], h[keep]
+    s = 1j * f / f_norm
+    weight = 1.0 / np.abs(hk)
+    den = np.ones_like(s)
+    for _ in range(iterations):
+        w = weight / np.abs(den)
+        # b0 + b1 s - H (a1 s + a2 s^2 + a3 s^3) = H
+        cols = np.column_stack((np.ones_like(s), s, -hk * s, -hk * s ** 2, -hk * s ** 3)) * w[:, None]
+        rhs = hk * w
+        a_mat = np.vstack((cols.real, cols.imag))
+        b_vec = np.concatenate((rhs.real, rhs.imag))
+        coef, *_ = np.linalg.lstsq(a_mat, b_vec, rcond=None)
+        b0, b1, a1, a2, a3 = coef
+        new_den = 1 + a1 * s + a2 * s ** 2 + a3 * s ** 3
+        if np.any(new_den == 0):
+            raise MeasureError("pair_q: the fitted denominator vanishes inside the sweep")
+        settled = np.max(np.abs(new_den / den - 1)) < 1e-10
+        den = new_den
+        if settled:
+            break
+    if not np.all(np.isfinite(coef)):
+        raise MeasureError("pair_q: the fit did not converge")
+    fit = (b0 + b1 * s) / den
+    resid = float(np.max(np.abs(fit / hk - 1)))
+    if resid > max_resid:
+        raise MeasureError(f"pair_q: the fit leaves {100 * resid:.2f} % of |H| "
+                           f"(more than {100 * max_resid:.2f} %) up to {f_max:g} Hz")
+    poles = np.roots([a3, a2, a1, 1.0]) if a3 != 0 else np.roots([a2, a1, 1.0])
+    pair = [p for p in poles if p.imag > 1e-9 * abs(p)]
+    if len(pair) != 1:
+        raise MeasureError(f"pair_q: the fit has {len(pair)} complex pole pairs, not one")
+    p = complex(pair[0])
+    if p.real >= 0:
+        raise MeasureError("pair_q: the fitted pole pair is not in the left half plane")
+    return float(abs(p) / (-2.0 * p.real)), float(abs(p) * f_norm), resid
 
 
 def phase_margin(freq, loop):

@@ -183,6 +183,11 @@ def test_cutoff_bench(env, capsys):
     assert fig["code"] == best
     assert fig["fc_khz"] == pytest.approx(sim.fc(best) / 1e3, rel=1e-3)
     assert fig["fc_err_pct"] == pytest.approx(100 * (sim.fc(best) / 1e6 - 1), abs=0.1)
+    # the fake is a Butterworth: Q 0.707, -0.26 dB at fc/2 and -12.30 dB at 2 fc
+    assert fig["q_pair"] == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+    assert fig["f0_khz"] == pytest.approx(sim.fc(best) / 1e3, rel=2e-3)
+    assert fig["g_half_db"] == pytest.approx(-0.263, abs=0.02)
+    assert fig["g_double_db"] == pytest.approx(-12.304, abs=0.05)
     trims = [t for n, t in sim.decks if n.startswith("ac_trim")]
     assert trims and all("header_trim.spice" in t for t in trims)
     last = sim.decks[-1][1]

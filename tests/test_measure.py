@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import make_cases
-from tester.measure import (TARGET_DB, FilterRefused, MeasureError, check_filter, diff_gain, q_factor,
+from tester.measure import (TARGET_DB, FilterRefused, MeasureError, check_filter, diff_gain, pair_q,
                             f3db, flicker_share_pct, gain_at, harmonics,
                             integrated_noise_uvrms, phase_margin)
 from tester.raw import find_plot, read_raw
@@ -95,13 +95,63 @@ def test_gain_and_cutoff_of_butterworth_case(cases):
     assert 20 * math.log10(abs(g1m) / 0.85) == pytest.approx(TARGET_DB, abs=1e-9)
     with pytest.raises(MeasureError, match="outside"):
         gain_at(freq, h, 20e6)
-    assert q_factor(freq, h) == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+    q, f0, resid = pair_q(freq, h)
+    assert q == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert f0 == pytest.approx(1e6, rel=1e-3)
 
 
-def test_q_factor_needs_the_phase_to_fall():
-    f = np.logspace(3, 5, 21)
-    with pytest.raises(MeasureError, match="does not fall by 90"):
-        q_factor(f, make_cases.butterworth(f))
+def pair_with_real_pole(f, f0=1.2e6, q=0.6, f_pole=4e6, gain=0.85):
+    s = 1j * np.asarray(f)
+    return gain / ((s / f0) ** 2 + s / (f0 * q) + 1) / (1 + s / f_pole)
+
+
+def test_pair_q_reads_the_pair_not_the_excess_phase():
+    # |H| where the phase has fallen 90 degrees reads 0.69 on this response
+    f = np.logspace(3, 7, 801)
+    q, f0, resid = pair_q(f, pair_with_real_pole(f))
+    assert q == pytest.approx(0.600, rel=5e-3)
+    assert f0 == pytest.approx(1.2e6, rel=5e-3)
+
+
+def test_pair_q_is_not_fooled_by_far_poles_and_a_zero():
+    # an output stage at 27 MHz and a zero at 30 MHz, past the fit's 3 MHz, leave the pair
+    f = np.logspace(3, 7, 801)
+    s = 1j * f
+    h = pair_with_real_pole(f, q=0.707) * (1 + s / 30e6) / (1 + s / 27e6) / (1 + s / 50e6)
+    q, f0, resid = pair_q(f, h)
+    assert q == pytest.approx(0.707, rel=5e-3)
+    assert resid < 0.02
+
+
+@pytest.mark.parametrize("q_true", [0.55, 0.6, 0.707, 0.8])
+def test_pair_q_follows_q_in_both_directions(q_true):
+    f = np.logspace(3, 7, 801)
+    q, _, _ = pair_q(f, pair_with_real_pole(f, q=q_true))
+    assert q == pytest.approx(q_true, rel=5e-3)
+
+
+def test_pair_q_refuses_a_response_without_a_pair():
+    # two real poles (Q 0.4) fit exactly but hold no complex pair
+    f = np.logspace(3, 7, 801)
+    s = 1j * f
+    with pytest.raises(MeasureError, match="complex pole pairs"):
+        pair_q(f, 0.85 / (1 + s / 0.5e6) / (1 + s / 2e6))
+
+
+def test_pair_q_refuses_bad_data():
+    f = np.logspace(3, 7, 801)
+    h = pair_with_real_pole(f)
+    h[300] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        pair_q(f, h)
+    with pytest.raises(MeasureError, match="differ in length"):
+        pair_q(f, pair_with_real_pole(f)[:-1])
+    with pytest.raises(MeasureError, match="fewer than 8 points"):
+        pair_q(np.logspace(6.6, 7, 20), pair_with_real_pole(np.logspace(6.6, 7, 20)))
+    # a notch the fit cannot follow: the residual check refuses the figure
+    ragged = pair_with_real_pole(f) * (1 + 0.2 * np.sin(np.log(f) * 7))
+    with pytest.raises(MeasureError, match="the fit leaves"):
+        pair_q(f, ragged)
 
 
 def test_f3db_needs_a_crossing():
