@@ -7,7 +7,8 @@ what shows the fix and whether it holds now: DR-1 to DR-12 from the first design
 SR-1 to SR-3 from the second, BR-1 to BR-10 from the review of run R2, MR-1 to MR-7 from the
 review of the model and register, V2-1 to V2-3 from the review of the dual-cell revision,
 that revision's own repairs (RD-1 to RD-7, R6-1 to R6-3), R-1 to R-3 from the review of the
-reference shaped for temperature and that revision's repairs (TR-1 to TR-9). "Holds" means the named run was made
+reference shaped for temperature and that revision's repairs (TR-1 to TR-9), and the repair of
+the pole pair's Q (Q-1). "Holds" means the named run was made
 and met its figure; "pending" gives the figure and corner and stands in ``signoff/pending``.
 Rows of the older tables name the runs of their time; the present figures are those of the
 README's run.
@@ -335,8 +336,8 @@ Repairs of the dual-cell revision (RD-1 to RD-7)
    * - RD-5
      - C1 and C2 set on the schematic left tt at code 24 and Q at 0.780 on the drawn core (run E11)
      - the trim off centre and Q 10 % high
-     - C2 set on the drawn core for the trim centre (at the -3 dB point of a Butterworth the gain does not depend on C1 to first order), then C1 for Q with the pairs' excess phase: the cutoff bench prints Q
-     - E12 code 16, Q 0.714 (1.3 pF CMFB capacitors); E20 and R9 tt code 16, Q 0.708 at every corner (1.6 pF), C1 halves 5.6 um and C2 halves 24.6 um
+     - C2 set on the drawn core for the trim centre, then C1 for the Q of the response's complex pole pair, which the cutoff bench fits (row pair_q; Q-1)
+     - Q2, Q3: C1 halves 11.5 um and C2 halves 25.0 um, codes 14, 25 and 5, pair Q 0.707 to 0.710 at every corner at 1.62 and 1.98 V
      - fixed, holds
    * - RD-6
      - the controlled pair drawn as two W=1.2 units gave G 8.5 % under the schematic's single W=2.4 device (12.16 against 13.29 uS, run L3), which LVS cannot see
@@ -421,6 +422,30 @@ clean-clone CI run at commit 5f1355e with the current-sensing start-up (TR-8), w
      - 0.56 of Vgs/RREF stays in I_ref beside the PTAT share: ss and ff stand 4.9 % from tt (7 % before, T1); rc_spread takes the reference's own 3 sigma (0.67 %, M2, times the law's slope: 2.1 %) at both signs
      - R11 rc_spread 3.70 % with the reference's error (tt code 14)
      - holds (design margin 3 %)
+
+Repair of the pole pair's Q (Q-1)
+---------------------------------
+
+Runs: **Q0** is ``signoff sim signoff/semlina.toml cutoff --corner tt --at vdd=1.62`` at commit
+5d85acc (the fit on the earlier C1 and C2), and **Q2** and **Q3** are ``signoff sim
+signoff/semlina.toml cutoff`` at tt (Q2) and at ss_cold and ff_hot (Q3) with C1 and C2 set
+again, every cell extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - Q-1
+     - Q read as the gain at -90 deg printed 0.705; the fitted pole pair had Q 0.595 (Q0)
+     - not a Butterworth, no row
+     - pair_q fit and row; C1, C2 set on the pair (doc/notes/pair-q.md)
+     - Q2, Q3 pair_q
+     - fixed
 
 Repairs of the reference revision (TR-1 to TR-9)
 ------------------------------------------------

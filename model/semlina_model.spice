@@ -29,10 +29,10 @@ ccmyn yn vss {ccmy}
 nbuf yp yn outp outn vss outbuf_fit
 
 * floating parts of C1 and C2, as in the macro
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 MF=1 m=1
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=11.5 L=11.5 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=11.5 L=11.5 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
 
 * wire loads: the macro's own lines go here
 .ends semlina_model

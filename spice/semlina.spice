@@ -25,17 +25,16 @@ xcmx xp xn vcm vcmx ibias vtrk vdd vss cmfb_amp
 xcmy yp yn vcm vcmy ibias vtrk vdd vss cmfb_amp
 * output buffer
 xbuf yp yn outp outn ibias vdd vss out_buf
-* C1 and C2 are set on the drawn core: C2 puts the trimmed code at tt near 16 (at the -3 dB
-* point of a Butterworth response the gain does not depend on C1 to first order), and C1 then
-* sets Q = 0.707 with the pairs' excess phase, which raises Q by about a tenth.  Each
-* cmfb_amp grounds its two nodes with 1.6 pF (its loop's dominant pole), 0.8 pF across the
-* pair, and the cells' drains and wires add to it, so on X the floating part is small; each
-* is two anti-parallel halves of cap_mim_m3_1, so that bottom-plate parasitics load both
-* sides alike.
-xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
-xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
-xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 MF=1 m=1
-xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 MF=1 m=1
+* C1 and C2 are set on the drawn core.  C2 holds the trimmed codes at 14, 25 and 5 (tt, ss,
+* ff), and C1 sets the Q of the response's complex pole pair as the cutoff bench fits it:
+* 0.707 to 0.710 at every corner at 1.62 and 1.98 V (runs Q2, Q3).  Each cmfb_amp grounds its
+* two nodes with 1.6 pF (its loop's dominant pole), 0.8 pF across the pair, and the cells'
+* drains and wires add to it; each is two anti-parallel halves of cap_mim_m3_1, so that
+* bottom-plate parasitics load both sides alike.
+xc1a xp xn sky130_fd_pr__cap_mim_m3_1 W=11.5 L=11.5 MF=1 m=1
+xc1b xn xp sky130_fd_pr__cap_mim_m3_1 W=11.5 L=11.5 MF=1 m=1
+xc2a yp yn sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
+xc2b yn yp sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 MF=1 m=1
 
 * wire loads between blocks
 * Estimates from the floorplan sketch in doc/floorplan.md: metal2 at 0.3 um with one

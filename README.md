@@ -181,7 +181,7 @@ never edited here). Seven configurations stand in `signoff/`:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/semlina.toml` | models | the macro on every locked row, with every leaf cell extracted, the model's agreement and the trim register's bench and flow; six rows of the project's own, `core_cm` (the integrators' common modes end within 50 mV of vcm after the supply ramp), `rc_spread` (every die brackets 1.00 MHz with poly R and MIM C at independent extremes and the reference 3 sigma off at both signs), `model_fit` (the model's cubic fits hold the swept cells within 0.15 % at every corner), `follower_peak` (every flipped-follower loop peaks by at most 0.82 dB closed-loop, 55 deg for a two-pole loop, at every corner), `ref_startup` (the DAC reference within 1 % of its held value 5 us after VDD passes 1.62 V on a ramp from 0 V) and `ref_current` (the held reference within 20 % of its design value) |
+| `signoff/semlina.toml` | models | the macro on every locked row, with every leaf cell extracted, the model's agreement and the trim register's bench and flow; seven rows of the project's own, `pair_q` (the Q of the trimmed response's complex pole pair, from a rational fit, within 0.707 +- 5 % at 1.62 and 1.98 V), `core_cm` (the integrators' common modes end within 50 mV of vcm after the supply ramp), `rc_spread` (every die brackets 1.00 MHz with poly R and MIM C at independent extremes and the reference 3 sigma off at both signs), `model_fit` (the model's cubic fits hold the swept cells within 0.15 % at every corner), `follower_peak` (every flipped-follower loop peaks by at most 0.82 dB closed-loop, 55 deg for a two-pole loop, at every corner), `ref_startup` (the DAC reference within 1 % of its held value 5 us after VDD passes 1.62 V on a ramp from 0 V) and `ref_current` (the held reference within 20 % of its design value) |
 | `signoff/gm_obccp.toml` | analog | the drawn transconductor: DRC, LVS, extraction, and G at code 16's shifter bias |
 | `signoff/gm_dual.toml` | analog | the drawn dual transconductor: DRC, LVS, extraction, and G3's G at code 16's shifter bias |
 | `signoff/cmfb_amp.toml` | analog | the drawn common-mode amplifier: DRC, LVS, extraction, and the bandwidth of its vcmc node |
@@ -193,14 +193,14 @@ Planted faults must be caught: `tests/faults/swap_g2_sign.patch` (G2's outputs s
 must make the cutoff row fail, and `tests/faults/quad_unit_on_inp.patch` (one unit of the
 input quad wired to the other input in the layout script) must make LVS fail.
 `tests/faults/trim_reset_code.patch` (the trim register's reset code written as 5'b00001)
-must make the logic_failures row fail. `tests/faults/c2_digits_swapped.patch` (one half of
-C2 in the macro drawn 26.4 um square instead of 24.6 um) must make the model_fc row fail.
+must make the logic_failures row fail. `tests/faults/c2_length_from_c1.patch` (one half of
+C2 in the macro drawn 25.0 um by 11.5 um, its length copied from C1) must make the model_fc row fail.
 `tests/faults/ptat_ratio_undone.patch` (bias_sf's PTAT pair drawn 1 to 1 in schematic and
 layout alike, so LVS passes) must make the ref_current row fail.
 
 | Bench | File | What it measures |
 |---|---|---|
-| cutoff | benches/cutoff.py | trim at the process, 1.8 V, 27 C (tester/trim.py), then the -3 dB frequency and the response's Q at 1.62, 1.8 and 1.98 V (and -40, 125 C for the drift stretch row) |
+| cutoff | benches/cutoff.py | trim at the process, 1.8 V, 27 C (tester/trim.py), then the -3 dB frequency at 1.62, 1.8 and 1.98 V (and -40, 125 C for the drift stretch row); the Q and natural frequency of the complex pole pair from a rational fit to 3 MHz (three poles, one zero), and the gain at fc/2 and 2 fc |
 | hd3 | benches/hd3.py | trim, then HD3 of 100 kHz at 200 mVppd at the pins from a 5 ns fixed-step transient over 10 whole periods after 20 us; prints the floor of a linear reference in the same deck, and the cells' and the buffer's shares of HD3 from their cubic fits at the .op |
 | model | benches/model.py | trim, the macro's .op and AC at the code, block sweeps of gm_obccp, gm_dual (each pair its own card), out_buf and cmfb_amp at that bias, the fit, then the Verilog-A model's cutoff and HD3; at tt also the transistors' HD3 at the same code (doc/model.md) |
 | noise | benches/noise.py | trim, then .noise of v(outp, outn) with the 1 kOhm input resistors, 1 kHz to 2 MHz, with the 1/f share |

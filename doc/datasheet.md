@@ -37,9 +37,10 @@ chip's logic. It loads on a clock edge while `trim_we` is high and resets to cod
 ```
 
 With four equal transconductances G, w0 = G / sqrt(C1 C2) and Q = sqrt(C1 / C2), so Q is set
-by a capacitor ratio and the trim moves only w0. The pairs' excess phase raises Q by about a
-tenth, so C1 is set on the drawn core for Q = 0.707 with it included (0.705 to 0.707 at every
-corner, run R14). G is proportional to the shifters' overdrive, which is R I_DAC, so the
+by a capacitor ratio and the trim moves only w0. The pairs' excess phase adds a real pole near
+4 MHz to the response, so Q is read from the complex pole pair alone, by a rational fit of the
+AC sweep to 3 MHz (three poles and one zero), and C1 is set on the drawn core for that pair.
+G is proportional to the shifters' overdrive, which is R I_DAC, so the
 cutoff is close to linear in the trim code: each LSB moves it by about 1.8 % of its mid-scale
 value.
 
@@ -81,7 +82,10 @@ row is measured at the corner's supply and temperature.
 | Cutoff error | 1.8 V, 27 C | -0.54 | | | | +-3 | % | X |
 | Cutoff error | 1.62 V, 27 C | -2.32 | -2.45 | -2.45 | -1.42 | +-3 | % | X |
 | Cutoff error | 1.98 V, 27 C | +0.99 | +1.03 | +1.03 | +1.82 | +-3 | % | X |
-| Q of the response | 1.62 V, 27 C | 0.705 | 0.705 | 0.705 | 0.707 | 0.707 +- 5 % (design) | | X |
+| Q of the complex pole pair | 1.62 V, 27 C | 0.707 | 0.707 | 0.707 | 0.709 | 0.672 to 0.742 (project) | | X |
+| Q of the complex pole pair | 1.98 V, 27 C | 0.708 | 0.707 | 0.707 | 0.710 | 0.672 to 0.742 (project) | | X |
+| Gain at fc/2, against 1 kHz | 1.62 V, 27 C | -0.29 | -0.29 | -0.29 | -0.28 | -0.26 (Butterworth) | dB | X |
+| Gain at 2 fc, against 1 kHz | 1.62 V, 27 C | -12.68 | -12.71 | -12.71 | -12.68 | -12.30 (Butterworth) | dB | X |
 | Cutoff drift (stretch) | -40 C, 1.8 V | +36.9 | +36.8 | +36.8 | +38.4 | +-10 | % | X |
 | Cutoff drift (stretch) | 125 C, 1.8 V | -30.5 | -29.2 | -29.2 | -31.0 | +-10 | % | X |
 | Trim span down, 1 - fc(0)/fc(16) | | 28.0 | 28.7 | 28.8 | 28.5 | >= 25 | % | X |

@@ -15,7 +15,7 @@ at the macro's own operating point at the trimmed code, so nothing in their card
 in by hand. The wire loads come from `spice/semlina.spice` each time, so there is no copy to
 keep in step. C1 and C2 are written in `semlina_model.spice` as the design's values on
 purpose: a capacitor drawn wrong in the macro then shows as a model_fc error (the planted
-fault c2_digits_swapped).
+fault c2_length_from_c1).
 
 ## Equations
 
@@ -200,9 +200,10 @@ not a row.
 
 ## Planted fault
 
-`tests/faults/c2_digits_swapped.patch` draws one anti-parallel half of C2 in the macro 26.4 um
-square instead of 24.6 um, two digits swapped. The trim still finds a code, so the cutoff row
-does not see the slip, but the transistors' cutoff at that code no longer matches the model,
-which keeps the design's C2. The `[[fault]]` `c2_digits_swapped` in `signoff/semlina.toml`
-expects `spec:model_fc` to fail; its result is in the sign-off run (README). On the earlier
-four-cell core the same slip (21.4 um for 24.1 um) read model_fc -8.45 % at tt.
+`tests/faults/c2_length_from_c1.patch` draws one anti-parallel half of C2 in the macro 25.0 um
+by 11.5 um, its length copied from the C1 lines above it. The trim still finds a code, so the
+cutoff row does not see the slip, but the transistors' cutoff at that code no longer matches
+the model, which keeps the design's C2. The `[[fault]]` `c2_length_from_c1` in
+`signoff/semlina.toml` expects `spec:model_fc` to fail; its result is in the sign-off run
+(README). Earlier C2 sizes carried a slip of two swapped digits (21.4 um for 24.1 um on the
+four-cell core, which read model_fc -8.45 % at tt, and 26.4 um for 24.6 um).

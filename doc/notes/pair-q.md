@@ -19,3 +19,21 @@ Sanathanan-Koerner fit with relative weighting, refused when it leaves more than
 and the row `pair_q` holds it to 0.707 +- 5 % at every corner at 1.62 and 1.98 V. On a
 Q 0.6 pair with a real pole at 4 MHz the fit reads 0.600, where the -90 degree reading gives
 0.69 (tests/test_measure.py).
+
+**Fix.** C1 and C2 were set again on the drawn core against the fitted pair, on a scratch copy
+of run Q0's AC deck at 1.8 V and 27 C with only the halves changed (run Q1). C1 alone at 11 um
+halves gave Q 0.707, but it lifted the cutoff at tt's code 14 from 994 to 1021 kHz, which would
+have moved every trimmed code down by one or two and the ff die's Vb with it. So C2 went from
+24.6 to 25.0 um halves and C1 from 5.6 to 11.5 um, which keeps the codes at 14, 25 and 5 (tt,
+ss, ff) with each code's gain at 1 MHz within 0.05 dB of -3.01 dB. The cutoff bench afterwards
+(runs Q2 at tt, Q3 at ss_cold and ff_hot) reads pair Q 0.707 to 0.710 at every corner at 1.62
+and 1.98 V, 27 C, -0.28 to -0.29 dB at fc/2 and -12.7 dB at 2 fc. Over temperature the pair
+moves from 0.722 at -40 C to 0.697 at 125 C.
+
+The rule that the -3 dB point hardly depends on C1 holds only near Q 0.707: at Q 0.6 the -3 dB
+point sits at 0.83 of the pair's natural frequency, so correcting Q moved the cutoff by 2.6 %.
+The planted model fault, one half of C2 with two digits swapped, has no slip of like size at
+25.0 um, so it became one half drawn 25.0 by 11.5 um, its length copied from C1 (fault
+c2_length_from_c1). Run Q4, `signoff run signoff/semlina.toml --only faults` with the new C1
+and C2, read model_fc -20.6 % under it, and the other three circuit and logic faults were
+caught as before; its clean reference run was stopped unfinished.
