@@ -44,91 +44,98 @@ trim register in SystemVerilog (doc/trim_reg.md) holds the trim word. The datash
 
 ## Results
 
-Run **R14** is the clean-clone CI run, `bash .ci/run` at commit 5f1355e with an empty HOME
-(24.8 minutes on 8 cores for everything; in `signoff run signoff/semlina.toml` the rows took
-20.6 minutes and the planted faults 4.0, with the six cells' own sign-offs running beside it). Its `spec/table.md` is copied here
-unchanged, and the per-corner table below comes from the same run's `spec/values.csv` and
-bench logs. In R14 every instance of every leaf cell is its **extracted** netlist (Magic,
-capacitance); the wires between the blocks and C1, C2 carry estimated loads. Noise is a
-.noise estimate. R14 ends **SIGNOFF PASS** for the macro: every locked row and every row of
-the project's own met, all four planted faults of this configuration caught. The hd3 stretch
-row is met at every corner; the drift stretch row is missed, and it stands in
-`signoff/pending`.
+Run **R16** is the clean-clone CI run, `bash .ci/run` at commit b6b0547 with an empty HOME
+(57.3 minutes on 8 cores for everything; in `signoff run signoff/semlina.toml` the rows took
+49.4 minutes and the planted faults 7.7, with the six cells' own sign-offs running beside it;
+R14, on the earlier C1 and C2, took 24.8 minutes, but the cutoff bench at tt run on both trees
+side by side took 2.4 minutes each, so the difference is not the circuit's).
+Its `spec/table.md` is copied here unchanged, and the per-corner table below comes from the
+same run's `spec/values.csv` and bench logs. In R16 every instance of every leaf cell is its
+**extracted** netlist (Magic, capacitance); the wires between the blocks and C1, C2 carry
+estimated loads. Noise is a .noise estimate. R16 ends **SIGNOFF PASS** for the macro: every
+locked row and every row of the project's own met, all four planted faults of this
+configuration caught. The hd3 stretch row is met at every corner; the drift stretch row is
+missed, and it stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| HD3 of a 100 kHz tone at 200 mVppd differential output, at the trimmed code; drawn core extracted | at most -40 | -48.632 | dBc | ff_hot | -62.782 | -48.632 | met |
-| stretch: HD3 of the same tone | at most -46 | -48.632 | dBc | ff_hot | -62.782 | -48.632 | met (stretch) |
-| -3 dB cutoff against 1.00 MHz; code chosen by the trim procedure at 1.8 V and 27 C for each process corner | at least -3, at most 3 | -2.4467 | % | ss_cold temp=27 vdd=1.62 | -2.4467 | 1.8197 | met |
-| -3 dB cutoff against 1.00 MHz at typical, 1.8 V and 27 C, at the code the trim procedure chose | at least -3, at most 3 | -0.54102 | % | tt temp=27 vdd=1.8 | -0.54102 | -0.54102 | met |
-| stretch: cutoff against 1.00 MHz over temperature, after the trim at 27 C | at least -10, at most 10 | 38.37 | % | ff_hot temp=-40 vdd=1.8 | -30.971 | 38.37 | missed (stretch) |
-| 1 - fc(code 0)/fc(code 16) | at least 25 | 27.985 | % | tt | 27.985 | 28.777 | met |
-| fc(code 31)/fc(code 16) - 1 | at least 25 | 25.959 | % | ff_hot | 25.959 | 27.918 | met |
-| largest step fc(c+1) - fc(c) between adjacent codes, as a share of fc(code 16) | at most 2 | 1.8745 | % | ss_hot | 1.7947 | 1.8745 | met |
-| largest trim step as a share of fc(code 16), mean + 3 sigma over 20 fixed seeds | at most 2 | 1.9106 | % | tt, 3sigma of 20 samples | 1.7394 | 1.9106 | met |
-| integrated differential output noise, 1 kHz to 2 MHz, at the trimmed code (.noise) | at most 250 | 147.37 | uVrms | ff_hot | 115.13 | 147.37 | met |
+| HD3 of a 100 kHz tone at 200 mVppd differential output, at the trimmed code; drawn core extracted | at most -40 | -48.34 | dBc | ff_hot | -62.354 | -48.34 | met |
+| stretch: HD3 of the same tone | at most -46 | -48.34 | dBc | ff_hot | -62.354 | -48.34 | met (stretch) |
+| -3 dB cutoff against 1.00 MHz; code chosen by the trim procedure at 1.8 V and 27 C for each process corner | at least -3, at most 3 | -2.3121 | % | tt temp=27 vdd=1.62 | -2.3121 | 1.6126 | met |
+| -3 dB cutoff against 1.00 MHz at typical, 1.8 V and 27 C, at the code the trim procedure chose | at least -3, at most 3 | -0.53942 | % | tt temp=27 vdd=1.8 | -0.53942 | -0.53942 | met |
+| stretch: cutoff against 1.00 MHz over temperature, after the trim at 27 C | at least -10, at most 10 | 37.558 | % | ff_hot temp=-40 vdd=1.8 | -30.894 | 37.558 | missed (stretch) |
+| 1 - fc(code 0)/fc(code 16) | at least 25 | 27.606 | % | tt | 27.606 | 28.555 | met |
+| fc(code 31)/fc(code 16) - 1 | at least 25 | 25.551 | % | ff_hot | 25.551 | 27.477 | met |
+| largest step fc(c+1) - fc(c) between adjacent codes, as a share of fc(code 16) | at most 2 | 1.8492 | % | ss_hot | 1.75 | 1.8492 | met |
+| largest trim step as a share of fc(code 16), mean + 3 sigma over 20 fixed seeds | at most 2 | 1.8487 | % | tt, 3sigma of 20 samples | 1.7045 | 1.8487 | met |
+| integrated differential output noise, 1 kHz to 2 MHz, at the trimmed code (.noise) | at most 250 | 148.78 | uVrms | ff_hot | 118.12 | 148.78 | met |
 | phase margin of the common-mode feedback loop at each integrating node | at least 55 | 62.825 | deg | tt | 62.825 | 68.678 | met |
 | phase margin of the trim DAC's vshn copy loop, worst of codes 0, 16 and 31 | at least 55 | 65.745 | deg | ff_hot | 65.745 | 71.091 | met |
 | output and integrator common modes within 10 mV of their final values after a 10 us supply ramp | at most 20 | 10.398 | us | ss_cold | 6.1257 | 10.398 | met |
 | output common mode into the 1 pF samplers | at least 0.3 | 0.38596 | V | ff_hot | 0.38596 | 0.56574 | met |
 | differential output offset, mean and 3 sigma | at least -12, at most 12 | 9.0217 | mV | tt, 3sigma of 50 samples | -7.623 | 9.0217 | met |
 | all supply current, the 10 uA bias included, times VDD | at most 0.75 | 0.51952 | mW | tt | 0.51952 | 0.51952 | met |
-| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.57104 | % | tt | -0.57104 | -0.57104 | met |
-| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | 0.97603 | dB | tt | 0.97603 | 0.97603 | met |
+| cutoff of the Verilog-A model against the transistors | at least -2, at most 2 | -0.49316 | % | tt | -0.49316 | -0.49316 | met |
+| HD3 of the Verilog-A model against the transistors | at least -3, at most 3 | 0.91129 | dB | tt | 0.91129 | 0.91129 | met |
 | failed checks of the trim register's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup or hold slack of the routed register at the slow corner, 5 % derate | at least 0 | 1.7087 | ns | tt | 1.7087 | 1.7087 | met |
 | worst setup or hold slack of the routed register at the fast corner, 5 % derate | at least 0 | 0.3989 | ns | tt | 0.3989 | 0.3989 | met |
 | routing and DRC violations of the routed register | at most 0 | 0 |  | tt | 0 | 0 | met |
 | integrator common modes against vcm at the end of the supply ramp (worse of X and Y) | at least -50, at most 50 | 20.115 | mV | ss_hot | 7.61 | 20.115 | met |
-| least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs, the reference 3 sigma off | at least 0 | 3.6954 | % | tt | 3.6954 | 3.6954 | met |
-| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.060066 | % | tt | 0.017947 | 0.060066 | met |
-| worst closed-loop peak of the follower loops (gm_obccp, gm_dual, bias_sf's replica) in the macro at code 16 | at most 0.82 | 0.66592 | dB | ff_hot | 0.57568 | 0.66592 | met |
-| DAC reference current 5 us after VDD passes 1.62 V on a 10 us ramp from 0 V, against the value it holds | at least -1, at most 1 | -0.046249 | % | ss_hot | -0.046249 | 0.00039145 | met |
+| least margin of 1.00 MHz inside [fc(0), fc(31)] over 3 processes x 9 res/cap pairs, the reference 3 sigma off | at least 0 | 3.9015 | % | tt | 3.9015 | 3.9015 | met |
+| largest residual of the model's cubic fits (four cells, buffer) over G1's peak input at 200 mVppd out | at most 0.15 | 0.060223 | % | tt | 0.018034 | 0.060223 | met |
+| Q of the trimmed response's complex pole pair (Butterworth 0.707 +- 5 %), at 1.62 and 1.98 V, 27 C | at least 0.672, at most 0.742 | 0.70952 |  | ff_hot temp=27 vdd=1.98 | 0.70659 | 0.70952 | met |
+| worst closed-loop peak of the follower loops (gm_obccp, gm_dual, bias_sf's replica) in the macro at code 16 | at most 0.82 | 0.66574 | dB | ff_hot | 0.57554 | 0.66574 | met |
+| DAC reference current 5 us after VDD passes 1.62 V on a 10 us ramp from 0 V, against the value it holds | at least -1, at most 1 | -0.046259 | % | ss_hot | -0.046259 | 0.00039144 | met |
 | DAC reference current held after the supply ramp (design 2.10 uA at tt, over process, temperature, supply and poly corners) | at least 1.6, at most 2.8 | 1.867 | uA | ss_hot | 1.867 | 2.3102 | met |
 
 Offset (tt, 50 seeds, code 16): mean +0.70 mV, sigma 2.77 mV, so mean + 3 sigma = +9.02 mV
-and mean - 3 sigma = -7.62 mV against +-12 mV (run R12, before the start-up's three devices
-joined the draw, read +7.53 mV on other draws of the same spread). Largest trim step over 20
-seeds at tt: mean 1.825 %, sigma 0.029 %, mean + 3 sigma 1.911 % against 2 %. Power at tt, code 16:
-0.520 mW. Untrimmed spread with res and cap at independent extremes and the DAC reference
-2.1 % off at both signs (rc_spread): every die brackets 1.00 MHz, least margin 3.70 %.
+and mean - 3 sigma = -7.62 mV against +-12 mV. Largest trim step over 20 seeds at tt: mean
+1.777 %, sigma 0.024 %, mean + 3 sigma 1.849 % against 2 %. Power at tt, code 16: 0.520 mW.
+Untrimmed spread with res and cap at independent extremes and the DAC reference 2.1 % off at
+both signs (rc_spread): every die brackets 1.00 MHz, least margin 3.90 %.
 
-Per corner (R14, every cell extracted):
+Per corner (R16, every cell extracted):
 
 | Figure (row) | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| HD3 at 200 mVppd, 100 kHz, trimmed (hd3), dBc | -62.8 | -58.7 | -54.7 | -48.6 | <= -40 (stretch -46) |
-| cutoff error at 1.62 V after the trim (cutoff), % | -2.32 | -2.45 | -2.45 | -1.42 | +-3 |
-| cutoff error at 1.98 V after the trim (cutoff), % | +0.99 | +1.03 | +1.03 | +1.82 | +-3 |
-| Q of the trimmed response at 1.62 V (cutoff bench) | 0.705 | 0.705 | 0.705 | 0.707 | 0.707 +- 5 % (design) |
-| cutoff drift at -40 C, 1.8 V (drift, stretch), % | +36.9 | +36.8 | +36.8 | +38.4 | +-10 |
-| cutoff drift at 125 C, 1.8 V (drift, stretch), % | -30.5 | -29.2 | -29.2 | -31.0 | +-10 |
-| trim span down (trim_span_down), % | 28.0 | 28.7 | 28.8 | 28.5 | >= 25 |
-| trim span up (trim_span_up), % | 26.8 | 27.4 | 27.9 | 26.0 | >= 25 |
-| largest trim step (trim_step), % | 1.79 | 1.85 | 1.87 | 1.82 | <= 2 |
-| output noise 1 kHz to 2 MHz, .noise estimate (noise), uVrms | 127.4 | 115.1 | 146.4 | 147.4 | <= 250 |
+| HD3 at 200 mVppd, 100 kHz, trimmed (hd3), dBc | -62.4 | -58.5 | -54.2 | -48.3 | <= -40 (stretch -46) |
+| cutoff error at 1.62 V after the trim (cutoff), % | -2.31 | -2.28 | -2.28 | -1.61 | +-3 |
+| cutoff error at 1.98 V after the trim (cutoff), % | +0.99 | +1.18 | +1.18 | +1.61 | +-3 |
+| Q of the complex pole pair at 1.62 V (pair_q, own row) | 0.707 | 0.707 | 0.707 | 0.709 | 0.672 to 0.742 |
+| Q of the complex pole pair at 1.98 V (pair_q, own row) | 0.708 | 0.707 | 0.707 | 0.710 | 0.672 to 0.742 |
+| gain at fc/2 and at 2 fc against 1 kHz, 1.62 V (cutoff bench), dB | -0.29 / -12.68 | -0.29 / -12.70 | -0.29 / -12.70 | -0.28 / -12.68 | Butterworth -0.26 / -12.30 |
+| cutoff drift at -40 C, 1.8 V (drift, stretch), % | +36.4 | +36.4 | +36.4 | +37.6 | +-10 |
+| cutoff drift at 125 C, 1.8 V (drift, stretch), % | -30.3 | -28.9 | -28.9 | -30.9 | +-10 |
+| trim span down (trim_span_down), % | 27.6 | 28.3 | 28.6 | 28.1 | >= 25 |
+| trim span up (trim_span_up), % | 26.1 | 26.6 | 27.5 | 25.6 | >= 25 |
+| largest trim step (trim_step), % | 1.75 | 1.80 | 1.85 | 1.79 | <= 2 |
+| output noise 1 kHz to 2 MHz, .noise estimate (noise), uVrms | 129.5 | 118.1 | 148.0 | 148.8 | <= 250 |
 | CMFB phase margin, worst loop and code (cmfb_pm), deg | 62.8 | 63.9 | 68.7 | 64.4 | >= 55 |
 | trim DAC vshn loop phase margin, worst code (dac_loop_pm), deg | 68.8 | 71.1 | 67.8 | 65.7 | >= 55 |
 | CM settling after the supply ramp (cm_settle), us | 7.39 | 10.40 | 9.89 | 6.13 | <= 20 |
 | output common mode (out_cm), V | 0.486 | 0.566 | 0.432 | 0.386 | >= 0.3 |
 | integrator CM against vcm (core_cm, own row), mV | +8.4 | +7.6 | +20.1 | +11.0 | +-50 |
-| follower loops' worst closed-loop peak (follower_peak, own row), dB | 0.66 | 0.66 | 0.58 | 0.67 | <= 0.82 (design 0.28) |
-| of which gm_obccp / gm_dual / bias_sf's replica, dB | 0.66 / 0.60 / 0.25 | 0.66 / 0.57 / 0.22 | 0.58 / 0.53 / 0.22 | 0.67 / 0.60 / 0.23 | |
+| follower loops' worst closed-loop peak (follower_peak, own row), dB | 0.65 | 0.66 | 0.58 | 0.67 | <= 0.82 (design 0.28) |
+| of which gm_obccp / gm_dual / bias_sf's replica, dB | 0.65 / 0.60 / 0.25 | 0.66 / 0.57 / 0.22 | 0.58 / 0.53 / 0.22 | 0.67 / 0.60 / 0.23 | |
 | DAC reference 5 us after VDD passes 1.62 V (ref_startup, own row), % | +0.00 | -0.04 | -0.05 | -0.05 | +-1 |
 | DAC reference held after the ramp (ref_current, own row), uA | 2.103 | 1.949 | 1.867 | 2.310 | 1.6 to 2.8 |
 | model's cubic fit residual (model_fit, own row), % | 0.060 | 0.031 | 0.041 | 0.018 | <= 0.15 |
-| cells' share of HD3, from their cubic fits (hd3 bench), dBc | -62.6 | -61.6 | -55.3 | -47.1 | |
-| buffer's share of HD3 (hd3 bench), dBc | -111.6 | -121.4 | -95.8 | -91.5 | |
+| cells' share of HD3, from their cubic fits (hd3 bench), dBc | -62.7 | -61.6 | -55.4 | -47.2 | |
+| buffer's share of HD3 (hd3 bench), dBc | -111.7 | -121.4 | -95.9 | -91.6 | |
 | trimmed code (trim procedure at the process, 1.8 V, 27 C) | 14 | 25 | 25 | 5 | |
 
-The DAC reference now holds over temperature (doc/cells/bias_sf.md), which lifted HD3 at
-ff_hot from -44.1 dBc (run R9) to -48.6 dBc and cut the drift by about a third, but it moves with the
-supply twice as much as Vgs/RREF did: the cutoff at 1.62 V reads -2.45 % at ss_cold, inside
-the +-3 % row and at its +-2.5 % design target (doc/design_review.rst TR-7). The upward trim
-span at ff_hot is 25.96 %, under its 26 % design target (TR-6).
+The DAC reference holds over temperature (doc/cells/bias_sf.md), which lifted HD3 at ff_hot
+from -44.1 dBc (run R9) to -48.3 dBc and cut the drift by about a third, but it moves with the
+supply twice as much as Vgs/RREF did: the cutoff at 1.62 V reads -2.31 % at tt, inside the
++-3 % row and its +-2.5 % design target (doc/design_review.rst TR-7). The upward trim span at
+ff_hot is 25.55 %, under its 26 % design target (TR-6); C1 and C2 set on the pole pair's Q
+took 0.4 % of it (25.96 % in R14). On the fitted pair, the natural frequency now moves 25.2 %
+from code 16 to 31 at ff, 1.98 V, 125 C, where it moved 27.6 % with the earlier C1 and C2
+(run Q1, doc/notes/pair-q.md).
 
-The drawn cells, each on its own (in run R14):
+The drawn cells, each on its own (in run R16):
 
 | Cell | Config | Size | Own row |
 |---|---|---|---|
@@ -141,7 +148,8 @@ The drawn cells, each on its own (in run R14):
 
 Each ends SIGNOFF PASS with no DRC marker (the kit's KLayout deck and Magic's full rules) and
 an LVS match. The crossings of the specification's ranges were run again with every cell
-drawn (run X7, doc/crossings.md: 11 of 11 rows met, the reference's rows among them). The
+drawn and the present C1 and C2 (run X8, doc/crossings.md: 11 of 11 rows met, the reference's
+rows among them; the least upward span there is 26.2 %). The
 model's long records (run M1S, doc/model.md) and the datasheet's plots are from earlier cores
 and were not run again.
 
@@ -234,7 +242,7 @@ extracted into every instance; every transistor row's bench at every corner; the
 procedure and its tests; the Verilog-A model and its rows; and the trim register
 `rtl/trim_reg.sv` with its bench and routed flow (doc/trim_reg.md). Every locked row is met
 with every cell extracted, the hd3 stretch row too, and the macro ends SIGNOFF PASS (run
-R14). Open, in `signoff/pending`: the drift stretch row, +38.4 / -31.0 % against +-10 %,
+R16). Open, in `signoff/pending`: the drift stretch row, +37.6 / -30.9 % against +-10 %,
 where three recorded attempts show that a reference shaped for it costs the binding upward
 trim span at ss_hot on the present transconductor (doc/notes/drift.md). The macro's own
 layout (placement, C1, C2 and the wires between the cells) is not drawn; its nets carry

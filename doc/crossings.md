@@ -17,9 +17,30 @@ out of `signoff/` and out of CI. Every leaf cell is its extracted netlist. Each 
 limit of the block's own row in `signoff/semlina.toml`, `signoff/cmfb_amp.toml` or the
 specification.
 
-Run X7: `make crossings` (`signoff run benches/crossings.toml --out build/crossings`) on the
-working tree over commit a515fb0 with the current-sensing start-up, every cell extracted,
-SIGNOFF PASS, 11 of 11 rows met.
+Run X8: `make crossings` (`signoff run benches/crossings.toml --out build/crossings`) at
+commit b6b0547, with C1 and C2 set on the pole pair's Q and every cell extracted, SIGNOFF
+PASS, 11 of 11 rows met.
+
+| Block (bench) | Figure | Limit | ss_cold_rc_typ | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low | ss_hot_rc_low | Holds |
+|---|---|---|---|---|---|---|---|---|
+| cmfb_amp (cmfb_gain) | vcmc bandwidth (MHz) | >= 10 | 26.1 | **15.0** | 15.0 | 26.1 | 17.0 | yes |
+| trim_dac (dacloop) | vshn loop phase margin, worst code (deg) | >= 55 | 71.1 | 66.1 | **65.7** | 71.1 | 68.4 | yes |
+| bias_sf and the loops (supply) | common modes settled after the ramp (us) | <= 20 | **9.27** | 7.97 | 8.14 | 8.05 | 7.60 | yes |
+| out_buf (supply) | output common mode (V) | >= 0.3 | 0.566 | **0.380** | 0.385 | 0.566 | 0.433 | yes |
+| integrators (supply) | common mode against vcm (mV) | within +-50 | 7.7 | 9.4 | 9.9 | 7.9 | **20.8** | yes |
+| bias_sf (startup) | reference 5 us after VDD passes 1.62 V (%) | within +-1 | -0.04 | -0.15 | **+0.17** | -0.02 | -0.14 | yes |
+| bias_sf (startup) | reference held (uA) | 1.6 to 2.8 | 2.210 | 1.949 | 1.754 | **2.577** | 2.460 | yes |
+| trim_dac and the cells (trimscan) | span down (%) | >= 25 | 28.4 | 28.2 | **28.1** | 28.4 | 28.7 | yes |
+| | span up (%) | >= 25 | 26.6 | 26.4 | **26.2** | 26.3 | 27.5 | yes |
+| | largest step (%) | <= 2 | 1.80 | 1.81 | 1.79 | 1.80 | **1.85** | yes |
+| CM loops (cmloop) | phase margin, worst of codes 0, 16, 31 (deg) | >= 55 | 62.1 | 66.8 | 68.5 | **60.2** | 65.1 | yes |
+
+Against X7, only the trimscan rows moved: the spans are 0.2 to 1.0 % smaller, as at the
+locked corners (doc/notes/pair-q.md), and the steps smaller with them.
+
+The table below is run X7, `make crossings` on the working tree over commit a515fb0 with the
+current-sensing start-up and the earlier C1 and C2, every cell extracted, SIGNOFF PASS, 11 of
+11 rows met.
 
 | Block (bench) | Figure | Limit | ss_cold_rc_typ | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low | ss_hot_rc_low | Holds |
 |---|---|---|---|---|---|---|---|---|

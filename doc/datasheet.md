@@ -39,7 +39,8 @@ chip's logic. It loads on a clock edge while `trim_we` is high and resets to cod
 With four equal transconductances G, w0 = G / sqrt(C1 C2) and Q = sqrt(C1 / C2), so Q is set
 by a capacitor ratio and the trim moves only w0. The pairs' excess phase adds a real pole near
 4 MHz to the response, so Q is read from the complex pole pair alone, by a rational fit of the
-AC sweep to 3 MHz (three poles and one zero), and C1 is set on the drawn core for that pair.
+AC sweep to 3 MHz (three poles and one zero), and C1 is set on the drawn core for that pair
+(the Q rows of the table below).
 G is proportional to the shifters' overdrive, which is R I_DAC, so the
 cutoff is close to linear in the trim code: each LSB moves it by about 1.8 % of its mid-scale
 value.
@@ -63,8 +64,8 @@ supply and temperature.
 
 ## Electrical characteristics
 
-Figures come from run **R14**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
-on every configuration) at commit 5f1355e. The marks say what each figure was measured on:
+Figures come from run **R16**, the clean-clone CI run (`bash .ci/run`, which runs `signoff run`
+on every configuration) at commit b6b0547. The marks say what each figure was measured on:
 
 - **X**: the macro on transistors with every leaf cell drawn and extracted (Magic,
   capacitance); the wires between the blocks and C1, C2 carry estimated loads.
@@ -80,23 +81,23 @@ row is measured at the corner's supply and temperature.
 |---|---|---|---|---|---|---|---|---|
 | Trimmed code | trim at 1.8 V, 27 C | 14 | 25 | 25 | 5 | | | X |
 | Cutoff error | 1.8 V, 27 C | -0.54 | | | | +-3 | % | X |
-| Cutoff error | 1.62 V, 27 C | -2.32 | -2.45 | -2.45 | -1.42 | +-3 | % | X |
-| Cutoff error | 1.98 V, 27 C | +0.99 | +1.03 | +1.03 | +1.82 | +-3 | % | X |
+| Cutoff error | 1.62 V, 27 C | -2.31 | -2.28 | -2.28 | -1.61 | +-3 | % | X |
+| Cutoff error | 1.98 V, 27 C | +0.99 | +1.18 | +1.18 | +1.61 | +-3 | % | X |
 | Q of the complex pole pair | 1.62 V, 27 C | 0.707 | 0.707 | 0.707 | 0.709 | 0.672 to 0.742 (project) | | X |
 | Q of the complex pole pair | 1.98 V, 27 C | 0.708 | 0.707 | 0.707 | 0.710 | 0.672 to 0.742 (project) | | X |
 | Gain at fc/2, against 1 kHz | 1.62 V, 27 C | -0.29 | -0.29 | -0.29 | -0.28 | -0.26 (Butterworth) | dB | X |
-| Gain at 2 fc, against 1 kHz | 1.62 V, 27 C | -12.68 | -12.71 | -12.71 | -12.68 | -12.30 (Butterworth) | dB | X |
-| Cutoff drift (stretch) | -40 C, 1.8 V | +36.9 | +36.8 | +36.8 | +38.4 | +-10 | % | X |
-| Cutoff drift (stretch) | 125 C, 1.8 V | -30.5 | -29.2 | -29.2 | -31.0 | +-10 | % | X |
-| Trim span down, 1 - fc(0)/fc(16) | | 28.0 | 28.7 | 28.8 | 28.5 | >= 25 | % | X |
-| Trim span up, fc(31)/fc(16) - 1 | | 26.8 | 27.4 | 27.9 | 26.0 | >= 25 | % | X |
-| Largest trim step | | 1.79 | 1.85 | 1.87 | 1.82 | <= 2 | % | X |
-| Largest trim step, mean + 3 sigma | 20 seeds | 1.911 | | | | <= 2 | % | X |
-| HD3 | 100 kHz, 200 mVppd out | -62.8 | -58.7 | -54.7 | -48.6 | <= -40 (stretch -46) | dBc | X |
-| Output noise | 1 kHz to 2 MHz | 127.4 | 115.1 | 146.4 | 147.4 | <= 250 | uVrms | N |
+| Gain at 2 fc, against 1 kHz | 1.62 V, 27 C | -12.68 | -12.70 | -12.70 | -12.68 | -12.30 (Butterworth) | dB | X |
+| Cutoff drift (stretch) | -40 C, 1.8 V | +36.4 | +36.4 | +36.4 | +37.6 | +-10 | % | X |
+| Cutoff drift (stretch) | 125 C, 1.8 V | -30.3 | -28.9 | -28.9 | -30.9 | +-10 | % | X |
+| Trim span down, 1 - fc(0)/fc(16) | | 27.6 | 28.3 | 28.6 | 28.1 | >= 25 | % | X |
+| Trim span up, fc(31)/fc(16) - 1 | | 26.1 | 26.6 | 27.5 | 25.6 | >= 25 | % | X |
+| Largest trim step | | 1.75 | 1.80 | 1.85 | 1.79 | <= 2 | % | X |
+| Largest trim step, mean + 3 sigma | 20 seeds | 1.849 | | | | <= 2 | % | X |
+| HD3 | 100 kHz, 200 mVppd out | -62.4 | -58.5 | -54.2 | -48.3 | <= -40 (stretch -46) | dBc | X |
+| Output noise | 1 kHz to 2 MHz | 129.5 | 118.1 | 148.0 | 148.8 | <= 250 | uVrms | N |
 | CMFB phase margin | worst loop, codes 0, 16, 31 | 62.8 | 63.9 | 68.7 | 64.4 | >= 55 | deg | X |
 | DAC copy-loop phase margin | worst of codes 0, 16, 31 | 68.8 | 71.1 | 67.8 | 65.7 | >= 55 | deg | X |
-| Follower loops, worst closed-loop peak | code 16 | 0.66 | 0.66 | 0.58 | 0.67 | <= 0.82 (project) | dB | X |
+| Follower loops, worst closed-loop peak | code 16 | 0.65 | 0.66 | 0.58 | 0.67 | <= 0.82 (project) | dB | X |
 | Common-mode settling | 10 us supply ramp, to 10 mV | 7.39 | 10.40 | 9.89 | 6.13 | <= 20 | us | X |
 | Output common mode | into 1 pF | 0.486 | 0.566 | 0.432 | 0.386 | >= 0.3 | V | X |
 | Integrator common mode against vcm | end of the supply ramp | +8.4 | +7.6 | +20.1 | +11.0 | +-50 (project) | mV | X |
@@ -104,9 +105,9 @@ row is measured at the corner's supply and temperature.
 | DAC reference, held | after the supply ramp | 2.103 | 1.949 | 1.867 | 2.310 | 1.6 to 2.8 (project) | uA | X |
 | Output offset, mean + 3 sigma | code 16, 50 seeds | +9.02 (-7.62 at mean - 3 sigma) | | | | +-12 | mV | X |
 | Power | code 16, 10 uA bias included | 0.520 | | | | <= 0.75 | mW | X |
-| Untrimmed spread, least margin | 3 processes x 9 R/C pairs, reference 3 sigma off | 3.70 | | | | >= 0 (project) | % | X |
-| Model cutoff against transistors | trimmed code | -0.57 | -0.32 | -0.74 | -0.65 | +-2 (tt) | % | M |
-| Model HD3 against transistors | 100 kHz, 200 mVppd | +0.98 | | | | +-3 (tt) | dB | M |
+| Untrimmed spread, least margin | 3 processes x 9 R/C pairs, reference 3 sigma off | 3.90 | | | | >= 0 (project) | % | X |
+| Model cutoff against transistors | trimmed code | -0.49 | -0.22 | -0.67 | -0.57 | +-2 (tt) | % | M |
+| Model HD3 against transistors | 100 kHz, 200 mVppd | +0.91 | | | | +-3 (tt) | dB | M |
 | Model fit residual | G1's peak input | 0.060 | 0.031 | 0.041 | 0.018 | <= 0.15 (project) | % | M |
 | Register testbench failures | 7 dies, d_cosim on the macro | 0 | | | | 0 | | L |
 | Register outputs x or z after reset | Icarus | 0 | | | | 0 | | L |
@@ -144,17 +145,17 @@ looks for the code where their ratio is -3.01 dB. A higher code gives a higher c
    off that no code could reach 1 MHz (for example one with a swapped feedback sign).
 
 `tester/trim.py` implements these steps, and every bench that trims logs them. Here is the
-log of the typical die (run R14, cutoff bench at tt):
+log of the typical die (run R16, cutoff bench at tt):
 
 ```
 # step code  g_ref_dB  g_test_dB  ratio_dB  decision
-   1    16    -0.111     -2.930    -2.819  at or above target: clear bit 4 -> 0
-   2     8    -0.106     -3.970    -3.864  below target: keep bit 3 (code must rise) -> 8
-   3    12    -0.109     -3.401    -3.292  below target: keep bit 2 (code must rise) -> 12
-   4    14    -0.110     -3.155    -3.045  below target: keep bit 1 (code must rise) -> 14
-   5    15    -0.111     -3.040    -2.929  at or above target: clear bit 0 -> 14
-compare code 14 (-3.045 dB, 0.034 dB off) with code 15 (-2.929 dB, 0.081 dB off): keep 14
-FINAL code 14 ratio -3.045 dB after 5 measurements
+   1    16    -0.111     -2.866    -2.754  at or above target: clear bit 4 -> 0
+   2     8    -0.106     -4.267    -4.161  below target: keep bit 3 (code must rise) -> 8
+   3    12    -0.109     -3.500    -3.391  below target: keep bit 2 (code must rise) -> 12
+   4    14    -0.110     -3.167    -3.057  below target: keep bit 1 (code must rise) -> 14
+   5    15    -0.111     -3.013    -2.902  at or above target: clear bit 0 -> 14
+compare code 14 (-3.057 dB, 0.047 dB off) with code 15 (-2.902 dB, 0.108 dB off): keep 14
+FINAL code 14 ratio -3.057 dB after 5 measurements
 ```
 
 Code 14 is then loaded and read back; here the search's last trial (15) is not the chosen
@@ -165,7 +166,9 @@ testbench (doc/trim_reg.md).
 ## Plots
 
 The plots below come from runs on the earlier four-cell core (runs P1 and M1S) and were not
-made again since; the shapes hold, and the figures in the table above are the present ones.
+made again since, so the figures in the table above are the present ones. The response plot
+also predates C1 and C2 being set on the fitted pole pair, so its passband edge is not the
+present one (now -0.29 dB at fc/2 and -12.7 dB at 2 fc).
 
 The magnitude response at codes 0, 16 and 31, on the drawn core at tt (run P1). The trim
 moves the cutoff from 778 kHz to 1382 kHz without changing the response's shape, because Q
@@ -193,14 +196,14 @@ fifth-order cards refitted at each amplitude, doc/model.md).
 `model/obccp.va` and `model/out_buf.va` stand in for the transconductors and the buffer, with
 every parameter fitted from block sweeps at the macro's own operating point at the trimmed
 code of each corner (doc/model.md). Each pair of the dual cell (G3, G4) has its own card,
-fitted from the dual cell's own sweeps. Against the transistors at the same code (run R14):
+fitted from the dual cell's own sweeps. Against the transistors at the same code (run R16):
 
 | Corner | Code | Cutoff, model against transistors | HD3 of the model |
 |---|---|---|---|
-| tt | 14 | -0.57 % (row: within 2 %) | -61.81 against -62.78 dBc, +0.98 dB (row: within 3 dB) |
-| ss_cold | 25 | -0.32 % | -60.17 dBc (transistors -58.73 dBc in the hd3 bench) |
-| ss_hot | 25 | -0.74 % | -54.79 dBc (transistors -54.73 dBc) |
-| ff_hot | 5 | -0.65 % | -48.73 dBc (transistors -48.63 dBc) |
+| tt | 14 | -0.49 % (row: within 2 %) | -61.44 against -62.35 dBc, +0.91 dB (row: within 3 dB) |
+| ss_cold | 25 | -0.22 % | -59.87 dBc (transistors -58.49 dBc in the hd3 bench) |
+| ss_hot | 25 | -0.67 % | -54.38 dBc (transistors -54.24 dBc) |
+| ff_hot | 5 | -0.57 % | -48.41 dBc (transistors -48.34 dBc) |
 
 The model's long records (run M1S on the earlier four-cell core, `make model-sweeps`, not run
 again) give HD3 and HD5 from 50 to
@@ -212,12 +215,12 @@ HD3 at 200 mVppd reaches -38.6 dBc for a 200 kHz tone, above the -40 dBc that ho
 ## Layout
 
 Every leaf cell is drawn in Magic (`layout/`) and signed off on its own, DRC-clean in the
-kit's KLayout deck and in Magic's full rules and LVS-clean (run R14). Every instance in the
+kit's KLayout deck and in Magic's full rules and LVS-clean (run R16). Every instance in the
 macro simulates its extracted netlist. The macro itself (the placement of the cells, C1, C2
 and the wires between them) is not drawn; its nets carry wire loads estimated from the
 floorplan sketch in doc/floorplan.md.
 
-| Cell | Size | Own row (run R14) |
+| Cell | Size | Own row (run R16) |
 |---|---|---|
 | gm_obccp | 98.3 x 122.5 um (12038 um2) | G at code 16, tt: 12.58 uS (9.9 to 17.6) |
 | gm_dual | 99.0 x 129.5 um (12816 um2) | G3 at code 16, tt: 12.56 uS (9.9 to 17.6) |
@@ -242,7 +245,7 @@ floorplan sketch in doc/floorplan.md.
 
 | Run | What was run | Tree |
 |---|---|---|
-| R14 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit 5f1355e |
+| R16 | `bash .ci/run` on a clean clone: `signoff run` on every configuration, every row at every corner, the planted faults | commit b6b0547 |
 | P1 | `signoff sim signoff/semlina.toml noise offset --corner tt`, then `tools/plots.py`, on the earlier four-cell core | commit 113c669 |
 | M1S | `make model-sweeps` on the earlier four-cell core (doc/model.md) | the circuits of commit ce6fc5e |
 | F1 | `signoff sim signoff/semlina.toml flow` (doc/trim_reg.md) | the register of commit ce6fc5e (unchanged since) |

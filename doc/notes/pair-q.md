@@ -28,7 +28,16 @@ have moved every trimmed code down by one or two and the ff die's Vb with it. So
 ss, ff) with each code's gain at 1 MHz within 0.05 dB of -3.01 dB. The cutoff bench afterwards
 (runs Q2 at tt, Q3 at ss_cold and ff_hot) reads pair Q 0.707 to 0.710 at every corner at 1.62
 and 1.98 V, 27 C, -0.28 to -0.29 dB at fc/2 and -12.7 dB at 2 fc. Over temperature the pair
-moves from 0.722 at -40 C to 0.697 at 125 C.
+moves from 0.722 at -40 C to 0.697 at 125 C. The clean-clone CI run R16 gives the same figures,
+with every row met.
+
+Some rows lost a little margin (R16 against R14): HD3 at ff_hot -48.3 against -48.6 dBc, noise
+at ff_hot 148.8 against 147.4 uVrms, the downward span at tt 27.6 against 28.0 %, and the
+upward span at ff_hot 25.55 against 25.96 %, which is the thin one (limit 25 %, design target
+26 %). On the fitted pair at ff, 1.98 V, 125 C the
+natural frequency moves 25.2 % from code 16 to 31, where it moved 27.6 % with the earlier C1
+and C2 (run Q1), and the -3 dB point follows it. We have not traced why the larger C1
+compresses the top of the law.
 
 The rule that the -3 dB point hardly depends on C1 holds only near Q 0.707: at Q 0.6 the -3 dB
 point sits at 0.83 of the pair's natural frequency, so correcting Q moved the cutoff by 2.6 %.
