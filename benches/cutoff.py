@@ -38,14 +38,14 @@ def body(bench, run):
         return [("trim_ok", 0), ("code", -1), ("fc_err_pct", -100.0)], notes
     freq, h = ac_response(bench, run, bench.header, result.code, "corner",
                           ".ac dec 200 1k 10meg")
-    check_filter(gain_at(freq, h, F_REF))   # a sign-swapped filter gives no figure
+    g_ref = gain_at(freq, h, F_REF)
+    check_filter(g_ref)   # a sign-swapped filter gives no figure
     fc = f3db(freq, h)
     notes = [f"trim at process {bench.process}, 1.8 V, 27 C: code {result.code} "
              f"({result.ratio_db:.3f} dB at 1 MHz), {len(result.steps)} AC runs, log trim.log",
              f"cutoff at corner {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, "
              f"AC sweep 1 kHz to 10 MHz, code {result.code}"]
     q, f0, resid = pair_q(freq, h)
-    g_ref = gain_at(freq, h, F_REF)
     notes.append(f"pole pair from a 3-pole, 1-zero fit to 3 MHz, largest residual {100 * resid:.3f} % of |H|")
     figures = [("trim_ok", 1), ("code", result.code), ("fc_khz", fc / 1e3),
                ("fc_err_pct", 100.0 * (fc / F_TARGET - 1.0)),
