@@ -160,7 +160,7 @@ def pair_q(freq, h, f_max=3e6, f_norm=F_TARGET, max_resid=0.02, iterations=30):
     if resid > max_resid:
         raise MeasureError(f"pair_q: the fit leaves {100 * resid:.2f} % of |H| "
                            f"(more than {100 * max_resid:.2f} %) up to {f_max:g} Hz")
-    poles = np.roots([a3, a2, a1, 1.0]) if a3 != 0 else np.roots([a2, a1, 1.0])
+    poles = np.roots([a3, a2, a1, 1.0])   # a zero a3 is stripped, leaving the quadratic
     pair = [p for p in poles if p.imag > 1e-9 * abs(p)]
     if len(pair) != 1:
         raise MeasureError(f"pair_q: the fit has {len(pair)} complex pole pairs, not one")

@@ -114,7 +114,7 @@ def test_pair_q_reads_the_pair_not_the_excess_phase():
 
 
 def test_pair_q_is_not_fooled_by_far_poles_and_a_zero():
-    # an output stage at 27 MHz and a zero at 30 MHz, past the fit's 3 MHz, leave the pair
+    # poles at 27 and 50 MHz and a zero at 30 MHz, past the fit's 3 MHz, leave the pair
     f = np.logspace(3, 7, 801)
     s = 1j * f
     h = pair_with_real_pole(f, q=0.707) * (1 + s / 30e6) / (1 + s / 27e6) / (1 + s / 50e6)
@@ -148,7 +148,7 @@ def test_pair_q_refuses_bad_data():
         pair_q(f, pair_with_real_pole(f)[:-1])
     with pytest.raises(MeasureError, match="fewer than 8 points"):
         pair_q(np.logspace(6.6, 7, 20), pair_with_real_pole(np.logspace(6.6, 7, 20)))
-    # a notch the fit cannot follow: the residual check refuses the figure
+    # a ripple the fit cannot follow: the residual check refuses the figure
     ragged = pair_with_real_pole(f) * (1 + 0.2 * np.sin(np.log(f) * 7))
     with pytest.raises(MeasureError, match="the fit leaves"):
         pair_q(f, ragged)
